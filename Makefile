@@ -1,0 +1,57 @@
+# woosize: the adaptive TIA on IHP SG13G2, from design/tia.sizes.tcl to
+# schematic netlist, Magic layout and a tt figure report.
+# `make` builds all three; `make test` runs the tcltest suite;
+# `make signoff` runs the project's sign-off (the `signoff` command).
+
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+TCLSH    ?= tclsh
+PYTHON_EXE ?= python3
+
+SIZES    := design/tia.sizes.tcl
+BENCHES  := ac noise op
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+.PHONY: all netlist benches layout report test signoff clean
+all: netlist layout report
+
+# ---- schematic netlists (xschem) ------------------------------------------
+# xschem's exit code is no verdict (design review R1): the rule checks the
+# netlist itself, and makes $HOME/.xschem first.
+netlist: build/netlist/tia.spice benches
+benches: $(BENCHES:%=build/benches/%.spice)
+
+build/netlist/tia.spice: xschem/tia.sch xschem/tia.sym $(SIZES) xschem/netlist.sh
+	sh xschem/netlist.sh xschem/tia.sch build/netlist tia.spice subckt
+
+build/benches/%.spice: xschem/tb/%.sch xschem/tia.sym xschem/tia.sch $(SIZES) xschem/netlist.sh $(wildcard xschem/tb/*.ctl)
+	sh xschem/netlist.sh $< build/benches $*.spice bench
+
+# ---- layout (Magic, then KLayout for what Magic leaves out) -----------------
+layout: build/gds/tia.gds
+
+build/gds/tia.gds: $(LAYOUT_TCL) $(SIZES) layout/finish_gds.py
+	mkdir -p build/gds build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl < /dev/null > magic.log 2>&1 || (tail -30 magic.log; exit 1)
+	test -s build/magic/tia.gds || (echo "layout: Magic wrote no tia.gds"; tail -30 build/magic/magic.log; exit 1)
+	$(PYTHON_EXE) layout/finish_gds.py build/magic/tia.gds build/gds/tia.gds
+
+# ---- tt figure report ------------------------------------------------------
+report: build/report/tt.txt
+
+build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds benches signoff/tia.toml
+	mkdir -p build/report
+	sh tools/tt_report.sh > build/report/tt.txt.new && mv build/report/tt.txt.new build/report/tt.txt
+	cat build/report/tt.txt
+
+# ---- tests and sign-off ----------------------------------------------------
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff: netlist layout
+	signoff run signoff/tia.toml
+
+clean:
+	rm -rf build

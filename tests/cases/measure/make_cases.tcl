@@ -1,0 +1,350 @@
+# make_cases.tcl: writes the vector files that tests/measure.test reads, in
+# ngspice wrdata's format, one folder a case.
+#
+#   tclsh tests/cases/measure/make_cases.tcl OUTDIR
+#
+# The tests call it into a temp folder; nothing it writes is committed.
+
+package require Tcl 8.6
+
+namespace eval ::cases {
+    variable pi [expr {acos(-1.0)}]
+    variable settings {0 1 2 3 4 5 6 7 8 9}
+    variable loads {open cl}
+    # the ac bench's sweep
+    variable f_ac_start_hz 1e6
+    variable f_ac_stop_hz 20e9
+    # -3 dB expressed as a fraction in dB: 20 log10(1/sqrt(2))
+    variable db_3 [expr {-10.0 * log10(2.0)}]
+}
+
+# One wrdata row: " f  v " with nine significant digits, as ngspice prints.
+proc ::cases::row_text {f v} {
+    format " %.8e  %.8e " $f $v
+}
+
+# Writes rows {f v f v ...} as a wrdata file.
+proc ::cases::write_vector {path rows} {
+    set chan [open $path w]
+    foreach {f v} $rows {
+        puts $chan [row_text $f $v]
+    }
+    close $chan
+}
+
+# Frequencies from f_start to f_stop, n_per_decade points a decade.
+proc ::cases::log_grid {f_start f_stop n_per_decade} {
+    set decades [expr {log10($f_stop / $f_start)}]
+    set n [expr {int(floor($decades * $n_per_decade + 1e-9))}]
+    set grid {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend grid [expr {$f_start * 10.0 ** ($i / double($n_per_decade))}]
+    }
+    return $grid
+}
+
+# A grid joined with breakpoints; grid points within 0.1% of one are dropped
+# so every breakpoint lies on the grid exactly and frequencies stay distinct.
+proc ::cases::merge_grid {grid breaks} {
+    set merged $breaks
+    foreach f $grid {
+        set near 0
+        foreach b $breaks {
+            if {abs($f / $b - 1.0) < 1e-3} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend merged $f
+        }
+    }
+    return [lsort -real $merged]
+}
+
+# Linear interpolation of y in log10 f through breakpoints {f y f y ...}.
+proc ::cases::interp_logf {breaks f} {
+    foreach {f_lo y_lo} [lrange $breaks 0 end-2] {f_hi y_hi} [lrange $breaks 2 end] {
+        if {$f_lo <= $f && $f <= $f_hi} {
+            set t [expr {(log10($f) - log10($f_lo)) / (log10($f_hi) - log10($f_lo))}]
+            return [expr {$y_lo + $t * ($y_hi - $y_lo)}]
+        }
+    }
+    error "interp_logf: $f outside the breakpoints"
+}
+
+# |Z_T| piecewise linear in log f and dB, with its crossing, peak and z0 set:
+# flat to bw/8, a peak of peaking_db at bw/2, then through -3 dB at bw_hz on
+# one straight segment (bw/1.5 to bw*1.5), so the measured bw is exact.
+proc ::cases::shaped_ac_rows {z0_dbohm bw_hz peaking_db {f_start 1e6}} {
+    variable f_ac_stop_hz
+    variable db_3
+    set db_a -2.0
+    # bw is the log-midpoint of the segment, so the crossing is its mean
+    set db_b [expr {2.0 * $db_3 - $db_a}]
+    set breaks [list \
+        $f_start 0.0 \
+        [expr {$bw_hz / 8.0}] 0.0 \
+        [expr {$bw_hz / 2.0}] $peaking_db \
+        [expr {$bw_hz / 1.5}] $db_a \
+        [expr {$bw_hz * 1.5}] $db_b \
+        $f_ac_stop_hz -40.0]
+    set break_freqs {}
+    foreach {f y} $breaks {
+        lappend break_freqs $f
+    }
+    set rows {}
+    foreach f [merge_grid [log_grid $f_start $f_ac_stop_hz 20] $break_freqs] {
+        set db [expr {$z0_dbohm + [interp_logf $breaks $f]}]
+        lappend rows $f [expr {10.0 ** ($db / 20.0)}]
+    }
+    return $rows
+}
+
+# |Z(f)| = R w0^2 / |w0^2 - w^2 + j w w0 / Q|, sampled 50 points a decade.
+proc ::cases::second_order_rows {r_ohm f0_hz q} {
+    variable pi
+    variable f_ac_start_hz
+    variable f_ac_stop_hz
+    set w0 [expr {2.0 * $pi * $f0_hz}]
+    set rows {}
+    foreach f [log_grid $f_ac_start_hz $f_ac_stop_hz 50] {
+        set w [expr {2.0 * $pi * $f}]
+        set z [expr {$r_ohm * $w0 * $w0 / hypot($w0 * $w0 - $w * $w, $w * $w0 / $q)}]
+        lappend rows $f $z
+    }
+    return $rows
+}
+
+# Noise density in A/rtHz: flat below 100 MHz, rising as f^2 above it, with
+# n500 pA/rtHz at 500 MHz; 5 points a decade put 398 and 631 MHz around
+# 500 MHz, where only a log-log interpolation returns n500 exactly.
+proc ::cases::noise_rows {n500_parthz {f_start 1e6} {f_stop 2e9}} {
+    set rows {}
+    foreach f [log_grid $f_start $f_stop 5] {
+        set f_eff [expr {max($f, 1e8)}]
+        lappend rows $f [expr {$n500_parthz * 1e-12 * ($f_eff / 5e8) ** 2}]
+    }
+    return $rows
+}
+
+# Writes the 20 ac files of one case; spec is a dict k -> load -> {z0 bw pk}.
+proc ::cases::write_ac_case {dir spec} {
+    variable settings
+    variable loads
+    file mkdir $dir
+    foreach k $settings {
+        foreach load $loads {
+            lassign [dict get $spec $k $load] z0_dbohm bw_ghz peaking_db
+            write_vector [file join $dir ac_s${k}_${load}.txt] \
+                [shaped_ac_rows $z0_dbohm [expr {$bw_ghz * 1e9}] $peaking_db]
+        }
+    }
+}
+
+# The nominal spec: settings 62.5 .. 53.5 dBOhm, distinct bandwidths and
+# peaking, every figure inside the limits.
+proc ::cases::nominal_spec {} {
+    variable settings
+    set spec [dict create]
+    foreach k $settings {
+        set z0 [expr {62.5 - $k}]
+        dict set spec $k open [list $z0 [expr {1.00 + 0.01 * $k}] [expr {0.5 + 0.05 * $k}]]
+        dict set spec $k cl [list $z0 [expr {0.96 + 0.01 * $k}] [expr {0.3 + 0.05 * $k}]]
+    }
+    return $spec
+}
+
+# Sets one field (0 z0, 1 bw, 2 peaking) of one file in a spec.
+proc ::cases::set_field {spec k load field value} {
+    dict set spec $k $load [lreplace [dict get $spec $k $load] $field $field $value]
+    return $spec
+}
+
+# The same value in one field of every file.
+proc ::cases::set_all {spec field value} {
+    variable settings
+    variable loads
+    foreach k $settings {
+        foreach load $loads {
+            set spec [set_field $spec $k $load $field $value]
+        }
+    }
+    return $spec
+}
+
+# Writes the ten noise files of one case from a list of ten densities.
+proc ::cases::write_noise_case {dir n500_list {f_start 1e6} {f_stop 2e9}} {
+    file mkdir $dir
+    foreach k {0 1 2 3 4 5 6 7 8 9} n500 $n500_list {
+        write_vector [file join $dir noise_s${k}.txt] [noise_rows $n500 $f_start $f_stop]
+    }
+}
+
+# Replaces line line_no (from 1) of a file with text.
+proc ::cases::replace_line {path line_no text} {
+    set chan [open $path r]
+    set lines [split [string trimright [read $chan] \n] \n]
+    close $chan
+    set lines [lreplace $lines [expr {$line_no - 1}] [expr {$line_no - 1}] $text]
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+}
+
+# Keeps the first n_keep lines of a file, then appends tail verbatim.
+proc ::cases::truncate_file {path n_keep {tail ""}} {
+    set chan [open $path r]
+    set lines [split [string trimright [read $chan] \n] \n]
+    close $chan
+    set chan [open $path w]
+    puts -nonewline $chan [join [lrange $lines 0 [expr {$n_keep - 1}]] \n]
+    if {$n_keep > 0} {
+        puts -nonewline $chan \n
+    }
+    puts -nonewline $chan $tail
+    close $chan
+}
+
+# Line number (from 1) of the first row at or above f_hz.
+proc ::cases::line_at {path f_hz} {
+    set chan [open $path r]
+    set lines [split [string trimright [read $chan] \n] \n]
+    close $chan
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[lindex $line 0] >= $f_hz * (1 - 1e-9)} {
+            return $n
+        }
+    }
+    error "line_at: no row at $f_hz Hz in $path"
+}
+
+# The passing ac cases: nominal, past every limit, worst-picks in both orders.
+proc ::cases::write_ac_figure_cases {out} {
+    set nominal [nominal_spec]
+    write_ac_case [file join $out ac_nominal] $nominal
+
+    # just past each limit: 61.99, 54.01 dBOhm, 0.799 GHz, ratio 1.251, 2.01 dB
+    set spec [set_all $nominal 1 0.9]
+    set spec [set_all $spec 2 1.0]
+    # tz is read on the open load; the cl files sit inside the limits
+    set spec [set_field $spec 0 open 0 61.99]
+    set spec [set_field $spec 0 cl 0 62.3]
+    set spec [set_field $spec 9 open 0 54.01]
+    set spec [set_field $spec 9 cl 0 53.7]
+    set spec [set_field $spec 4 cl 1 0.799]
+    set spec [set_field $spec 6 cl 1 [expr {0.799 * 1.251}]]
+    set spec [set_field $spec 1 open 2 2.01]
+    write_ac_case [file join $out ac_past_limits] $spec
+
+    # least bandwidth in setting 2 (open), then in setting 7 (cl)
+    set spec [set_all $nominal 1 1.0]
+    write_ac_case [file join $out ac_bw_min_s2] \
+        [set_field [set_field $spec 2 open 1 0.85] 7 cl 1 0.90]
+    write_ac_case [file join $out ac_bw_min_s7] \
+        [set_field [set_field $spec 2 open 1 0.90] 7 cl 1 0.85]
+
+    # open ratio 1.2 > cl ratio 1.111; pooling both loads would give 1.333
+    set spec [set_field [set_field $spec 3 open 1 1.2] 5 cl 1 0.9]
+    write_ac_case [file join $out ac_ratio_open] $spec
+    # cl ratio 1.15/0.95 > open ratio 1.18; pooling would give 1.18/0.95
+    set spec [set_all $nominal 1 1.0]
+    set spec [set_field $spec 3 open 1 1.18]
+    set spec [set_field [set_field $spec 8 cl 1 1.15] 1 cl 1 0.95]
+    write_ac_case [file join $out ac_ratio_cl] $spec
+
+    # greatest peaking in setting 3 (open), then in setting 8 (cl)
+    set spec [set_all $nominal 2 0.2]
+    write_ac_case [file join $out ac_peak_s3] \
+        [set_field [set_field $spec 3 open 2 1.5] 8 cl 2 0.5]
+    write_ac_case [file join $out ac_peak_s8] \
+        [set_field [set_field $spec 3 open 2 0.5] 8 cl 2 1.5]
+}
+
+# Second-order responses, R = 1 kOhm, f0 = 1.5 GHz, in all twenty files.
+proc ::cases::write_second_order_cases {out} {
+    variable settings
+    variable loads
+    foreach {name q} [list q0707 [expr {1.0 / sqrt(2.0)}] q1 1.0] {
+        set dir [file join $out ac_second_order_$name]
+        file mkdir $dir
+        set rows [second_order_rows 1000.0 1.5e9 $q]
+        foreach k $settings {
+            foreach load $loads {
+                write_vector [file join $dir ac_s${k}_${load}.txt] $rows
+            }
+        }
+    }
+}
+
+# Broken ac cases: the nominal case with one file damaged each.
+proc ::cases::write_ac_broken_cases {out} {
+    set nominal [nominal_spec]
+    foreach name {missing_file non_numeric three_columns truncated_line
+            truncated_short truncated_sweep empty_file nan inf zero_value
+            freq_repeated first_not_1meg first_near_1meg} {
+        write_ac_case [file join $out ac_$name] $nominal
+    }
+    set victim ac_s3_open.txt
+    file delete [file join $out ac_missing_file ac_s5_cl.txt]
+    replace_line [file join $out ac_non_numeric $victim] 10 " 6.30957344e+06  abc "
+    replace_line [file join $out ac_three_columns $victim] 10 \
+        " 6.30957344e+06  3.16227766e+03  0.00000000e+00 "
+    # cut inside a row, as a full disk or a killed run leaves it
+    truncate_file [file join $out ac_truncated_line $victim] 30 " 3.1622776"
+    truncate_file [file join $out ac_truncated_short $victim] 1
+    # ends at 500 MHz, before |Z_T| falls 3 dB
+    set path [file join $out ac_truncated_sweep $victim]
+    truncate_file $path [line_at $path 5e8]
+    truncate_file [file join $out ac_empty_file $victim] 0
+    replace_line [file join $out ac_nan $victim] 20 " 1.00000000e+07  nan "
+    replace_line [file join $out ac_inf $victim] 20 " 1.00000000e+07  -inf "
+    replace_line [file join $out ac_zero_value $victim] 20 " 1.00000000e+07  0.00000000e+00 "
+    # line 2 repeats line 1's frequency
+    set path [file join $out ac_freq_repeated $victim]
+    replace_line $path 2 [row_text 1e6 1333.5]
+    # sweeps that start 1.1% and 0.09% above 1 MHz
+    set spec [nominal_spec]
+    lassign [dict get $spec 3 open] z0 bw pk
+    write_vector [file join $out ac_first_not_1meg $victim] \
+        [shaped_ac_rows $z0 [expr {$bw * 1e9}] $pk 1.011e6]
+    write_vector [file join $out ac_first_near_1meg $victim] \
+        [shaped_ac_rows $z0 [expr {$bw * 1e9}] $pk 1.0009e6]
+}
+
+# Noise cases: past the limit, worst in both orders, broken files.
+proc ::cases::write_noise_cases {out} {
+    write_noise_case [file join $out noise_nominal] {8.0 7.9 7.8 7.7 7.6 7.5 7.4 7.3 7.2 7.1}
+    write_noise_case [file join $out noise_past_limit] {11.0 5 5 5 5 5 5 5 5 12.01}
+    write_noise_case [file join $out noise_max_s4] {5 5 5 5 10.0 5 8.0 5 5 5}
+    write_noise_case [file join $out noise_max_s6] {5 5 5 5 8.0 5 10.0 5 5 5}
+    set flat {5 5 5 5 5 5 5 5 5 5}
+    write_noise_case [file join $out noise_stops_400meg] $flat 1e6 4e8
+    write_noise_case [file join $out noise_starts_600meg] $flat 6e8 2e9
+    foreach name {missing_file inf non_numeric} {
+        write_noise_case [file join $out noise_$name] $flat
+    }
+    file delete [file join $out noise_missing_file noise_s7.txt]
+    replace_line [file join $out noise_inf noise_s2.txt] 5 " 6.30957344e+06  inf "
+    replace_line [file join $out noise_non_numeric noise_s2.txt] 5 " 6.30957344e+06  4.1e-12x "
+    file mkdir [file join $out empty_dir]
+}
+
+proc ::cases::main {argv} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh make_cases.tcl OUTDIR"
+        return 2
+    }
+    set out [lindex $argv 0]
+    file mkdir $out
+    write_ac_figure_cases $out
+    write_second_order_cases $out
+    write_ac_broken_cases $out
+    write_noise_cases $out
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::cases::main $::argv]
+}

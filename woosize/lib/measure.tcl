@@ -1,0 +1,268 @@
+# measure.tcl: bench figures from the vectors that the ac and noise benches
+# write with ngspice wrdata; prints `name = value` lines on stdout.
+#
+#   tclsh woosize/lib/measure.tcl BENCH [DIR]     BENCH: ac | noise
+#
+# DIR defaults to $env(SIGNOFF_DIR), else the current folder. Any bad or
+# missing input is an error on stderr with a non-zero exit; figures are
+# printed only once every one of them is computed.
+
+package require Tcl 8.6
+
+namespace eval ::measure {
+    # ten gain settings: k = 0 is the high-gain end, k = 9 the low-gain end
+    variable settings {0 1 2 3 4 5 6 7 8 9}
+    # OUT unloaded, and with the bench's load capacitor
+    variable loads {open cl}
+    variable f_start_hz 1e6
+    # the ac sweep must start at 1 MHz within this fraction
+    variable f_start_tol 1e-3
+    variable f_noise_hz 5e8
+}
+
+# A plain decimal number as wrdata prints it; rejects nan, inf and hex.
+proc ::measure::is_decimal {word} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
+}
+
+# Reads one wrdata file of two columns into a flat list {f v f v ...}.
+proc ::measure::read_vector {path} {
+    if {![file isfile $path]} {
+        error "$path: missing vector file"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    # wrdata ends its last row with a newline; any other empty line is damage
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    set rows {}
+    set line_no 0
+    set f_prev ""
+    if {$text eq ""} {
+        error "$path: empty file, no rows"
+    }
+    foreach line [split $text \n] {
+        incr line_no
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            error "$path:$line_no: expected two numbers (frequency, value), got [llength $words] field(s): '[string trim $line]'"
+        }
+        foreach word $words {
+            if {![is_decimal $word]} {
+                if {[regexp -nocase {^[-+]?(nan|inf)} $word]} {
+                    error "$path:$line_no: non-finite number '$word'"
+                }
+                error "$path:$line_no: not a number '$word'"
+            }
+        }
+        lassign $words f v
+        set f [expr {double($f)}]
+        set v [expr {double($v)}]
+        # a decimal beyond double range reads as inf: not finite either
+        if {abs($f) > 1.7976931348623157e308 || abs($v) > 1.7976931348623157e308} {
+            error "$path:$line_no: non-finite number"
+        }
+        if {$f <= 0.0} {
+            error "$path:$line_no: frequency $f Hz is not positive"
+        }
+        if {$v <= 0.0} {
+            error "$path:$line_no: value $v is not positive (no dB or log of it)"
+        }
+        if {$f_prev ne "" && $f <= $f_prev} {
+            error "$path:$line_no: frequency $f Hz does not increase (previous $f_prev Hz)"
+        }
+        set f_prev $f
+        lappend rows $f $v
+    }
+    if {[llength $rows] < 4} {
+        error "$path: [expr {[llength $rows] / 2}] row(s), at least 2 needed"
+    }
+    return $rows
+}
+
+# Errors unless the sweep starts at 1 MHz, where z0 is read.
+proc ::measure::check_start_1meg {path rows} {
+    variable f_start_hz
+    variable f_start_tol
+    set f0 [lindex $rows 0]
+    if {abs($f0 / $f_start_hz - 1.0) > $f_start_tol} {
+        error "$path:1: sweep starts at $f0 Hz, not at 1 MHz (within 0.1%)"
+    }
+}
+
+# Lowest frequency where |Z| falls through z0/sqrt(2), linear in log f and dB.
+proc ::measure::bw_3db_hz {path rows} {
+    set z0 [lindex $rows 1]
+    set db_cut [expr {20.0 * log10($z0 / sqrt(2.0))}]
+    foreach {f_lo v_lo} [lrange $rows 0 end-2] {f_hi v_hi} [lrange $rows 2 end] {
+        if {$v_hi <= $z0 / sqrt(2.0)} {
+            set db_lo [expr {20.0 * log10($v_lo)}]
+            set db_hi [expr {20.0 * log10($v_hi)}]
+            set t [expr {($db_cut - $db_lo) / ($db_hi - $db_lo)}]
+            return [expr {10.0 ** (log10($f_lo) + $t * (log10($f_hi) - log10($f_lo)))}]
+        }
+    }
+    error "$path: |Z_T| never falls to z0/sqrt(2) within the sweep (ends at [lindex $rows end-1] Hz)"
+}
+
+# Greatest rise of |Z| above its first (1 MHz) value, in dB.
+proc ::measure::peaking_db {rows} {
+    set z0 [lindex $rows 1]
+    set v_max $z0
+    foreach {f v} $rows {
+        if {$v > $v_max} {
+            set v_max $v
+        }
+    }
+    return [expr {20.0 * log10($v_max / $z0)}]
+}
+
+# Value at frequency f_hz, interpolated log-log between the points around it.
+proc ::measure::interp_loglog {path rows f_hz} {
+    foreach {f_lo v_lo} [lrange $rows 0 end-2] {f_hi v_hi} [lrange $rows 2 end] {
+        if {$f_lo <= $f_hz && $f_hz <= $f_hi} {
+            set t [expr {(log10($f_hz) - log10($f_lo)) / (log10($f_hi) - log10($f_lo))}]
+            return [expr {10.0 ** (log10($v_lo) + $t * (log10($v_hi) - log10($v_lo)))}]
+        }
+    }
+    error "$path: $f_hz Hz is outside the sweep ([lindex $rows 0] to [lindex $rows end-1] Hz)"
+}
+
+# Errors naming every file of names missing from dir, all at once.
+proc ::measure::require_files {dir names} {
+    set missing {}
+    foreach name $names {
+        if {![file isfile [file join $dir $name]]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$dir: [llength $missing] of [llength $names] vector files missing: [join $missing {, }]"
+    }
+}
+
+# Reads every ac vector first, so a missing file stops before any figure.
+proc ::measure::read_ac_vectors {dir} {
+    variable settings
+    variable loads
+    set names {}
+    foreach k $settings {
+        foreach load $loads {
+            lappend names ac_s${k}_${load}.txt
+        }
+    }
+    require_files $dir $names
+    set vectors [dict create]
+    foreach k $settings {
+        foreach load $loads {
+            set path [file join $dir ac_s${k}_${load}.txt]
+            set rows [read_vector $path]
+            check_start_1meg $path $rows
+            dict set vectors $k $load $rows
+        }
+    }
+    return $vectors
+}
+
+# The ac bench's figures, as an ordered dict name -> value.
+proc ::measure::ac_figures {dir} {
+    variable settings
+    variable loads
+    set vectors [read_ac_vectors $dir]
+    set bw_all {}
+    set peaking_all {}
+    set ratio_worst 0.0
+    foreach load $loads {
+        set bw_load {}
+        foreach k $settings {
+            set rows [dict get $vectors $k $load]
+            set path [file join $dir ac_s${k}_${load}.txt]
+            lappend bw_load [bw_3db_hz $path $rows]
+            lappend peaking_all [peaking_db $rows]
+        }
+        set bw_load [lsort -real $bw_load]
+        set ratio [expr {[lindex $bw_load end] / [lindex $bw_load 0]}]
+        set ratio_worst [expr {max($ratio_worst, $ratio)}]
+        lappend bw_all {*}$bw_load
+    }
+    set z0_high [lindex [dict get $vectors 0 open] 1]
+    set z0_low [lindex [dict get $vectors 9 open] 1]
+    return [dict create \
+        tz_high_dbohm [expr {20.0 * log10($z0_high)}] \
+        tz_low_dbohm [expr {20.0 * log10($z0_low)}] \
+        bw_min_ghz [expr {[lindex [lsort -real $bw_all] 0] / 1e9}] \
+        bw_ratio $ratio_worst \
+        peaking_max_db [lindex [lsort -real $peaking_all] end]]
+}
+
+# The noise bench's figure: worst input-referred density at 500 MHz, pA/rtHz.
+proc ::measure::noise_figures {dir} {
+    variable settings
+    variable f_noise_hz
+    set names {}
+    foreach k $settings {
+        lappend names noise_s${k}.txt
+    }
+    require_files $dir $names
+    set densities {}
+    foreach k $settings {
+        set path [file join $dir noise_s${k}.txt]
+        lappend densities [interp_loglog $path [read_vector $path] $f_noise_hz]
+    }
+    set worst [lindex [lsort -real $densities] end]
+    return [dict create in_500meg_max_parthz [expr {$worst * 1e12}]]
+}
+
+# `name = value` lines, one a figure.
+proc ::measure::format_figures {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    return [join $lines \n]
+}
+
+# Which folder holds the vectors: the argument, else SIGNOFF_DIR, else here.
+proc ::measure::vector_dir {args_left} {
+    global env
+    if {[llength $args_left] == 1} {
+        set dir [lindex $args_left 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set dir $env(SIGNOFF_DIR)
+    } else {
+        set dir [pwd]
+    }
+    if {![file isdirectory $dir]} {
+        error "$dir: no such folder"
+    }
+    return $dir
+}
+
+# Command line: returns the exit code; figures go to stdout only on success.
+proc ::measure::main {argv} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh measure.tcl BENCH \[DIR\]   (BENCH: ac | noise)"
+        return 2
+    }
+    set bench [lindex $argv 0]
+    if {[catch {
+        set dir [vector_dir [lrange $argv 1 end]]
+        switch -exact -- $bench {
+            ac {set figures [ac_figures $dir]}
+            noise {set figures [noise_figures $dir]}
+            default {error "unknown bench '$bench' (ac | noise)"}
+        }
+    } message]} {
+        puts stderr "measure.tcl: $bench: $message"
+        return 1
+    }
+    puts [format_figures $figures]
+    return 0
+}
+
+# Run only as a script; a test that sources this file gets the procs alone.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::measure::main $::argv]
+}

@@ -1,0 +1,23 @@
+* noise.ctl: the noise bench's control script (included by xschem/tb/noise.sch).
+* For each of the ten gain settings it finds V_C with setting_search.ctl, runs
+* .noise with the output at OUT and the input at Iin, and writes the
+* input-referred current density (A/rtHz) as noise_s<k>.txt; measure.tcl
+* noise prints the worst setting's density at 500 MHz.
+.control
+op
+let ss_vdd = v(vdd)
+set ss_vdd_v = "$&ss_vdd"
+set setting = 0
+while $setting < 10
+  let target = 62.5 - $setting
+  set target_dbohm = "$&target"
+.include setting_search.ctl
+  echo "setting {$setting}: target $target_dbohm dBOhm at V_C $vc_found_v V"
+  noise v(out) Iin dec 20 1meg 5g
+* .noise leaves the integrated plot current: the spectrum is the one before it.
+  setplot previous
+  wrdata noise_s{$setting}.txt inoise_spectrum
+  let next = $setting + 1
+  set setting = "$&next"
+end
+.endc

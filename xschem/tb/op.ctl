@@ -1,0 +1,39 @@
+* op.ctl: the op bench's control script (included by xschem/tb/op.sch).
+* Supply power and DC levels at the high-gain and the low-gain setting. V_GS
+* of M_GF and M_LF comes from net voltages (V_C less the source net, IN for
+* M_GF and N1 for M_LF): devices are renumbered after extraction, so no
+* device probes (design review R7).
+.control
+op
+let ss_vdd = v(vdd)
+set ss_vdd_v = "$&ss_vdd"
+let target = 62.5
+set target_dbohm = "$&target"
+.include setting_search.ctl
+op
+let power_high_mw = -i(vdd) * v(vdd) * 1000
+let vgs_mgf_high = v(vc) - v(in)
+let vgs_mlf_high = v(vc) - v(x1.n1)
+set power_high_mw = "$&power_high_mw"
+echo "vgs_mgf_high_v = $&vgs_mgf_high"
+echo "vgs_mlf_high_v = $&vgs_mlf_high"
+let target = 53.5
+set target_dbohm = "$&target"
+.include setting_search.ctl
+op
+let power_low_mw = -i(vdd) * v(vdd) * 1000
+let vgs_mgf_low = v(vc) - v(in)
+let vgs_mlf_low = v(vc) - v(x1.n1)
+echo "vgs_mgf_low_v = $&vgs_mgf_low"
+echo "vgs_mlf_low_v = $&vgs_mlf_low"
+echo "v_in_v = $&v(in)"
+echo "v_n1_v = $&v(x1.n1)"
+echo "v_n2_v = $&v(x1.n2)"
+echo "v_out_v = $&v(out)"
+* the greater of the two settings' supply power
+if power_low_mw > $power_high_mw
+  echo "power_mw = $&power_low_mw"
+else
+  echo "power_mw = $power_high_mw"
+end
+.endc
