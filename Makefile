@@ -41,10 +41,13 @@ build/gds/tia.gds: $(LAYOUT_TCL) $(SIZES) layout/finish_gds.py
 # ---- tt figure report ------------------------------------------------------
 report: build/report/tt.txt
 
-build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds benches signoff/tia.toml
+build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds $(BENCHES:%=build/benches/%.spice) signoff/tia.toml woosize/lib/measure.tcl
 	mkdir -p build/report
-	sh tools/tt_report.sh > build/report/tt.txt.new && mv build/report/tt.txt.new build/report/tt.txt
-	cat build/report/tt.txt
+	{ echo "# tt figures of the ac, noise and op benches on the extracted layout"; \
+	  echo "# made by: signoff sim signoff/tia.toml BENCH --corner tt --samples 0"; \
+	  for b in $(BENCHES); do signoff sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done; } > $@.new
+	mv $@.new $@
+	cat $@
 
 # ---- tests and sign-off ----------------------------------------------------
 test:

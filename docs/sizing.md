@@ -1,0 +1,126 @@
+# Hand sizes of the adaptive TIA
+
+design/tia.sizes.tcl is written by hand until `woosize size` exists (order
+of work, step 4). This page gives the project's reading of the letter's
+Fig. 1, the small-signal derivation behind equation (1), each sizing choice
+with its reason, and a hand calculation of Z_T, w0 and Q at tt.
+
+## The reading of Fig. 1
+
+"Constant-bandwidth adaptive transimpedance amplifier", section
+"Transimpedance amplifier", describes three inverter stages with diode loads
+on the first and third, local feedback M_LF around the second and global
+feedback M_GF from the output to the input, but the figure itself is not in
+the project's copy of the letter. The project reads it so that equation (1)
+comes out, term by term:
+
+| letter | project | role |
+|---|---|---|
+| M1 | inv1 (and inv3, the same size) | amplifying inverters of stages 1 and 3: g_m |
+| M2 | load1 | diode-connected inverter on N1: r_o = 1/g_m2 |
+| M3 | inv2 and load3 (the same size) | stage 2 inverter, inside R_LF; stage 3 diode load: g_m' |
+| M_LF | mlf, with R_L0 | N2 to N1, gate on V_C |
+| M_GF | mgf, with R_G0 | OUT to IN, gate on V_C |
+
+Every "inverter" is one NMOS and one PMOS with gates and drains joined. The
+letter's rule W3 = W1 + W2 is kept as inv2 (and load3) having as many
+fingers as inv1 and load1 together: 12 = 8 + 4.
+
+**Derivation.** Let stage 1 drive N1 with the current -g_m v_in into the
+conductance G_1 = 1/r_o (load1, plus the output conductances), let stage 2
+(transconductance g_m', output conductance G_o2) sit inside R_LF between N1
+and N2, and let stage 3 drive OUT with g_m into its diode load g_m' and C_O.
+The node equations at N2 and N1 give
+
+    v_N2 / v_N1 = -a,     a = (g_m' R_LF - 1) / (1 + G_o2 R_LF)
+    v_N1 = -g_m v_in / (G_1 + (1 + a) / R_LF)
+
+so that
+
+    A(s) = -g_m^2 a / ((G_1 + (1 + a)/R_LF) (g_m' + s C_O)).
+
+Where the diode load holds N1 firmly (G_1 >> (1 + a)/R_LF) and G_o2 R_LF is
+small, this is the letter's equation (1),
+A(s) = -g_m^2 r_o (g_m' R_LF - 1) / (g_m' + s C_O). Where R_LF dominates N1
+instead, A(0) tends to g_m^2 R_LF / g_m': either way the loop gain scales
+with R_LF, so with R_LF / R_GF held the closed loop
+
+    T_R(s) = R_GF A / (1 + A + s R_GF C_PD (1 + s C_O / g_m') + s C_O/g_m')
+
+keeps w0 = sqrt((1 + A0) / (R_GF C_PD tau)) and
+Q = sqrt((1 + A0) R_GF C_PD tau) / (R_GF C_PD + tau), tau = C_O / g_m',
+as long as A0 >> 1. The hand sizes sit between the two limits (below), with
+A0 about 4 at the high-gain setting: the "1 +" in 1 + A0 is why the
+bandwidth still rises a little as the gain falls. The predict bench (order
+of work, step 4) is what will prove or correct this reading against an
+independent .ac run.
+
+## Choices and reasons
+
+- **One finger width for every inverter device** (nmos 2 um, pmos 4 um),
+  widths set by finger count. Self-biased inverters of one length but other
+  finger widths do not share V_M: at tt, 1.2 V, L = 0.25 um, single-finger
+  inverters of 4, 8 and 12 um NMOS width settled at 0.536, 0.522 and
+  0.474 V, while 2, 4 and 6 fingers of 2 um all settled at 0.544 V (an
+  exploration run of a self-biased inverter, not committed). With one finger
+  width, IN, N1, N2 and OUT sit at one V_M whatever the finger counts; the op
+  bench prints the four levels.
+- **Inverter length 0.25 um.** shared/research/inverter_spread.sh: the
+  self-biased current falls 8.7 times from tt to ss, 1.08 V, -40 C at
+  L = 0.13 um (the pocket implants raise V_t at minimum length), 3.7 times
+  at 0.25 um and 2.7 times at 0.5 um; and at ss, 1.08 V, -40 C a 10 um
+  inverter draws 22 uA at 0.13 um but 47 uA at 0.25 um. 0.25 um is the
+  shortest length that does not starve the slow-cold corner, with four
+  times less gate area than 0.5 um.
+- **Finger counts 8 / 4 / 12 / 8 / 12** (inv1, load1, inv2, inv3, load3):
+  stage 1 gain g_m r_o = 2 from the 8:4 ratio; 2.1 mA at tt, 1.2 V. The
+  supply power at 1.32 V is the stretch row power (6 mW); the op bench
+  prints it at every corner.
+- **M_GF and M_LF: L = 0.5 um, 5 um fingers.**
+  shared/research/ron_headroom.sh: with the gate at VDD - 0.1 V at ss,
+  1.08 V, -40 C, a 10 um device has 205 kOhm at L = 0.13 um in one finger
+  and 725 kOhm in four, but 3.3 kOhm at L = 0.5 um; long devices with wide
+  fingers are the only ones that still conduct at the slow-cold corner.
+  M_GF has 15 fingers (75 um), M_LF 12 (60 um): W_GF / W_LF = 1.25.
+- **R_G0 and R_L0 from one rppd unit** (w 1 um, l 1.665 um, b 0: 70 Ohm of
+  heads plus 430 Ohm of body, about 500 Ohm by the kit's rppd formula), 4 in
+  series for R_G0 (about 2.0 kOhm) and 5 for R_L0: R_L0 / R_G0 = 1.25 =
+  R_on,LF / R_on,GF, contact heads included, so R_LF / R_GF holds at every
+  V_C. R_G0 sets the high-gain end with both NMOS off: 2.0 kOhm leaves room
+  above the 62.5 dBOhm target (1334 Ohm) for a loop gain of about 2 at
+  ss, 1.08 V, -40 C.
+- **R_LF / R_GF = 1.25** sets Q. In uncommitted exploration runs of the ac
+  bench on a SPICE copy of this circuit, a ratio of 1.5 gave more
+  bandwidth at ss, 1.08 V, -40 C but peaking above 2 dB at tt, and a
+  ratio of 1.0 less peaking but less bandwidth; 1.25 is the hand choice.
+  The figures that stand are those of the sign-off run (below).
+
+## A hand calculation at tt
+
+docs/runs/unit_inverter_tt.sp measures one finger pair (nmos 2 um, pmos
+4 um, L = 0.25 um) at V_M at tt, 27 C, 1.2 V (`sh docs/runs/run.sh
+docs/runs/unit_inverter_tt.sp`): g = g_mn + g_mp = 0.727 mS, g_ds = 28.9 uS,
+47.0 uA, a gate-node capacitance of 15.1 fF (of which 6.3 fF gate to
+drain) and a drain-node capacitance of 5.1 fF. docs/runs/hand_tt.tcl
+(`tclsh docs/runs/hand_tt.tcl`) puts them into the equations above with
+the finger counts, the 0.5 pF photodiode and the bench's 100 fF load:
+
+| quantity | hand |
+|---|---|
+| g_m = 8 g, g_m' = 12 g | 5.8 mS, 8.7 mS |
+| R_GF, R_LF for 62.5 dBOhm | 1667 Ohm, 2084 Ohm |
+| stage 2 gain a | 10.0 |
+| loop gain A0 | 4.0 |
+| C_PD (photodiode + inv1 gates), C_O (inv3 drains, load3, load) | 621 fF, 233 fF |
+| tau = C_O / g_m'' (load3 and the R_GF load on OUT) | 23.5 ps |
+| f0, Q | 2.28 GHz, 0.33 |
+| -3 dB bandwidth of that second-order response | 0.84 GHz |
+
+The same setting simulated: see "Where the hand sizes stand". The hand
+figure leaves out the poles at N1 and N2, which add phase inside the loop:
+it is expected to read Q low and the bandwidth low, and the comparison
+below says by how much.
+
+## Where the hand sizes stand
+
+Filled from the sign-off run (see below).
