@@ -43,9 +43,7 @@ report: build/report/tt.txt
 
 build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds $(BENCHES:%=build/benches/%.spice) signoff/tia.toml woosize/lib/measure.tcl
 	mkdir -p build/report
-	{ echo "# tt figures of the ac, noise and op benches on the extracted layout"; \
-	  echo "# made by: signoff sim signoff/tia.toml BENCH --corner tt --samples 0"; \
-	  for b in $(BENCHES); do signoff sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done; } > $@.new
+	sh tools/tt_report.sh $(BENCHES) > $@.new || { cat $@.new; rm -f $@.new; exit 1; }
 	mv $@.new $@
 	cat $@
 
