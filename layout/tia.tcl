@@ -48,7 +48,6 @@ proc tia::draw {sizes} {
         lassign $t net xt yt
         lappend fixed [list $net [expr {$xr + $xt}] [expr {$yr + $yt}] have_via2]
     }
-    set ymid_row [expr {$yinv + [dict get $st(inv1) y_mid]}]
     lappend fixed [list IN [expr {$xs(inv1) + [dict get $st(inv1) pad_x]}] \
         [expr {$yinv + [dict get $st(inv1) pad_via2_y]}] need_via2]
     set pieces {}

@@ -10,7 +10,8 @@ table=build/signoff/tia/spec/table.md
 [ $# -eq 1 ] || { echo "usage: sh tools/datasheet.sh RUN" >&2; exit 2; }
 [ -s "$table" ] || { echo "datasheet: $table is missing or empty; run signoff run signoff/tia.toml first" >&2; exit 1; }
 grep -q '^| Row | Limit | Worst' "$table" || { echo "datasheet: $table has no header row" >&2; exit 1; }
-rows=$(grep -c '^| [^-R]' "$table" || true)
+# rows: the lines after the header and its separator line
+rows=$(tail -n +3 "$table" | grep -c '^|' || true)
 [ "$rows" -gt 0 ] || { echo "datasheet: $table holds no row" >&2; exit 1; }
 cat <<HEAD
 # Datasheet: adaptive TIA on IHP SG13G2

@@ -25,5 +25,5 @@ the part that will. Pending rows are those of signoff/pending.
 | id | case, in short | status and answer |
 |---|---|---|
 | S1 | the V_C generator can meet servo_error while the receiver misses both gain rows: R_G0 and the replica's rppd reference move together, and the generator does not see the TIA's finite loop gain | not built yet (pending vcgen:*). Rule for the generator when it is built: the system bench takes V_C from the generator's schematic and holds the TIA's own rows (tz_high_gain, tz_low_gain, bw_every_setting, bw_ratio, peaking) on it at every corner, as binding rows of the project's configuration; servo_error alone is not the proof |
-| S2 | nothing loads OUT, which is inside the global loop | fixed: every bench loads OUT with Cl = 100 fF (`.param cl_load`, the planned 50-Ohm buffer's input and wiring), and the ac bench runs every setting both with OUT open and with Cl; bw_min_ghz, bw_ratio and peaking_max_db are the worse of the two (woosize/lib/measure.tcl, tests/measure.test). The case held: on the extracted layout at tt, high-gain setting (`signoff sim signoff/tia.toml ac --corner tt`, 2026-12-22), peaking is 1.89 dB with OUT open and 2.29 dB with Cl, and at ff_1v32_m40 (signoff run of 2026-12-22) 3.42 dB and 3.98 dB; the bandwidth moves by under 1 %. The datasheet states Cl = 100 fF as the greatest load on OUT |
+| S2 | nothing loads OUT, which is inside the global loop | fixed: every bench loads OUT with Cl = 100 fF (`.param cl_load`, the planned 50-Ohm buffer's input and wiring), and the ac bench runs every setting both with OUT open and with Cl; bw_min_ghz, bw_ratio and peaking_max_db are the worse of the two (woosize/lib/measure.tcl, tests/measure.test). The case held: in the signoff run of 2026-12-22 on the extracted layout, high-gain setting, read by docs/runs/per_setting.tcl, peaking is 1.89 dB with OUT open and 2.29 dB with Cl at tt, and 3.42 dB and 3.98 dB at ff_1v32_m40; the bandwidth moves by under 1 %. The datasheet states Cl = 100 fF as the greatest load on OUT |
 | S3 | the op-amp's offset adds to the replica's V_DS, and servo_error has no mismatch row | not built yet (pending vcgen:*). Rule for the generator when it is built: a project row servo_error under 30 fixed-seed mismatch samples at the slow-cold corner as well as tt, with the same 5 % limit, and an offset budget (or offset cancellation) chosen against the replica's V_DS |

@@ -131,16 +131,15 @@ the rows that are not met.
 
 | row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|---|
-| tz_high_gain, dBOhm | >= 62 | 62.50 | 62.51 | | | 62.50 | | |
-| tz_low_gain, dBOhm | <= 54 | 53.50 | 53.51 | | | | | |
-| bw_every_setting, GHz | >= 0.8 | 1.06 | **0.61** | **0.72** | 1.52 | | | |
+| tz_high_gain, dBOhm | >= 62 | 62.50 | 62.51 | 62.50 | 62.50 | 62.50 | 62.50 | 62.50 |
+| tz_low_gain, dBOhm | <= 54 | 53.50 | 53.51 | 53.50 | 53.49 | 53.50 | 53.51 | 53.51 |
+| bw_every_setting, GHz | >= 0.8 | 1.06 | **0.61** | **0.69** | 1.52 | 1.21 | 1.06 | 1.07 |
 | bw_ratio | <= 1.25 | **1.268** | 1.154 | 1.172 | **1.355** | **1.328** | **1.267** | **1.269** |
 | peaking, dB | <= 2 | **2.29** | 0.69 | 0.79 | **4.27** | **2.32** | **2.34** | **2.26** |
 | noise_500m, pA/rtHz | <= 12 | 9.96 | **12.90** | **15.41** | 7.35 | 10.61 | 9.97 | 9.92 |
 | power at 1.32 V (stretch), mW | <= 6 | 4.13 | 2.59 | 3.36 | 5.60 | **6.08** | 4.12 | 4.16 |
 
-Bold is outside the limit; an empty cell is one not copied here (it is in
-the run's values.csv and inside the limit). The tz rows hold everywhere,
+Bold is outside the limit. The tz rows hold everywhere,
 because every bench servos V_C to the target gain. Under the 30-sample
 mismatch Monte Carlo at tt, bw_ratio reaches 1.290 and peaking 2.53 dB.
 
@@ -148,17 +147,20 @@ The extracted layout is worse than the schematic: the same run of the
 schematic netlist (`signoff sim signoff/tia.toml ac --schematic` at tt and at
 ff_1v32_m40, 2026-12-22)
 gave peaking 1.71 dB at tt and 2.98 dB at ff_1v32_m40. The extraction puts
-110 fF of wiring on the nets, largest between OUT and VDD (11 fF), N1 and
-N2 (11 fF) and IN and OUT (11 fF), which slows the poles at N1, N2 and
-OUT inside the loop.
+110.5 fF of wiring on the nets (the pex check of the same signoff run).
+The likely cause is the part of it at N1, N2 and OUT, inside the loop; no
+run has split the wiring capacitance by net yet, so this is a reading, not
+a measurement.
 
 The corners pull apart in opposite senses. The slow-cold and slow-hot
 corners are too slow and too noisy: the inverters have too little g_m at
 1.08 V, so the bandwidth falls under 0.8 GHz and the input noise rises.
 The fast corners peak: the same loop with more g_m moves its poles out
-unevenly, and the peaking rises to 4.3 dB at ff_1v32_m40. At tt the
-high-gain setting's bandwidth and peaking come from the runs of
-`signoff sim signoff/tia.toml ac --corner tt` (build/report/tt.txt):
+unevenly, and the peaking rises to 4.3 dB at ff_1v32_m40. The
+bandwidth and peaking of single settings below were read from the vectors
+of the same signoff run at tt (build/signoff/tia/spec/ac/tt) by
+docs/runs/per_setting.tcl (the functions of
+woosize/lib/measure.tcl, one setting at a time):
 
 | setting | OUT open | OUT with Cl = 100 fF |
 |---|---|---|
@@ -169,7 +171,7 @@ Against the hand calculation above (high gain, tt, with the 100 fF load),
 the bandwidth is 0.84 GHz by hand and 1.06 GHz simulated, 26 % apart. The
 shape is further off: the hand second-order response has Q = 0.33 and no
 peaking, and the simulated response peaks by 2.29 dB, which a second-order
-response gives at Q of about 1.2. The hand model has one pole at IN and
+response gives at Q of about 1.2 (from M_p = Q / sqrt(1 - 1/(4 Q^2)), worked by hand). The hand model has one pole at IN and
 one at OUT; the simulated loop also has the poles at N1 and N2, and a loop
 gain of 4 with three or four poles of similar size peaks. The hand
 equations are good for the gain (the servo finds V_C within the range
