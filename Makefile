@@ -1,7 +1,4 @@
-# woosize: the adaptive TIA on IHP SG13G2, from design/tia.sizes.tcl to
-# schematic netlist, Magic layout and a tt figure report.
-# `make` builds all three; `make test` runs the tcltest suite;
-# `make signoff` runs the project's sign-off (the `signoff` command).
+# woosize and the adaptive TIA on IHP SG13G2
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
@@ -14,8 +11,21 @@ SIZES    := design/tia.sizes.tcl
 BENCHES  := ac noise op
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
-.PHONY: all netlist benches layout report test signoff clean
+.PHONY: all tables plots netlist benches layout report test signoff clean
 all: netlist layout report
+
+# ---- device tables (woosize characterise) ----------------------------------
+# TABLE_JOBS sets the number of parallel ngspice runs (default: every core).
+TABLE_DIR ?= build/tables
+TABLE_SOURCES := char/grid.tcl char/mos.sp \
+	woosize/lib/spice.tcl woosize/lib/tables.tcl woosize/lib/characterise.tcl
+tables: $(TABLE_DIR)/index.txt
+
+$(TABLE_DIR)/index.txt: $(TABLE_SOURCES)
+	$(TCLSH) woosize/woosize.tcl characterise --grid char/grid.tcl --out $(TABLE_DIR) $(if $(TABLE_JOBS),-j $(TABLE_JOBS))
+
+plots: $(TABLE_DIR)/index.txt tools/plots.sh
+	sh tools/plots.sh $(TABLE_DIR) build/plots
 
 # ---- schematic netlists (xschem) ------------------------------------------
 # xschem's exit code is no verdict (design review R1): the rule checks the
@@ -48,8 +58,8 @@ build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds $(BENCHES:%=build
 	cat $@
 
 # ---- tests and sign-off ----------------------------------------------------
-test:
-	$(TCLSH) tests/all.tcl
+test: $(TABLE_DIR)/index.txt
+	WOOSIZE_TABLES=$(TABLE_DIR) $(TCLSH) tests/all.tcl
 
 signoff: netlist layout
 	signoff run signoff/tia.toml

@@ -1,10 +1,10 @@
 #!/bin/sh
-# Writes docs/datasheet.md, the TIA's datasheet: its conditions, written
-# here, and the specification table of a signoff run (build/signoff/tia/
-# spec/table.md, which `signoff run signoff/tia.toml` leaves). Fails, and
-# writes nothing, when the table is missing or holds no row.
-#   usage: sh tools/datasheet.sh "RUN" > docs/datasheet.md.new && mv ...
+# The TIA's datasheet from the specification table of a signoff run
+#   usage: sh tools/datasheet.sh "RUN" > doc/datasheet.md.new && mv ...
 #   (RUN names the run, e.g. "signoff run of 2026-12-22")
+# The table is the one `signoff run signoff/tia.toml` leaves in
+# build/signoff/tia/spec/table.md. A missing table, or one without rows,
+# fails and nothing is written.
 set -eu
 table=build/signoff/tia/spec/table.md
 [ $# -eq 1 ] || { echo "usage: sh tools/datasheet.sh RUN" >&2; exit 2; }

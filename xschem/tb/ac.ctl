@@ -1,10 +1,7 @@
-* ac.ctl: the ac bench's control script (included by xschem/tb/ac.sch).
-* For each of the ten gain settings (62.5 down to 53.5 dBOhm) it finds V_C
-* with setting_search.ctl, then sweeps Z_T from 1 MHz to 20 GHz with OUT open
-* and with the bench's load capacitor Cl, and writes |Z_T| with wrdata as
-* ac_s<k>_open.txt and ac_s<k>_cl.txt; woosize/lib/measure.tcl ac prints the
-* figures from those files. Here it prints vc_high_v and vc_low_v.
+* ac bench, the control script of xschem/tb/ac.sch
 .control
+* ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+set num_threads=1
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"
@@ -22,6 +19,7 @@ while $setting < 10
   if $setting = 9
     echo "vc_low_v = $vc_found_v"
   end
+* |Z_T| with OUT open, then with Cl
   alter Cl capacitance = 0
   ac dec 50 1meg 20g
   let zt_ohm = mag(v(out))

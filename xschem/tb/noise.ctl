@@ -1,9 +1,7 @@
-* noise.ctl: the noise bench's control script (included by xschem/tb/noise.sch).
-* For each of the ten gain settings it finds V_C with setting_search.ctl, runs
-* .noise with the output at OUT and the input at Iin, and writes the
-* input-referred current density (A/rtHz) as noise_s<k>.txt; measure.tcl
-* noise prints the worst setting's density at 500 MHz.
+* noise bench, the control script of xschem/tb/noise.sch
 .control
+* ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+set num_threads=1
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"

@@ -1,9 +1,9 @@
-* op.ctl: the op bench's control script (included by xschem/tb/op.sch).
-* Supply power and DC levels at the high-gain and the low-gain setting. V_GS
-* of M_GF and M_LF comes from net voltages (V_C less the source net, IN for
-* M_GF and N1 for M_LF): devices are renumbered after extraction, so no
-* device probes (design review R7).
+* op bench, the control script of xschem/tb/op.sch
+* V_GS of M_GF and M_LF is taken from net voltages, because extraction
+* renumbers the devices and a device probe would void the run.
 .control
+* ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+set num_threads=1
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"

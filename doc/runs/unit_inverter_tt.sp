@@ -1,6 +1,6 @@
 * unit_inverter_tt.sp: one-finger inverter unit (nmos 2 um, pmos 4 um, L = 0.25 um)
 * held at V_M, tt, 27 C, 1.2 V: gm and gds from 1 mV steps, capacitances from
-* the imaginary part of the admittances at 100 MHz. Run: docs/runs/run.sh unit_inverter_tt.sp
+* the imaginary part of the admittances at 100 MHz. Run: doc/runs/run.sh unit_inverter_tt.sp
 .lib cornerMOSlv.lib mos_tt
 .param vm=0.544192
 Vdd vdd 0 1.2
@@ -9,6 +9,7 @@ Vout d 0 {vm} ac 0
 XMn d g 0 0 sg13_lv_nmos w=2u l=0.25u ng=1
 XMp d g vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1
 .control
+set num_threads=1
 op
 let i0 = i(vout)
 set i0_a = "$&i0"

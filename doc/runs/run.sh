@@ -1,6 +1,6 @@
 #!/bin/sh
-# Runs one deck of docs/runs in a fresh folder with the kit's .spiceinit,
-# one thread, and prints its `name = value` lines. Usage: sh docs/runs/run.sh DECK
+# Runs one deck of doc/runs in a fresh folder with the kit's .spiceinit,
+# one thread, and prints its `name = value` lines. Usage: sh doc/runs/run.sh DECK
 set -eu
 deck=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1

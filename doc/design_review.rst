@@ -1,0 +1,254 @@
+Review table
+============
+
+This table holds each finding of the design reviews of the plan, with its
+fix (or the reason for none) and the test or run that answers it. A row
+whose answer is not built yet names the part that will answer it and the
+row of ``signoff/pending`` that covers it until then.
+
+Severity is judged from the failing case: high when it voids a sign-off
+verdict or a binding row, medium when it costs a figure or a budget, and
+low when it is a gap in documentation or reporting.
+
+The design review of the plan
+-----------------------------
+
+Findings R1-R10 come from the design review of the plan, held before any
+work was filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - xschem writes the top cell as a comment without ``top_is_subckt``,
+       writes "IS MISSING" without the kit's xschemrc and still exits 0,
+       and can exit 1 with no netlist under an empty HOME.
+     - high
+     - ``xschem/netlist.sh`` runs the command line given in the
+       architecture's section "Data flow", makes ``$HOME/.xschem``, and
+       fails on "IS MISSING", an empty netlist or a missing
+       ``.subckt tia IN OUT VC VDD VSS``.
+     - ``tests/netlist.test`` netlists a copy of the sources with an empty
+       HOME and finds the subcircuit. CI does the same on a clean clone.
+   * - R2
+     - Two sources of sizes let a patch reach one view only, and
+       [[rebuilt]] was named before anything builds the sizes.
+     - high
+     - ``design/tia.sizes.tcl`` is the one input of ``xschem/tia.sch``
+       (read at netlist time) and of ``layout/*.tcl``. The [[rebuilt]]
+       entry comes with ``woosize size``.
+     - ``tests/netlist.test`` changes a copy of the sizes file and sees the
+       netlist change. [[rebuilt]] is not built yet, it comes with
+       ``woosize size`` (pending ``woosize:sizing``).
+   * - R3
+     - 50 mV V_C steps miss the range's ends.
+     - high
+     - ``xschem/tb/setting_search.ctl`` makes 12 halvings counted in 1/4096
+       steps, so a target out of reach stops at the bound exactly.
+     - ``tests/search.test`` at VDD = 1.08, 1.20 and 1.32 V, with a target
+       out of reach and one just past reach at each end, and one just
+       inside reach.
+   * - R4
+     - With V_C over its whole range the feedback devices fall to 73-103
+       Ohm at the ff corners and miss the noise row.
+     - high
+     - Every bench servos each setting to its target gain
+       (``setting_search.ctl``), so R_GF stays near 470 Ohm at the
+       low-gain setting.
+     - In the signoff run of 2026-12-22 on the extracted layout the noise
+       row is met at both ff corners (7.35 pA/rtHz at ff_1v32_m40, 10.61 at
+       ff_1v32_125). It is missed at the slow corners (pending
+       ``tia:spec:noise_500m``).
+   * - R5
+     - The triode relation goes negative near V_t, and the headroom
+       figures did not name their run.
+     - medium
+     - The hand sizes cite ``shared/research/ron_headroom.sh`` by name
+       (Hand sizes of the adaptive TIA, section "Choices and reasons").
+       The triode relation, fitted only in a strong-inversion window, comes
+       with sizing.
+     - Not built yet. The triode relation and its tests at V_t come with
+       sizing (pending ``woosize:sizing``). The triode table it will be
+       fitted to is built by ``make tables``, and ``tests/device.test`` holds
+       it against a separate .op deck and checks that R_on halves when
+       V_GS - V_t doubles.
+   * - R6
+     - A fault's ``fails`` names one item, and a peaking entry for
+       mlf_fixed_gate is never caught.
+     - high
+     - mlf_fixed_gate fails ``spec:bw_ratio``, and w3_half names one
+       binding row from a run with W3 halved.
+     - Not built yet. Both faults come with step 5 of the architecture's
+       order of work (pending ``woosize:fault:mlf_fixed_gate``,
+       ``woosize:fault:w3_half``).
+   * - R7
+     - ``@m`` probes void the op bench after extraction.
+     - high
+     - ``xschem/tb/op.ctl`` takes V_GS of M_GF and M_LF from net voltages
+       (V_C less IN, V_C less N1), and N1, N2 are labelled in the top cell.
+     - The op bench runs on the extracted netlist in every CI sign-off run.
+   * - R8
+     - The eye taken from a run with noise sources closes, and trnoise does
+       not repeat.
+     - medium
+     - The eye is to be taken from a noiseless run, and the jitter from a
+       second run with trrandom, which repeats with the seed.
+     - Not built yet. The prbs bench will answer it (pending
+       ``woosize:stretch:eye_opening``, ``woosize:stretch:jitter``,
+       ``woosize:noise_sources``).
+   * - R9
+     - A binding row rests on V_C reaching VDD - 0.1 V, which only rail_gap
+       measures.
+     - high
+     - The V_C generator's binding row servo_error, at every setting and
+       corner, holds the generator to the TIA's settings.
+     - Not built yet. The V_C generator and its servo_error row will answer
+       it (pending ``vcgen:*``).
+   * - R10
+     - Benches landed before the layout need pending rows that the locked
+       list lacks.
+     - medium
+     - Benches land together with the layout they judge.
+     - The ac, noise and op benches land in the same change as the layout
+       they judge.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Cases S1-S3 come from the second review of the plan (issue "Cases from a
+second review of the plan").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - The V_C generator can meet servo_error while the receiver misses
+       both gain rows, because R_G0 and the replica's rppd reference move
+       together and the generator does not see the TIA's finite loop gain.
+     - high
+     - Rule for the generator when it is built: the system bench takes V_C
+       from the generator's schematic and holds the TIA's own rows
+       (tz_high_gain, tz_low_gain, bw_every_setting, bw_ratio, peaking) on
+       it at every corner, as binding rows of the project's configuration.
+       servo_error alone is not the proof.
+     - Not built yet (pending ``vcgen:*``).
+   * - S2
+     - Nothing loads OUT, which is inside the global loop.
+     - high
+     - Every bench loads OUT with Cl = 100 fF (``.param cl_load``, the
+       planned 50-Ohm buffer's input and wiring), and the ac bench runs
+       every setting both with OUT open and with Cl. bw_min_ghz, bw_ratio
+       and peaking_max_db are the worse of the two
+       (``woosize/lib/measure.tcl``). The datasheet states Cl = 100 fF as
+       the greatest load on OUT.
+     - ``tests/measure.test``. The case held. In the signoff run of
+       2026-12-22 on the extracted layout, high-gain setting, read by
+       ``doc/runs/per_setting.tcl``, peaking is 1.89 dB with OUT open and
+       2.29 dB with Cl at tt, and 3.42 dB and 3.98 dB at ff_1v32_m40. The
+       bandwidth moves by under 1 %.
+   * - S3
+     - The op-amp's offset adds to the replica's V_DS, and servo_error has
+       no mismatch row.
+     - high
+     - Rule for the generator when it is built: a project row servo_error
+       under 30 fixed-seed mismatch samples at the slow-cold corner as well
+       as tt, with the same 5 % limit, and an offset budget (or offset
+       cancellation) chosen against the replica's V_DS.
+     - Not built yet (pending ``vcgen:*``).
+
+Review of the changes after the first sign-off
+----------------------------------------------
+
+Findings T1-T5 come from the section "Review of the changes after the first
+sign-off" of the design review of the plan. The plan was fixed for each of
+them, and none of the parts that will answer them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - Remedy 2 of the corner study asked for the feedback devices in
+       strong inversion across the settings. At ss, 1.08 V, -40 C their
+       V_GS is at most 0.98 - 0.54 = 0.44 V, about 40 mV of overdrive, and
+       9 dB of range needs 2.8 times the conductance, so a device narrow
+       enough to span a few hundred mV at tt misses tz_low_gain at
+       slow-cold.
+     - high
+     - Remedy 2 sizes for the low-gain setting at slow-cold with a stated
+       V_C margin. The isolbox bulk is tied to OUT, not IN, because its
+       50-90 fF would add 8-14 % to the noise-setting capacitance on IN.
+       Strong inversion at every corner would need a V_C rail above VDD,
+       which is the lead's decision.
+     - Not built yet. The corner study's report will give the V_C margin
+       per corner from the tables and the ac bench (pending
+       ``woosize:headroom_study``, ``woosize:sizing``). The tables' part
+       for today's M_GF stands in the device tables' document, section
+       "What the design takes from the tables": 32 mV of margin at
+       ss_1v08_m40 for 620 Ohm of M_GF alone.
+   * - T2
+     - A regulated core rail with 100 mV dropout at the slow corners takes
+       about 50 mV from each inverter's V_GS where the inverters already
+       sit near threshold. bw_every_setting falls from 0.61 to below
+       0.5 GHz, and the bcs crossing (tz_high_gain 62.12 dBOhm with V_C at
+       its bound) loses its last 0.12 dB.
+     - high
+     - At most 10 mV falls across the pass device at ss, 1.08 V, both
+       temperatures, at full core current, and the rail's loop is stable
+       with the pass device in triode.
+     - Not built yet. The corner study's rail bench will answer it at the
+       slow corners and at ff, 1.08 V, -40 C (pending
+       ``woosize:headroom_study``).
+   * - T3
+     - A rail inside the cell moves the TIA's V_M (about 0.50 V on a 1.0 V
+       core at ff_1v32_m40) away from a replica on VDD (about 0.66 V).
+       M_GF then gets about 150 mV more V_GS than the replica, every
+       setting falls to the low-gain end, and tz_high_gain fails by many
+       dB.
+     - high
+     - The replica runs from the same rail, so the rail becomes a port or
+       the regulator a block that feeds both. The system bench holds the
+       two V_M within 3 mV at every corner.
+     - Not built yet. The system bench of the V_C generator will answer it
+       (pending ``vcgen:*``).
+   * - T4
+     - A replica at 30 mV of V_DS with its source at V_M reads
+       x/(1 - exp(-x)) times the small-signal resistance in weak inversion
+       (x = V_DS/U_T), which is 1.92 at -40 C, 1.69 at 27 C and 1.50 at
+       125 C. Trimmed at 27 C, M_GF is 13 % high at 125 C, and tz_low_gain
+       reads 54.2 dBOhm while servo_error reads zero.
+     - high
+     - The replica is biased symmetrically, V_M +- V_DS/2 (about 4 % at
+       20 mV, -40 C), and the offset budget is set against that V_DS.
+     - Not built yet. The V_C generator's servo_error bench over
+       temperature will answer it (pending ``vcgen:*``).
+   * - T5
+     - The replica and M_GF sit in different cells. With 10 um x 0.13 um
+       devices sigma(Delta V_t) is about 5 mV, or 0.6-0.8 dB of gain, so a
+       quarter of the samples would cross the 0.5 dB between a setting and
+       its row. No planned row saw it, because servo_error's samples cover
+       the generator alone and the TIA's Monte Carlo uses the bench's
+       search.
+     - high
+     - The system bench runs the 30-sample Monte Carlo at tt and at
+       slow-cold with both gain rows binding, and the replica and M_GF are
+       sized for sigma(Delta V_t) <= 1 mV.
+     - Not built yet. The system bench's Monte Carlo rows will answer it
+       (pending ``vcgen:*``).

@@ -1,0 +1,334 @@
+# tables.test: woosize/lib/tables.tcl on the small tables of tests/cases/tables
+
+package require tcltest 2.5
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] woosize lib tables.tcl]
+set cases_dir [file join $here cases tables]
+set triode_case sg13_lv_nmos_tt_27c_l0.25_fw2.triode.csv
+set mos_case sg13_lv_nmos_tt_27c_l0.25_fw2.mos.csv
+
+# A fresh folder of this run's own; removed at the end of the file.
+proc make_temp_dir {tag} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $base woosize_tables_[pid]_[clock microseconds]_$tag]
+    file mkdir $dir
+    return $dir
+}
+
+# |a/b - 1| within 1e-9, else the two values.
+proc within {a b} {
+    if {abs($a / $b - 1.0) <= 1e-9} {
+        return ok
+    }
+    return "$a vs $b"
+}
+
+proc mean {a b} {
+    expr {($a + $b) / 2.0}
+}
+
+# One figure of the case tables (sg13_lv_nmos, tt, 27 C, finger width 2 um).
+proc figure {kind l_um point name} {
+    dict get [::tables::query $::cases_dir $kind sg13_lv_nmos tt 27 $l_um 2 $point] $name
+}
+
+# A copy of a case table, under its own name in a folder named tag, with the
+# text old replaced by new. The edit must hit exactly once, so that a case
+# that no longer matches cannot pass unchanged.
+proc damaged_copy {case tag old new} {
+    set chan [open [file join $::cases_dir $case] r]
+    set text [read $chan]
+    close $chan
+    set at [string first $old $text]
+    if {$at < 0 || [string last $old $text] != $at} {
+        return -code error "damaged_copy $tag: '$old' is not in $case exactly once"
+    }
+    set dir [file join $::temp_dir $tag]
+    file mkdir $dir
+    set path [file join $dir $case]
+    set chan [open $path w]
+    puts -nonewline $chan [string map [list $old $new] $text]
+    close $chan
+    return $path
+}
+
+set temp_dir [make_temp_dir scratch]
+
+# The case tables hold an nmos at L = 0.25 and 0.35 um. Triode: V_SB 0, 0.3,
+# 0.6 V by V_GS 0.4, 0.8, 1.2 V. Mos: V_SB 0, 0.4 V by V_DS 0.1, 0.6, 1.2 V
+# by the same V_GS. I_D/W rises with V_GS and V_DS and falls with V_SB and L.
+# Against it r_on falls with V_GS and rises with V_SB and L, gm/ID falls with
+# V_GS, g_ds falls with V_DS, V_T rises with V_SB and gm/gds rises with L.
+
+# ---- names and reading ------------------------------------------------------
+
+test tables-name-1 {file name of a mos table} {
+    ::tables::file_name mos sg13_lv_nmos tt 27 0.25 2
+} sg13_lv_nmos_tt_27c_l0.25_fw2.mos.csv
+
+test tables-name-2 {a temperature below 0 C is written with m} {
+    ::tables::file_name triode sg13_lv_pmos ss -40 0.35 5
+} sg13_lv_pmos_ss_m40c_l0.35_fw5.triode.csv
+
+test tables-lengths-1 {the lengths of the case folder, in order} {
+    ::tables::lengths $cases_dir triode sg13_lv_nmos tt 27 2
+} {0.25 0.35}
+
+test tables-read-1 {triode case: kind, grid and row count} {
+    set table [::tables::read_table [file join $cases_dir $triode_case]]
+    list [dict get $table kind] [dict get $table axis_values] [llength [dict get $table rows]]
+} {triode {vsb_v {0 0.3 0.6} vgs_v {0.4 0.8 1.2}} 9}
+
+test tables-read-2 {mos case: kind, grid and row count} {
+    set table [::tables::read_table [file join $cases_dir $mos_case]]
+    list [dict get $table kind] [dict get $table axis_values] [llength [dict get $table rows]]
+} {mos {vsb_v {0 0.4} vds_v {0.1 0.6 1.2} vgs_v {0.4 0.8 1.2}} 18}
+
+test tables-forget-1 {a table is read once until forget} {
+    set dir [file join $temp_dir forget]
+    file mkdir $dir
+    set path [file join $dir $triode_case]
+    file copy [file join $cases_dir $triode_case] $path
+    ::tables::read_table $path
+    set chan [open $path w]
+    puts $chan garbage
+    close $chan
+    set kind [dict get [::tables::read_table $path] kind]
+    ::tables::forget
+    catch {::tables::read_table $path} message
+    list $kind [string match "*: not a woosize table*" $message]
+} {triode 1}
+
+# ---- on a grid point --------------------------------------------------------
+
+test tables-grid-1 {triode at V_GS 0.8, V_SB 0.3, L 0.35 reads the row} {
+    set point {vgs_v 0.8 vsb_v 0.3}
+    list [within [figure triode 0.35 $point id_per_w_a_per_um] 0.000105] \
+        [within [figure triode 0.35 $point r_on_w_ohm_um] 3640]
+} {ok ok}
+
+test tables-grid-2 {mos at V_GS 1.2, V_DS 0.6, V_SB 0.4, L 0.35 reads the row} {
+    set point {vgs_v 1.2 vds_v 0.6 vsb_v 0.4}
+    list [within [figure mos 0.35 $point id_per_w_a_per_um] 0.000189] \
+        [within [figure mos 0.35 $point gds_per_w_s_per_um] 5.67e-05]
+} {ok ok}
+
+# ---- midway between grid points: the mean -----------------------------------
+
+test tables-mean-triode-vgs-1 {I_D rises, V_GS 1.0 of 0.8 and 1.2} {
+    within [figure triode 0.25 {vgs_v 1.0 vsb_v 0} id_per_w_a_per_um] [mean 0.0002 0.0005]
+} ok
+
+test tables-mean-triode-vgs-2 {r_on falls, V_GS 0.6 of 0.4 and 0.8} {
+    within [figure triode 0.25 {vgs_v 0.6 vsb_v 0} r_on_w_ohm_um] [mean 8000 2000]
+} ok
+
+test tables-mean-triode-vsb-1 {V_T rises, V_SB 0.45 of 0.3 and 0.6} {
+    within [figure triode 0.25 {vgs_v 0.8 vsb_v 0.45} vt_v] [mean 0.45 0.53]
+} ok
+
+test tables-mean-triode-vsb-2 {I_D falls, V_SB 0.15 of 0 and 0.3} {
+    within [figure triode 0.25 {vgs_v 0.8 vsb_v 0.15} id_per_w_a_per_um] [mean 0.0002 0.00015]
+} ok
+
+test tables-mean-triode-l-1 {r_on rises, L 0.3 of 0.25 and 0.35} {
+    within [figure triode 0.3 {vgs_v 0.8 vsb_v 0} r_on_w_ohm_um] [mean 2000 2800]
+} ok
+
+test tables-mean-triode-l-2 {I_D falls, L 0.3 of 0.25 and 0.35} {
+    within [figure triode 0.3 {vgs_v 0.8 vsb_v 0} id_per_w_a_per_um] [mean 0.0002 0.00014]
+} ok
+
+test tables-mean-mos-vgs-1 {I_D rises, V_GS 1.0 of 0.8 and 1.2} {
+    within [figure mos 0.25 {vgs_v 1.0 vds_v 1.2 vsb_v 0} id_per_w_a_per_um] [mean 0.0002 0.0005]
+} ok
+
+test tables-mean-mos-vgs-2 {gm/ID falls, V_GS 0.6 of 0.4 and 0.8} {
+    within [figure mos 0.25 {vgs_v 0.6 vds_v 1.2 vsb_v 0} gm_over_id_per_v] [mean 20 8]
+} ok
+
+test tables-mean-mos-vds-1 {I_D rises, V_DS 0.9 of 0.6 and 1.2} {
+    within [figure mos 0.25 {vgs_v 0.8 vds_v 0.9 vsb_v 0} id_per_w_a_per_um] [mean 0.00018 0.0002]
+} ok
+
+test tables-mean-mos-vds-2 {g_ds falls, V_DS 0.35 of 0.1 and 0.6} {
+    within [figure mos 0.25 {vgs_v 0.8 vds_v 0.35 vsb_v 0} gds_per_w_s_per_um] [mean 0.0004 0.000144]
+} ok
+
+test tables-mean-mos-vsb-1 {V_T rises, V_SB 0.2 of 0 and 0.4} {
+    within [figure mos 0.25 {vgs_v 0.8 vds_v 1.2 vsb_v 0.2} vt_v] [mean 0.35 0.48]
+} ok
+
+test tables-mean-mos-vsb-2 {I_D falls, V_SB 0.2 of 0 and 0.4} {
+    within [figure mos 0.25 {vgs_v 0.8 vds_v 1.2 vsb_v 0.2} id_per_w_a_per_um] [mean 0.0002 0.00012]
+} ok
+
+test tables-mean-mos-l-1 {gm/gds rises, L 0.3 of 0.25 and 0.35} {
+    within [figure mos 0.3 {vgs_v 0.8 vds_v 1.2 vsb_v 0} gm_over_gds] [mean 20 30]
+} ok
+
+test tables-mean-mos-l-2 {I_D falls, L 0.3 of 0.25 and 0.35} {
+    within [figure mos 0.3 {vgs_v 0.8 vds_v 1.2 vsb_v 0} id_per_w_a_per_um] [mean 0.0002 0.00014]
+} ok
+
+# ---- exactly at each end, and just past it ----------------------------------
+
+# kind, L, point, I_D/W there
+set ends {
+    triode 0.25 {vgs_v 0.4 vsb_v 0}            2e-05
+    triode 0.25 {vgs_v 1.2 vsb_v 0}            0.0005
+    triode 0.25 {vgs_v 0.8 vsb_v 0.6}          0.00011
+    triode 0.35 {vgs_v 0.8 vsb_v 0}            0.00014
+    mos    0.25 {vgs_v 0.4 vds_v 1.2 vsb_v 0}  2e-05
+    mos    0.25 {vgs_v 1.2 vds_v 1.2 vsb_v 0}  0.0005
+    mos    0.25 {vgs_v 0.8 vds_v 0.1 vsb_v 0}  0.0001
+    mos    0.25 {vgs_v 0.8 vds_v 1.2 vsb_v 0.4} 0.00012
+    mos    0.35 {vgs_v 0.8 vds_v 1.2 vsb_v 0}  0.00014
+}
+set n 0
+foreach {kind l_um point id} $ends {
+    test tables-end-[incr n] "$kind at L $l_um, $point, is read" {
+        within [figure $kind $l_um $point id_per_w_a_per_um] $id
+    } ok
+}
+
+# kind, L, point, message
+set past_ends {
+    triode 0.25  {vgs_v 0.399 vsb_v 0}  {*: vgs_v = 0.399 is outside the table's 0.4 to 1.2 (no extrapolation)}
+    triode 0.25  {vgs_v 1.201 vsb_v 0}  {*: vgs_v = 1.201 is outside the table's 0.4 to 1.2 (no extrapolation)}
+    triode 0.25  {vgs_v 0.8 vsb_v -0.001} {*: vsb_v = -0.001 is outside the table's 0 to 0.6 (no extrapolation)}
+    triode 0.25  {vgs_v 0.8 vsb_v 0.601} {*: vsb_v = 0.601 is outside the table's 0 to 0.6 (no extrapolation)}
+    triode 0.249 {vgs_v 0.8 vsb_v 0}    {*: L_um = 0.249 is outside the table's 0.25 to 0.35 (no extrapolation)}
+    triode 0.351 {vgs_v 0.8 vsb_v 0}    {*: L_um = 0.351 is outside the table's 0.25 to 0.35 (no extrapolation)}
+    mos 0.25  {vgs_v 0.399 vds_v 1.2 vsb_v 0}  {*: vgs_v = 0.399 is outside the table's 0.4 to 1.2 (no extrapolation)}
+    mos 0.25  {vgs_v 1.201 vds_v 1.2 vsb_v 0}  {*: vgs_v = 1.201 is outside the table's 0.4 to 1.2 (no extrapolation)}
+    mos 0.25  {vgs_v 0.8 vds_v 0.099 vsb_v 0}  {*: vds_v = 0.099 is outside the table's 0.1 to 1.2 (no extrapolation)}
+    mos 0.25  {vgs_v 0.8 vds_v 1.201 vsb_v 0}  {*: vds_v = 1.201 is outside the table's 0.1 to 1.2 (no extrapolation)}
+    mos 0.25  {vgs_v 0.8 vds_v 1.2 vsb_v -0.001} {*: vsb_v = -0.001 is outside the table's 0 to 0.4 (no extrapolation)}
+    mos 0.25  {vgs_v 0.8 vds_v 1.2 vsb_v 0.401} {*: vsb_v = 0.401 is outside the table's 0 to 0.4 (no extrapolation)}
+    mos 0.249 {vgs_v 0.8 vds_v 1.2 vsb_v 0}    {*: L_um = 0.249 is outside the table's 0.25 to 0.35 (no extrapolation)}
+    mos 0.351 {vgs_v 0.8 vds_v 1.2 vsb_v 0}    {*: L_um = 0.351 is outside the table's 0.25 to 0.35 (no extrapolation)}
+}
+set n 0
+foreach {kind l_um point pattern} $past_ends {
+    test tables-past-[incr n] "$kind at L $l_um, $point, fails" -body {
+        figure $kind $l_um $point id_per_w_a_per_um
+    } -returnCodes error -match glob -result $pattern
+}
+
+test tables-past-axis {a mos query without V_DS fails} -body {
+    figure mos 0.25 {vgs_v 0.8 vsb_v 0} id_per_w_a_per_um
+} -returnCodes error -match glob -result {*: the query gives no vds_v}
+
+# ---- no table ---------------------------------------------------------------
+
+test tables-missing-file {a table that is not there} -body {
+    ::tables::read_table [file join $temp_dir $triode_case]
+} -returnCodes error -match glob -result "*/$triode_case: missing table (run make tables)"
+
+test tables-missing-folder {a table folder that is not there} -body {
+    ::tables::query [file join $temp_dir no_such_folder] triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*/no_such_folder: no table folder (run make tables)}
+
+test tables-missing-all {a folder with no table at all} -body {
+    set dir [file join $temp_dir empty]
+    file mkdir $dir
+    ::tables::query $dir triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*/empty: no triode table of sg13_lv_nmos at tt, 27 C, finger width 2 um, and no triode table of sg13_lv_nmos at all}
+
+test tables-missing-temp-1 {no triode table at 85 C} -body {
+    ::tables::query $cases_dir triode sg13_lv_nmos tt 85 0.25 2 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*: no triode table of sg13_lv_nmos at tt, 85 C, finger width 2 um (2 other triode tables of sg13_lv_nmos are there)}
+
+test tables-missing-temp-2 {no mos table at -40 C} -body {
+    ::tables::query $cases_dir mos sg13_lv_nmos tt -40 0.25 2 {vgs_v 0.8 vds_v 1.2 vsb_v 0}
+} -returnCodes error -match glob -result {*: no mos table of sg13_lv_nmos at tt, -40 C, finger width 2 um (2 other mos tables of sg13_lv_nmos are there)}
+
+test tables-missing-width {no table of finger width 5 um} -body {
+    ::tables::query $cases_dir triode sg13_lv_nmos tt 27 0.25 5 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*: no triode table of sg13_lv_nmos at tt, 27 C, finger width 5 um (2 other triode tables of sg13_lv_nmos are there)}
+
+# ---- damaged copies ---------------------------------------------------------
+
+# name, case, text, its replacement, message
+set damages {
+    not_a_table      triode "# woosize table," "# some table,"
+        {*: not a woosize table (its first line is not '# woosize table, ...')}
+    garbled_header   triode "# fingers = 2" "# fingers 2"
+        {*:9: garbled header line '# fingers 2'}
+    other_kit        triode "# kit = ihp-sg13g2" "# kit = nokit"
+        {*: a table of kit 'nokit', not of ihp-sg13g2}
+    no_kit           triode "# kit = ihp-sg13g2\n" ""
+        {*: header has no 'kit'}
+    no_kind          triode "# kind = triode\n" ""
+        {*: header has no 'kind'}
+    no_temp          triode "# temp_c = 27\n" ""
+        {*: header has no 'temp_c'}
+    no_fingers       triode "# fingers = 2\n" ""
+        {*: header has no 'fingers'}
+    no_rows          triode "# rows = 9\n" ""
+        {*: header has no 'rows'}
+    rows_not_count   triode "# rows = 9" "# rows = nine"
+        {*: header rows 'nine' is not a count}
+    unknown_kind     triode "# kind = triode" "# kind = diode"
+        {*: unknown table kind 'diode'}
+    columns_swapped  triode "vgs_v,vsb_v," "vsb_v,vgs_v,"
+        {*:11: columns 'vsb_v,vgs_v,*', expected 'vgs_v,vsb_v,id_per_w_a_per_um,r_on_w_ohm_um,vt_v'}
+    columns_of_mos   mos "vgs_v,vds_v,vsb_v," "vgs_v,vsb_v,"
+        {*:11: columns 'vgs_v,vsb_v,id_per_w*', expected 'vgs_v,vds_v,vsb_v,id_per_w*'}
+    non_number       triode "0.8,0.3,0.00015,2600,0.45" "0.8,0.3,0.00015,2600x,0.45"
+        {*:16: not a finite number '2600x'}
+    nan              triode "0.4,0.3,1e-05,10000,0.45" "0.4,0.3,nan,10000,0.45"
+        {*:15: not a finite number 'nan'}
+    field_missing    triode "1.2,0.3,0.00042,1200,0.45" "1.2,0.3,0.00042,1200"
+        {*:17: 5 fields expected, got 4}
+    mos_field_extra  mos "1.2,0.1,0,0.00025,4," "1.2,0.1,0,0.00025,4,4,"
+        {*:14: 13 fields expected, got 14}
+    truncated_rows   triode "\n1.2,0.6,0.00036,1500,0.53" ""
+        {*: truncated table, 8 rows of the 9 its header names}
+    truncated_line   triode "1.2,0.6,0.00036,1500,0.53" "1.2,0.6,0.000"
+        {*:20: 5 fields expected, got 3}
+    no_rows_at_all   triode "\n0.4,0,2e-05,8000,0.35\n0.8,0,0.0002,2000,0.35\n1.2,0,0.0005,1000,0.35\n0.4,0.3,1e-05,10000,0.45\n0.8,0.3,0.00015,2600,0.45\n1.2,0.3,0.00042,1200,0.45\n0.4,0.6,4e-06,14000,0.53\n0.8,0.6,0.00011,3400,0.53\n1.2,0.6,0.00036,1500,0.53" ""
+        {*: truncated table, 0 rows of the 9 its header names}
+    rows_swapped     triode "0.4,0.3,1e-05,10000,0.45\n0.8,0.3,0.00015,2600,0.45" "0.8,0.3,0.00015,2600,0.45\n0.4,0.3,1e-05,10000,0.45"
+        {*: row 4 is out of the grid's order (vgs_v = 0.8, expected 0.4)}
+    mos_vsb_out      mos "0.4,0.1,0,1e-05," "0.4,0.1,0.4,1e-05,"
+        {*: row 1 is out of the grid's order (vsb_v = 0.4, expected 0)}
+    off_grid         triode "0.8,0.3,0.00015" "0.9,0.3,0.00015"
+        {*: the rows do not fill the grid (9 rows, 12 grid points)}
+    cut_after_header triode "\nvgs_v,vsb_v,id_per_w_a_per_um,r_on_w_ohm_um,vt_v\n0.4,0,2e-05,8000,0.35\n0.8,0,0.0002,2000,0.35\n1.2,0,0.0005,1000,0.35\n0.4,0.3,1e-05,10000,0.45\n0.8,0.3,0.00015,2600,0.45\n1.2,0.3,0.00042,1200,0.45\n0.4,0.6,4e-06,14000,0.53\n0.8,0.6,0.00011,3400,0.53\n1.2,0.6,0.00036,1500,0.53" ""
+        {*: truncated table, it ends after its header}
+}
+foreach {name kind old new pattern} $damages {
+    test tables-damage-$name "$kind table with damage $name fails" -body {
+        ::tables::read_table [damaged_copy [set ${kind}_case] $name $old $new]
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {name value} {word abc empty {} nan NaN} {
+    test tables-query-$name "a query whose V_GS is $name fails" -body {
+        ::tables::query $cases_dir triode sg13_lv_nmos tt 27 0.25 2 [list vgs_v $value vsb_v 0]
+    } -returnCodes error -match glob -result "*vgs_v = '$value' is not a number"
+}
+
+# ---- header against file name ------------------------------------------------
+
+# name, text, its replacement, message
+set disagreements {
+    corner  "# corner = tt"    "# corner = ff"    {*: header says corner = ff, its name says tt}
+    device  "# device = sg13_lv_nmos" "# device = sg13_lv_pmos" {*: header says device = sg13_lv_pmos, its name says sg13_lv_nmos}
+    temp    "# temp_c = 27"    "# temp_c = 85"    {*: header says temp_c = 85, its name says 27}
+    length  "# l_um = 0.25"    "# l_um = 0.35"    {*: header says l_um = 0.35, its name says 0.25}
+    width   "# finger_width_um = 2" "# finger_width_um = 5" {*: header says finger_width_um = 5, its name says 2}
+}
+foreach {name old new pattern} $disagreements {
+    test tables-header-$name "a header whose $name disagrees with its file name fails" -body {
+        set path [damaged_copy $triode_case header_$name $old $new]
+        ::tables::query [file dirname $path] triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
+    } -returnCodes error -match glob -result $pattern
+}
+
+file delete -force $temp_dir
+cleanupTests

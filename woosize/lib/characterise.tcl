@@ -1,0 +1,467 @@
+# `woosize characterise`: DC sweeps of the kit's thin-oxide devices into the
+# tables of tables.tcl. One ngspice deck runs for each device, corner,
+# temperature, length and finger width, in its own folder; every table is
+# written to a staging folder and moved into place only when every run is
+# good, so a failed run leaves the earlier tables as they were.
+
+package require Tcl 8.6
+
+namespace eval ::characterise {
+    variable known_kits {ihp-sg13g2}
+    variable grid_keys {kit template corners temps_c lengths_um devices fingers
+        vgs_range_v vds_v vsb_v triode_vds_v triode_vsb_range_v}
+    # the kit's devices and the corners of its cornerMOSlv.lib
+    variable known_devices {sg13_lv_nmos sg13_lv_pmos}
+    variable known_corners {tt ss ff sf fs}
+    variable min_length_um 0.13
+    variable min_finger_width_um 0.15
+    variable opvars {ids gm gds cgg cgsol cgdol cgd cdd cjd vth}
+    # of the second device, twice as wide in twice the fingers
+    variable capacitance_opvars {cgg cgsol cgdol cgd cdd cjd}
+    # of the third device, in an odd number of fingers
+    variable drain_opvars {cdd cgdol cjd}
+    variable triode_opvars {ids vth}
+    variable pi 3.14159265358979
+    variable command_script [file join [file dirname [file dirname [file normalize [info script]]]] woosize.tcl]
+}
+
+# ---- grid -------------------------------------------------------------------
+
+proc ::characterise::is_number_list {values} {
+    if {[llength $values] == 0} {
+        return 0
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Values of a {start stop step} range; the step must divide it exactly.
+proc ::characterise::range_values {range what} {
+    if {[llength $range] != 3 || ![is_number_list $range]} {
+        error "$what: expected {start stop step}, got '$range'"
+    }
+    lassign $range start stop step
+    if {$step <= 0 || $stop < $start} {
+        error "$what: needs start <= stop and a positive step"
+    }
+    set steps [expr {($stop - $start) / $step}]
+    set count [expr {round($steps)}]
+    if {abs($steps - $count) > 1e-6} {
+        error "$what: ($stop - $start) / $step is not a whole number of steps"
+    }
+    set values {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend values [expr {round(($start + $i * $step) * 1e6) / 1e6}]
+    }
+    return $values
+}
+
+proc ::characterise::check_increasing {values what} {
+    set previous ""
+    foreach value $values {
+        if {$previous ne "" && $value <= $previous} {
+            error "$what: values must increase ('$value' after '$previous')"
+        }
+        set previous $value
+    }
+}
+
+# Reads and checks a grid file (a Tcl script that sets `grid`).
+proc ::characterise::load_grid {path} {
+    variable grid_keys
+    variable known_kits
+    variable known_devices
+    variable known_corners
+    variable min_length_um
+    variable min_finger_width_um
+    if {![file isfile $path]} {
+        error "$path: missing grid file"
+    }
+    set reader [interp create -safe]
+    set chan [open $path r]
+    set script [read $chan]
+    close $chan
+    if {[catch {$reader eval $script} message]} {
+        interp delete $reader
+        error "$path: garbled grid file: $message"
+    }
+    if {![$reader eval {info exists grid}]} {
+        interp delete $reader
+        error "$path: the file sets no `grid`"
+    }
+    set grid [$reader eval {set grid}]
+    interp delete $reader
+    if {[catch {dict size $grid}] || [dict size $grid] == 0} {
+        error "$path: `grid` is not a dict"
+    }
+    foreach key [dict keys $grid] {
+        if {$key ni $grid_keys} {
+            error "$path: unknown key '$key'"
+        }
+    }
+    foreach key $grid_keys {
+        if {![dict exists $grid $key]} {
+            error "$path: no '$key'"
+        }
+    }
+
+    set kit [dict get $grid kit]
+    if {$kit ni $known_kits} {
+        error "$path: kit '$kit' is not one woosize characterises ([join $known_kits {, }])"
+    }
+    foreach corner [dict get $grid corners] {
+        if {$corner ni $known_corners} {
+            error "$path: corner '$corner' is not one of cornerMOSlv.lib ([join $known_corners {, }])"
+        }
+    }
+    foreach key {temps_c lengths_um vds_v vsb_v} {
+        set values [dict get $grid $key]
+        if {![is_number_list $values]} {
+            error "$path: $key must be a list of numbers, got '$values'"
+        }
+        check_increasing $values "$path: $key"
+    }
+    foreach l_um [dict get $grid lengths_um] {
+        if {$l_um < $min_length_um - 1e-9} {
+            error "$path: length $l_um um is below the kit's $min_length_um um"
+        }
+    }
+    set fingers [dict get $grid fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$path: fingers must be a whole number of at least 1, got '$fingers'"
+    }
+    if {[catch {dict size [dict get $grid devices]}]} {
+        error "$path: devices is not a dict"
+    }
+    dict for {device spec} [dict get $grid devices] {
+        if {$device ni $known_devices} {
+            error "$path: device '$device' is not one of [join $known_devices {, }]"
+        }
+        if {[catch {dict get $spec polarity} polarity] || $polarity ni {n p}} {
+            error "$path: $device needs polarity n or p"
+        }
+        if {[catch {dict get $spec finger_widths_um} widths] || ![is_number_list $widths]} {
+            error "$path: $device needs finger_widths_um, a list of numbers"
+        }
+        foreach width $widths {
+            set nm [expr {$width * 1000.0}]
+            if {$width < $min_finger_width_um - 1e-9 || abs($nm - round($nm / 10.0) * 10.0) > 1e-6} {
+                error "$path: $device finger width $width um must be at least $min_finger_width_um um and a multiple of 10 nm"
+            }
+        }
+    }
+    foreach {key what} {vgs_range_v V_GS triode_vsb_range_v "triode V_SB"} {
+        dict set grid ${key}_values [range_values [dict get $grid $key] "$path: $key ($what)"]
+    }
+    set vds [dict get $grid triode_vds_v]
+    if {![string is double -strict $vds] || $vds <= 0} {
+        error "$path: triode_vds_v must be a positive number"
+    }
+    dict set grid template_path [file join [file dirname $path] [dict get $grid template]]
+    return $grid
+}
+
+# ---- decks ------------------------------------------------------------------
+
+proc ::characterise::instance {device number} {
+    # the kit's subcircuit names its PSP instance N<device>
+    return "n.xm$number.n$device"
+}
+
+proc ::characterise::vectors {device names {number 1}} {
+    set instance [instance $device $number]
+    return [lmap name $names {string cat @ $instance \[ $name \]}]
+}
+
+proc ::characterise::render_deck {grid template device polarity corner temp_c l_um finger_width_um} {
+    variable opvars
+    variable triode_opvars
+    variable capacitance_opvars
+    variable drain_opvars
+    set mos_vectors [concat [vectors $device $opvars] [vectors $device $capacitance_opvars 2] \
+        [vectors $device $drain_opvars 3]]
+    set fingers [dict get $grid fingers]
+    set nodes [expr {$polarity eq "n" ? {"g 0" "d 0" "0 b"} : {"0 g" "0 d" "b 0"}}]
+    lassign [dict get $grid vgs_range_v] vgs_start vgs_stop vgs_step
+    set map [list \
+        @DEVICE@ $device @CORNER@ $corner @TEMP_C@ $temp_c @L_UM@ $l_um \
+        @FINGERS@ $fingers @FINGER_W_UM@ $finger_width_um \
+        @W_UM@ [::tables::number_token [expr {$finger_width_um * $fingers}]] \
+        @FINGERS2@ [expr {2 * $fingers}] \
+        @W2_UM@ [::tables::number_token [expr {$finger_width_um * 2 * $fingers}]] \
+        @FINGERS3@ [expr {2 * $fingers + 1}] \
+        @W3_UM@ [::tables::number_token [expr {$finger_width_um * (2 * $fingers + 1)}]] \
+        @GATE_NODES@ [lindex $nodes 0] @DRAIN_NODES@ [lindex $nodes 1] \
+        @BULK_NODES@ [lindex $nodes 2] \
+        @SAVE@ [join [concat g d b $mos_vectors]] \
+        @VSB_LIST@ [join [dict get $grid vsb_v]] \
+        @VDS_LIST@ [join [dict get $grid vds_v]] \
+        @VGS_START@ $vgs_start @VGS_STOP@ $vgs_stop @VGS_STEP@ $vgs_step \
+        @MOS_VECTORS@ [join [concat {v(g) v(d) v(b)} $mos_vectors]] \
+        @TRIODE_VDS@ [dict get $grid triode_vds_v] \
+        @TRIODE_VSB_LIST@ [join [dict get $grid triode_vsb_range_v_values]] \
+        @TRIODE_VECTORS@ [join [concat {v(g) v(d) v(b)} [vectors $device $triode_opvars]]]]
+    set deck [string map $map $template]
+    if {[regexp {@[A-Z_]+@} $deck left]} {
+        error "template: unknown placeholder $left"
+    }
+    return $deck
+}
+
+# Every run of the grid: a dict a run, in a fixed order.
+proc ::characterise::runs {grid} {
+    set runs {}
+    dict for {device spec} [dict get $grid devices] {
+        foreach corner [dict get $grid corners] {
+            foreach temp_c [dict get $grid temps_c] {
+                foreach l_um [dict get $grid lengths_um] {
+                    foreach finger_width_um [dict get $spec finger_widths_um] {
+                        set stem [file rootname [file rootname \
+                            [::tables::file_name mos $device $corner $temp_c $l_um $finger_width_um]]]
+                        lappend runs [dict create name $stem device $device \
+                            polarity [dict get $spec polarity] corner $corner \
+                            temp_c $temp_c l_um $l_um finger_width_um $finger_width_um]
+                    }
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+# ---- tables from a run ------------------------------------------------------
+
+# The swept voltages of a raw row against the grid point it should be.
+proc ::characterise::check_bias {path row vg vd vb vgs vds vsb} {
+    foreach what {V_GS V_DS V_SB} got [list $vg $vd $vb] want [list $vgs $vds $vsb] {
+        if {abs(abs($got) - $want) > 1e-6} {
+            error "$path: row $row has $what = $got, the grid expects $want"
+        }
+    }
+}
+
+proc ::characterise::run_header {grid run kind} {
+    return [dict create kit [dict get $grid kit] kind $kind \
+        device [dict get $run device] corner [dict get $run corner] \
+        temp_c [dict get $run temp_c] l_um [dict get $run l_um] \
+        finger_width_um [dict get $run finger_width_um] fingers [dict get $grid fingers]]
+}
+
+# CSV lines of the gm/ID table from a run's raw sweep.
+proc ::characterise::mos_lines {grid run path} {
+    variable opvars
+    variable capacitance_opvars
+    variable drain_opvars
+    variable pi
+    set raw [::spice::read_wrdata $path [expr {4 + [llength $opvars] + [llength $capacitance_opvars]
+        + [llength $drain_opvars]}]]
+    set vsb_values [dict get $grid vsb_v]
+    set vds_values [dict get $grid vds_v]
+    set vgs_values [dict get $grid vgs_range_v_values]
+    set expected [expr {[llength $vsb_values] * [llength $vds_values] * [llength $vgs_values]}]
+    if {[llength $raw] != $expected} {
+        error "$path: [llength $raw] rows, the grid has $expected points"
+    }
+    set width_um [expr {[dict get $run finger_width_um] * [dict get $grid fingers]}]
+    set width2_um [expr {2.0 * $width_um}]
+    set fingers [dict get $grid fingers]
+    set width3_um [expr {$width_um * (2 * $fingers + 1) / double($fingers)}]
+    set two_pi [expr {2.0 * $pi}]
+    set lines {}
+    set r 0
+    foreach vsb $vsb_values {
+        foreach vds $vds_values {
+            foreach vgs $vgs_values {
+                lassign [lindex $raw $r] scale vg vd vb ids gm gds cgg cgsol cgdol cgd cdd cjd vth \
+                    cgg2 cgsol2 cgdol2 cgd2 cdd2 cjd2 cdd3 cgdol3 cjd3
+                incr r
+                if {[catch {
+                    check_bias $path $r $vg $vd $vb $vgs $vds $vsb
+                    set id_a [expr {abs($ids)}]
+                    if {$id_a <= 0.0 || $gds == 0.0} {
+                        error "$path: row $r has I_D = $ids A, g_ds = $gds S: no figure can be formed"
+                    }
+                    # whole-device capacitances, overlaps and junctions included
+                    set cgg_one [expr {$cgg + $cgsol + $cgdol}]
+                    set cgd_one [expr {$cgd + $cgdol}]
+                    set cdd_one [expr {$cdd + $cgdol + $cjd}]
+                    set cgg_two [expr {$cgg2 + $cgsol2 + $cgdol2}]
+                    set cgd_two [expr {$cgd2 + $cgdol2}]
+                    set cdd_two [expr {$cdd2 + $cgdol2 + $cjd2}]
+                    set cdd_odd [expr {$cdd3 + $cgdol3 + $cjd3}]
+                    set cgg_per_w [expr {($cgg_two - $cgg_one) / ($width2_um - $width_um)}]
+                    set cdd_per_w [expr {($cdd_two - $cdd_one) / ($width2_um - $width_um)}]
+                    set cdd_per_device [expr {2.0 * $cdd_one - $cdd_two}]
+                    lappend lines [format %.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g \
+                        $vgs $vds $vsb [expr {$id_a / $width_um}] [expr {$gm / $id_a}] \
+                        [expr {$gm / $gds}] [expr {$gm / $width_um}] [expr {$gds / $width_um}] \
+                        $cgg_per_w \
+                        [expr {($cgd_two - $cgd_one) / ($width2_um - $width_um)}] \
+                        $cdd_per_w \
+                        [expr {2.0 * $cgg_one - $cgg_two}] \
+                        [expr {2.0 * $cgd_one - $cgd_two}] \
+                        $cdd_per_device \
+                        [expr {$cdd_odd - $cdd_per_w * $width3_um - $cdd_per_device}] \
+                        [expr {$gm / $width_um / ($two_pi * $cgg_per_w)}] [expr {abs($vth)}]]
+                } message]} {
+                    if {![string match "$path:*" $message]} {
+                        set message "$path: row $r: $message"
+                    }
+                    error $message
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+# CSV lines of the triode table: R_on times W at V_DS = triode_vds_v.
+proc ::characterise::triode_lines {grid run path} {
+    variable triode_opvars
+    set raw [::spice::read_wrdata $path [expr {4 + [llength $triode_opvars]}]]
+    set vsb_values [dict get $grid triode_vsb_range_v_values]
+    set vgs_values [dict get $grid vgs_range_v_values]
+    set vds [dict get $grid triode_vds_v]
+    set expected [expr {[llength $vsb_values] * [llength $vgs_values]}]
+    if {[llength $raw] != $expected} {
+        error "$path: [llength $raw] rows, the grid has $expected points"
+    }
+    set width_um [expr {[dict get $run finger_width_um] * [dict get $grid fingers]}]
+    set lines {}
+    set r 0
+    foreach vsb $vsb_values {
+        foreach vgs $vgs_values {
+            lassign [lindex $raw $r] scale vg vd vb ids vth
+            incr r
+            if {[catch {
+                check_bias $path $r $vg $vd $vb $vgs $vds $vsb
+                set id_a [expr {abs($ids)}]
+                if {$id_a <= 0.0} {
+                    error "$path: row $r has I_D = $ids A: no resistance can be formed"
+                }
+                lappend lines [format %.6g,%.6g,%.6g,%.6g,%.6g $vgs $vsb \
+                    [expr {$id_a / $width_um}] [expr {$vds / $id_a * $width_um}] [expr {abs($vth)}]]
+            } message]} {
+                if {![string match "$path:*" $message]} {
+                    set message "$path: row $r: $message"
+                }
+                error $message
+            }
+        }
+    }
+    return $lines
+}
+
+# The post step of a run, in its worker: its two tables into the staging
+# folder, then the raw sweep files are dropped.
+proc ::characterise::tabulate {grid_path name raw_dir out_dir} {
+    set grid [load_grid $grid_path]
+    set matches [lsearch -all -inline -index 1 [lmap run [runs $grid] {list $run [dict get $run name]}] $name]
+    if {[llength $matches] != 1} {
+        error "$grid_path: no run named '$name'"
+    }
+    set run [lindex $matches 0 0]
+    foreach kind {mos triode} {
+        set lines [${kind}_lines $grid $run [file join $raw_dir $kind.dat]]
+        set table [::tables::file_name $kind [dict get $run device] [dict get $run corner] \
+            [dict get $run temp_c] [dict get $run l_um] [dict get $run finger_width_um]]
+        ::tables::write [file join $out_dir $table] [run_header $grid $run $kind] $lines
+    }
+    foreach kind {mos triode} {
+        file delete [file join $raw_dir $kind.dat]
+    }
+}
+
+# Called by the pool in the parent: both tables of the run must be there.
+proc ::characterise::check_run {staging job} {
+    set run [dict get $job run]
+    foreach kind {mos triode} {
+        set table [file join $staging [::tables::file_name $kind [dict get $run device] \
+            [dict get $run corner] [dict get $run temp_c] [dict get $run l_um] \
+            [dict get $run finger_width_um]]]
+        if {![file isfile $table] || [file size $table] == 0} {
+            return "its post step wrote no $table"
+        }
+    }
+    return ""
+}
+
+# ---- the command ------------------------------------------------------------
+
+proc ::characterise::core_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Builds every table of the grid into out_dir; returns the number of tables.
+proc ::characterise::build {grid_path out_dir workers {kit ""}} {
+    set grid [load_grid $grid_path]
+    if {$kit ne "" && $kit ne [dict get $grid kit]} {
+        variable known_kits
+        if {$kit ni $known_kits} {
+            error "kit '$kit' is not one woosize characterises ([join $known_kits {, }])"
+        }
+        error "kit '$kit' differs from the grid's kit '[dict get $grid kit]'"
+    }
+    set template_path [dict get $grid template_path]
+    if {![file isfile $template_path]} {
+        error "$template_path: missing deck template"
+    }
+    set chan [open $template_path r]
+    set template [read $chan]
+    close $chan
+
+    set out_dir [file normalize $out_dir]
+    set staging $out_dir.new
+    set run_root $out_dir.runs
+    file delete -force $staging $run_root
+    file mkdir $staging $run_root
+
+    set jobs {}
+    foreach run [runs $grid] {
+        set dir [file join $run_root [dict get $run name]]
+        file mkdir $dir
+        set deck [render_deck $grid $template [dict get $run device] [dict get $run polarity] \
+            [dict get $run corner] [dict get $run temp_c] [dict get $run l_um] \
+            [dict get $run finger_width_um]]
+        set chan [open [file join $dir deck.sp] w]
+        puts -nonewline $chan $deck
+        close $chan
+        variable command_script
+        set post [list [info nameofexecutable] $command_script tabulate \
+            --grid [file normalize $grid_path] --run [dict get $run name] --raw $dir --out $staging]
+        lappend jobs [dict create name [dict get $run name] dir $dir deck deck.sp run $run post $post]
+    }
+
+    set failures [::spice::run_all $jobs $workers [dict get $grid kit] \
+        [list ::characterise::check_run $staging]]
+    if {$failures ne {}} {
+        file delete -force $staging
+        lassign [lindex $failures 0] name message
+        error "run $name failed: $message (its folder: [file join $run_root $name]; no table was replaced)"
+    }
+
+    # index of the tables, then the swap
+    set names [lsort [glob -nocomplain -directory $staging -tails *.csv]]
+    set chan [open [file join $staging index.txt] w]
+    puts $chan "# tables of [file tail $grid_path], written by `woosize characterise`"
+    foreach name $names {
+        puts $chan $name
+    }
+    close $chan
+    if {[file exists $out_dir]} {
+        file delete -force $out_dir.old
+        file rename $out_dir $out_dir.old
+        file rename $staging $out_dir
+        file delete -force $out_dir.old
+    } else {
+        file rename $staging $out_dir
+    }
+    return [llength $names]
+}

@@ -97,12 +97,12 @@ independent .ac run.
 
 ## A hand calculation at tt
 
-docs/runs/unit_inverter_tt.sp measures one finger pair (nmos 2 um, pmos
-4 um, L = 0.25 um) at V_M at tt, 27 C, 1.2 V (`sh docs/runs/run.sh
-docs/runs/unit_inverter_tt.sp`): g = g_mn + g_mp = 0.727 mS, g_ds = 28.9 uS,
+doc/runs/unit_inverter_tt.sp measures one finger pair (nmos 2 um, pmos
+4 um, L = 0.25 um) at V_M at tt, 27 C, 1.2 V (`sh doc/runs/run.sh
+doc/runs/unit_inverter_tt.sp`): g = g_mn + g_mp = 0.727 mS, g_ds = 28.9 uS,
 47.0 uA, a gate-node capacitance of 15.1 fF (of which 6.3 fF gate to
-drain) and a drain-node capacitance of 5.1 fF. docs/runs/hand_tt.tcl
-(`tclsh docs/runs/hand_tt.tcl`) puts them into the equations above with
+drain) and a drain-node capacitance of 5.1 fF. doc/runs/hand_tt.tcl
+(`tclsh doc/runs/hand_tt.tcl`) puts them into the equations above with
 the finger counts, the 0.5 pF photodiode and the bench's 100 fF load:
 
 | quantity | hand |
@@ -159,7 +159,7 @@ The fast corners peak: the same loop with more g_m moves its poles out
 unevenly, and the peaking rises to 4.3 dB at ff_1v32_m40. The
 bandwidth and peaking of single settings below were read from the vectors
 of the same signoff run at tt (build/signoff/tia/spec/ac/tt) by
-docs/runs/per_setting.tcl (the functions of
+doc/runs/per_setting.tcl (the functions of
 woosize/lib/measure.tcl, one setting at a time):
 
 | setting | OUT open | OUT with Cl = 100 fF |
