@@ -138,7 +138,7 @@ second review of the plan").
        both gain rows, because R_G0 and the replica's rppd reference move
        together and the generator does not see the TIA's finite loop gain.
      - high
-     - Rule for the generator when it is built: the system bench takes V_C
+     - When the generator is built, the system bench takes V_C
        from the generator's schematic and holds the TIA's own rows
        (tz_high_gain, tz_low_gain, bw_every_setting, bw_ratio, peaking) on
        it at every corner, as binding rows of the project's configuration.
@@ -162,7 +162,7 @@ second review of the plan").
      - The op-amp's offset adds to the replica's V_DS, and servo_error has
        no mismatch row.
      - high
-     - Rule for the generator when it is built: a project row servo_error
+     - When the generator is built, a project row servo_error runs
        under 30 fixed-seed mismatch samples at the slow-cold corner as well
        as tt, with the same 5 % limit, and an offset budget (or offset
        cancellation) chosen against the replica's V_DS.
@@ -173,7 +173,14 @@ Review of the changes after the first sign-off
 
 Findings T1-T5 come from the section "Review of the changes after the first
 sign-off" of the design review of the plan. The plan was fixed for each of
-them, and none of the parts that will answer them is built yet.
+them, and none of the parts that will answer them is built yet. Their
+figures are the review's own estimates, worked by hand. Where the device
+tables give the same quantity, "Device tables" (section "What the design
+takes from the tables", printed by ``doc/runs/char_figures.tcl``) reads
+otherwise: 62 mV of overdrive for M_GF at the top of V_C's range at
+ss_1v08_m40 (T1 says about 40 mV), and V_M of 0.457 V on a 1.0 V core and
+0.595 V on 1.32 V at ff, -40 C (T3 says about 0.50 and 0.66 V). The
+findings stand either way.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +207,7 @@ them, and none of the parts that will answer them is built yet.
      - Not built yet. The corner study's report will give the V_C margin
        per corner from the tables and the ac bench (pending
        ``woosize:headroom_study``, ``woosize:sizing``). The tables' part
-       for today's M_GF stands in the device tables' document, section
+       for today's M_GF stands in "Device tables", section
        "What the design takes from the tables": 32 mV of margin at
        ss_1v08_m40 for 620 Ohm of M_GF alone.
    * - T2

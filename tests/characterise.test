@@ -91,6 +91,14 @@ test jobs-3 {the tables read back at a grid point} -body {
     expr {[dict get $figures r_on_w_ohm_um] > 0}
 } -result 1
 
+test jobs-4 {the default worker count is the core count, whatever OMP_NUM_THREADS says} -body {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    set count [::characterise::core_count]
+    if {$saved eq ""} {unset ::env(OMP_NUM_THREADS)} else {set ::env(OMP_NUM_THREADS) $saved}
+    expr {$count == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -result 1
+
 # ---- bad input --------------------------------------------------------------
 
 test kit-1 {--kit nokit fails clearly and writes nothing} -body {
@@ -155,6 +163,25 @@ test run-1 {an ngspice run that fails keeps the earlier tables and names the run
         [expr {[folder_contents $out] eq $before}]
 } -result {1 1 1}
 
+test template-1 {a missing deck template fails and keeps the earlier tables} -body {
+    set grid [grid_with_template no_template {}]
+    file delete [file join [file dirname $grid] mos.sp]
+    set out [earlier_output no_template_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out] code output
+    list $code [string match "*mos.sp: missing deck template*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
+
+test template-2 {a template with an unknown placeholder fails and keeps the earlier tables} -body {
+    set grid [grid_with_template unknown_placeholder {@L_UM@u @LENGTH@u}]
+    set out [earlier_output unknown_placeholder_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out] code output
+    list $code [string match "*unknown placeholder @LENGTH@*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
+
 test run-2 {a run that writes short sweeps fails} -body {
     set grid [grid_with_template short_sweep {{dc vg @VGS_START@ @VGS_STOP@ @VGS_STEP@} {dc vg @VGS_START@ 0.5 @VGS_STEP@}}]
     set out [earlier_output short_sweep_out]
@@ -215,7 +242,7 @@ test raw-5 {a raw sweep off the grid's V_GS fails} -body {
     write_file $path [string map {" 6.00000000e-01 -6.00000000e-01 -6.00000000e-01" " 6.00000000e-01 -6.50000000e-01 -6.00000000e-01"} \
         [read_file [file join $cases raw_mos.dat]]]
     list [catch {::characterise::mos_lines $grid $run $path} message] \
-        [string match "*row 2 has V_GS = -6.5*e-01, the grid expects 0.6*" $message]
+        [string match "*row 2 has V_GS node at -6.5*e-01 V, the grid expects -0.6 V*" $message]
 } -result {1 1}
 
 test log-1 {an error line in an ngspice log is found, a clean log passes} -body {

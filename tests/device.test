@@ -307,8 +307,8 @@ foreach {device finger_width_um deck} {
 
     # A device's capacitance is W times the per-um figure plus the per-device
     # part, and cdd of an odd finger count has its extra part on top.
-    foreach node {gg dd} {
-        test device-op-$tag-c$node "$device c$node against the [expr {$node eq "gg" ? "gate" : "drain"}] current of $deck at 1 MHz within 1 %" -body {
+    foreach {node current} {gg "gate current" dd "drain current" gd "gate current, drain driven,"} {
+        test device-op-$tag-c$node "$device c$node against the $current of $deck at 1 MHz within 1 %" -body {
             set figures [table mos $device tt 27 0.25 $finger_width_um $op_point]
             set want [expr {[deck_width_um $deck] * [dict get $figures c${node}_per_w_f_per_um]
                 + [dict get $figures c${node}_per_device_f]}]

@@ -51,6 +51,9 @@ proc damaged_copy {case tag old new} {
     set chan [open $path w]
     puts -nonewline $chan [string map [list $old $new] $text]
     close $chan
+    set chan [open [file join $dir index.txt] w]
+    puts $chan "# a damaged copy\n$case"
+    close $chan
     return $path
 }
 
@@ -232,9 +235,12 @@ test tables-missing-folder {a table folder that is not there} -body {
     ::tables::query [file join $temp_dir no_such_folder] triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
 } -returnCodes error -match glob -result {*/no_such_folder: no table folder (run make tables)}
 
-test tables-missing-all {a folder with no table at all} -body {
+test tables-missing-all {a folder whose index lists no table at all} -body {
     set dir [file join $temp_dir empty]
     file mkdir $dir
+    set chan [open [file join $dir index.txt] w]
+    puts $chan "# no tables"
+    close $chan
     ::tables::query $dir triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
 } -returnCodes error -match glob -result {*/empty: no triode table of sg13_lv_nmos at tt, 27 C, finger width 2 um, and no triode table of sg13_lv_nmos at all}
 
@@ -285,7 +291,9 @@ set damages {
     field_missing    triode "1.2,0.3,0.00042,1200,0.45" "1.2,0.3,0.00042,1200"
         {*:17: 5 fields expected, got 4}
     mos_field_extra  mos "1.2,0.1,0,0.00025,4," "1.2,0.1,0,0.00025,4,4,"
-        {*:14: 13 fields expected, got 14}
+        {*:14: 17 fields expected, got 18}
+    cut_in_a_number  triode "1.2,0.6,0.00036,1500,0.53\n" "1.2,0.6,0.00036,1500,0.5"
+        {*: truncated table, its last line has no end}
     truncated_rows   triode "\n1.2,0.6,0.00036,1500,0.53" ""
         {*: truncated table, 8 rows of the 9 its header names}
     truncated_line   triode "1.2,0.6,0.00036,1500,0.53" "1.2,0.6,0.000"
@@ -312,6 +320,48 @@ foreach {name value} {word abc empty {} nan NaN} {
         ::tables::query $cases_dir triode sg13_lv_nmos tt 27 0.25 2 [list vgs_v $value vsb_v 0]
     } -returnCodes error -match glob -result "*vgs_v = '$value' is not a number"
 }
+
+# ---- a quarter of the way: the sense of each weight ---------------------------
+# Midway points give the mean whichever way the weights go, so these take
+# three parts of the lower grid point and one of the upper.
+
+test tables-quarter-1 {triode R_on W at L 0.275 is 3/4 of L 0.25 and 1/4 of L 0.35} {
+    set low [figure triode 0.25 {vgs_v 0.8 vsb_v 0.3} r_on_w_ohm_um]
+    set high [figure triode 0.35 {vgs_v 0.8 vsb_v 0.3} r_on_w_ohm_um]
+    within [figure triode 0.275 {vgs_v 0.8 vsb_v 0.3} r_on_w_ohm_um] [expr {0.75 * $low + 0.25 * $high}]
+} ok
+
+test tables-quarter-2 {triode R_on W at V_GS 0.5 is 3/4 of V_GS 0.4 and 1/4 of V_GS 0.8} {
+    within [figure triode 0.25 {vgs_v 0.5 vsb_v 0.3} r_on_w_ohm_um] [expr {0.75 * 10000 + 0.25 * 2600}]
+} ok
+
+test tables-quarter-3 {triode R_on W at V_SB 0.075 is 3/4 of V_SB 0 and 1/4 of V_SB 0.3} {
+    within [figure triode 0.25 {vgs_v 0.4 vsb_v 0.075} r_on_w_ohm_um] [expr {0.75 * 8000 + 0.25 * 10000}]
+} ok
+
+# ---- the index -------------------------------------------------------------
+
+test tables-index-1 {a folder without index.txt fails} -body {
+    set dir [file join $temp_dir no_index]
+    file mkdir $dir
+    file copy [file join $cases_dir $triode_case] $dir
+    ::tables::query $dir triode sg13_lv_nmos tt 27 0.25 2 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*: no index.txt (run make tables)}
+
+test tables-index-2 {a table that the index lists but the folder lacks fails, not bridged} -body {
+    set dir [file join $temp_dir listed_missing]
+    file mkdir $dir
+    foreach name [glob -directory $cases_dir -tails *.triode.csv] {
+        file copy [file join $cases_dir $name] $dir
+    }
+    set chan [open [file join $dir index.txt] w]
+    puts $chan "# three lengths listed, L = 0.3 um missing"
+    puts $chan sg13_lv_nmos_tt_27c_l0.25_fw2.triode.csv
+    puts $chan sg13_lv_nmos_tt_27c_l0.3_fw2.triode.csv
+    puts $chan sg13_lv_nmos_tt_27c_l0.35_fw2.triode.csv
+    close $chan
+    ::tables::query $dir triode sg13_lv_nmos tt 27 0.3 2 {vgs_v 0.8 vsb_v 0}
+} -returnCodes error -match glob -result {*: sg13_lv_nmos_tt_27c_l0.3_fw2.triode.csv is listed in index.txt but missing (run make tables)}
 
 # ---- header against file name ------------------------------------------------
 

@@ -1,11 +1,7 @@
 #!/bin/sh
-# Times `make tables` at -j 1, -j 2 and every core, one run after another.
-#   usage: sh tools/bench_tables.sh [OUT_ROOT]   (default build/bench)
-# The -j 1 and -j 2 runs are held to one and two cores with taskset, so they
-# stand for a machine of that size. Each run builds the whole grid into its
-# own folder, and the runs must give the same tables byte for byte. Peak
-# memory is GNU time's maximum resident size of the largest process (the
-# Tcl parent or one ngspice run).
+# Times `make tables` at -j 1, -j 2 and every core: sh tools/bench_tables.sh [OUT_ROOT]
+# taskset holds -j 1 and -j 2 to one and two cores, so they stand for a
+# machine of that size.
 set -eu
 out_root=${1:-build/bench}
 cores=$(nproc)

@@ -14,7 +14,7 @@ namespace eval ::woosize {
                 [--vds V] [--kind mos|triode] [--dir DIR]}
 }
 
-# Options as a dict; every option takes a value and must be one of `known`.
+# Options as a dict. Each takes a value and must be one of `known`.
 proc ::woosize::options {arguments known} {
     if {[llength $arguments] % 2 != 0} {
         error "option [lindex $arguments end] has no value"
@@ -53,18 +53,6 @@ proc ::woosize::characterise {arguments} {
         $count $out $seconds $workers]
 }
 
-# The post step of one characterisation run (called by characterise).
-proc ::woosize::tabulate {arguments} {
-    set given [options $arguments {--grid --run --raw --out}]
-    foreach name {--grid --run --raw --out} {
-        if {![dict exists $given $name]} {
-            error "tabulate needs $name"
-        }
-    }
-    ::characterise::tabulate [dict get $given --grid] [dict get $given --run] \
-        [dict get $given --raw] [dict get $given --out]
-}
-
 proc ::woosize::table {arguments} {
     global woosize_root
     set given [options $arguments {--device --corner --temp --l --fw --vgs --vds --vsb --kind --dir}]
@@ -81,6 +69,8 @@ proc ::woosize::table {arguments} {
             error "table --kind mos needs --vds"
         }
         dict set point vds_v [dict get $given --vds]
+    } elseif {[dict exists $given --vds]} {
+        error "the $kind table has no V_DS axis, so --vds does not belong"
     }
     dict for {name value} $point {
         if {![string is double -strict $value]} {
@@ -103,7 +93,7 @@ proc ::woosize::table {arguments} {
 proc ::woosize::main {argv} {
     variable usage
     set command [lindex $argv 0]
-    if {$command ni {characterise tabulate table}} {
+    if {$command ni {characterise table}} {
         puts stderr $usage
         return 2
     }

@@ -1,6 +1,6 @@
 # `woosize characterise`: DC sweeps of the kit's thin-oxide devices into the
 # tables of tables.tcl. One ngspice deck runs for each device, corner,
-# temperature, length and finger width, in its own folder; every table is
+# temperature, length and finger width, in its own folder. Every table is
 # written to a staging folder and moved into place only when every run is
 # good, so a failed run leaves the earlier tables as they were.
 
@@ -22,7 +22,7 @@ namespace eval ::characterise {
     variable drain_opvars {cdd cgdol cjd}
     variable triode_opvars {ids vth}
     variable pi 3.14159265358979
-    variable command_script [file join [file dirname [file dirname [file normalize [info script]]]] woosize.tcl]
+    variable this_script [file normalize [info script]]
 }
 
 # ---- grid -------------------------------------------------------------------
@@ -39,7 +39,7 @@ proc ::characterise::is_number_list {values} {
     return 1
 }
 
-# Values of a {start stop step} range; the step must divide it exactly.
+# Values of a {start stop step} range, whose step must divide it exactly.
 proc ::characterise::range_values {range what} {
     if {[llength $range] != 3 || ![is_number_list $range]} {
         error "$what: expected {start stop step}, got '$range'"
@@ -235,11 +235,14 @@ proc ::characterise::runs {grid} {
 
 # ---- tables from a run ------------------------------------------------------
 
-# The swept voltages of a raw row against the grid point it should be.
-proc ::characterise::check_bias {path row vg vd vb vgs vds vsb} {
-    foreach what {V_GS V_DS V_SB} got [list $vg $vd $vb] want [list $vgs $vds $vsb] {
-        if {abs(abs($got) - $want) > 1e-6} {
-            error "$path: row $row has $what = $got, the grid expects $want"
+# The swept node voltages of a raw row against the grid point they should
+# be: gate and drain at +V_GS and +V_DS and the bulk at -V_SB for the nmos,
+# the other way round for the pmos, so a source turned wrong is caught.
+proc ::characterise::check_bias {path row polarity vg vd vb vgs vds vsb} {
+    set sign [expr {$polarity eq "n" ? 1.0 : -1.0}]
+    foreach what {V_GS V_DS V_SB} got [list $vg $vd $vb] want [list $vgs $vds [expr {-$vsb}]] {
+        if {abs($got - $sign * $want) > 1e-6} {
+            error "$path: row $row has $what node at $got V, the grid expects [expr {$sign * $want}] V"
         }
     }
 }
@@ -266,6 +269,7 @@ proc ::characterise::mos_lines {grid run path} {
     if {[llength $raw] != $expected} {
         error "$path: [llength $raw] rows, the grid has $expected points"
     }
+    set polarity [dict get $run polarity]
     set width_um [expr {[dict get $run finger_width_um] * [dict get $grid fingers]}]
     set width2_um [expr {2.0 * $width_um}]
     set fingers [dict get $grid fingers]
@@ -280,33 +284,33 @@ proc ::characterise::mos_lines {grid run path} {
                     cgg2 cgsol2 cgdol2 cgd2 cdd2 cjd2 cdd3 cgdol3 cjd3
                 incr r
                 if {[catch {
-                    check_bias $path $r $vg $vd $vb $vgs $vds $vsb
+                    check_bias $path $r $polarity $vg $vd $vb $vgs $vds $vsb
                     set id_a [expr {abs($ids)}]
                     if {$id_a <= 0.0 || $gds == 0.0} {
                         error "$path: row $r has I_D = $ids A, g_ds = $gds S: no figure can be formed"
                     }
                     # whole-device capacitances, overlaps and junctions included
-                    set cgg_one [expr {$cgg + $cgsol + $cgdol}]
-                    set cgd_one [expr {$cgd + $cgdol}]
-                    set cdd_one [expr {$cdd + $cgdol + $cjd}]
-                    set cgg_two [expr {$cgg2 + $cgsol2 + $cgdol2}]
-                    set cgd_two [expr {$cgd2 + $cgdol2}]
-                    set cdd_two [expr {$cdd2 + $cgdol2 + $cjd2}]
-                    set cdd_odd [expr {$cdd3 + $cgdol3 + $cjd3}]
-                    set cgg_per_w [expr {($cgg_two - $cgg_one) / ($width2_um - $width_um)}]
-                    set cdd_per_w [expr {($cdd_two - $cdd_one) / ($width2_um - $width_um)}]
-                    set cdd_per_device [expr {2.0 * $cdd_one - $cdd_two}]
+                    set cgg_one_f [expr {$cgg + $cgsol + $cgdol}]
+                    set cgd_one_f [expr {$cgd + $cgdol}]
+                    set cdd_one_f [expr {$cdd + $cgdol + $cjd}]
+                    set cgg_two_f [expr {$cgg2 + $cgsol2 + $cgdol2}]
+                    set cgd_two_f [expr {$cgd2 + $cgdol2}]
+                    set cdd_two_f [expr {$cdd2 + $cgdol2 + $cjd2}]
+                    set cdd_odd_f [expr {$cdd3 + $cgdol3 + $cjd3}]
+                    set cgg_per_w_f_per_um [expr {($cgg_two_f - $cgg_one_f) / ($width2_um - $width_um)}]
+                    set cdd_per_w_f_per_um [expr {($cdd_two_f - $cdd_one_f) / ($width2_um - $width_um)}]
+                    set cdd_per_device_f [expr {2.0 * $cdd_one_f - $cdd_two_f}]
                     lappend lines [format %.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g \
                         $vgs $vds $vsb [expr {$id_a / $width_um}] [expr {$gm / $id_a}] \
                         [expr {$gm / $gds}] [expr {$gm / $width_um}] [expr {$gds / $width_um}] \
-                        $cgg_per_w \
-                        [expr {($cgd_two - $cgd_one) / ($width2_um - $width_um)}] \
-                        $cdd_per_w \
-                        [expr {2.0 * $cgg_one - $cgg_two}] \
-                        [expr {2.0 * $cgd_one - $cgd_two}] \
-                        $cdd_per_device \
-                        [expr {$cdd_odd - $cdd_per_w * $width3_um - $cdd_per_device}] \
-                        [expr {$gm / $width_um / ($two_pi * $cgg_per_w)}] [expr {abs($vth)}]]
+                        $cgg_per_w_f_per_um \
+                        [expr {($cgd_two_f - $cgd_one_f) / ($width2_um - $width_um)}] \
+                        $cdd_per_w_f_per_um \
+                        [expr {2.0 * $cgg_one_f - $cgg_two_f}] \
+                        [expr {2.0 * $cgd_one_f - $cgd_two_f}] \
+                        $cdd_per_device_f \
+                        [expr {$cdd_odd_f - $cdd_per_w_f_per_um * $width3_um - $cdd_per_device_f}] \
+                        [expr {$gm / $width_um / ($two_pi * $cgg_per_w_f_per_um)}] [expr {abs($vth)}]]
                 } message]} {
                     if {![string match "$path:*" $message]} {
                         set message "$path: row $r: $message"
@@ -330,6 +334,7 @@ proc ::characterise::triode_lines {grid run path} {
     if {[llength $raw] != $expected} {
         error "$path: [llength $raw] rows, the grid has $expected points"
     }
+    set polarity [dict get $run polarity]
     set width_um [expr {[dict get $run finger_width_um] * [dict get $grid fingers]}]
     set lines {}
     set r 0
@@ -338,7 +343,7 @@ proc ::characterise::triode_lines {grid run path} {
             lassign [lindex $raw $r] scale vg vd vb ids vth
             incr r
             if {[catch {
-                check_bias $path $r $vg $vd $vb $vgs $vds $vsb
+                check_bias $path $r $polarity $vg $vd $vb $vgs $vds $vsb
                 set id_a [expr {abs($ids)}]
                 if {$id_a <= 0.0} {
                     error "$path: row $r has I_D = $ids A: no resistance can be formed"
@@ -392,14 +397,17 @@ proc ::characterise::check_run {staging job} {
 
 # ---- the command ------------------------------------------------------------
 
+# Cores this process may run on. nproc alone would answer OMP_NUM_THREADS,
+# which the Makefile sets to 1 for every ngspice run.
 proc ::characterise::core_count {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
 }
 
-# Builds every table of the grid into out_dir; returns the number of tables.
+# Builds every table of the grid into out_dir and returns their number.
 proc ::characterise::build {grid_path out_dir workers {kit ""}} {
     set grid [load_grid $grid_path]
     if {$kit ne "" && $kit ne [dict get $grid kit]} {
@@ -417,38 +425,49 @@ proc ::characterise::build {grid_path out_dir workers {kit ""}} {
     set template [read $chan]
     close $chan
 
+    # decks first, so that a bad template touches no folder
+    variable this_script
     set out_dir [file normalize $out_dir]
     set staging $out_dir.new
     set run_root $out_dir.runs
-    file delete -force $staging $run_root
-    file mkdir $staging $run_root
-
-    set jobs {}
+    set decks {}
     foreach run [runs $grid] {
-        set dir [file join $run_root [dict get $run name]]
-        file mkdir $dir
-        set deck [render_deck $grid $template [dict get $run device] [dict get $run polarity] \
+        lappend decks [render_deck $grid $template [dict get $run device] [dict get $run polarity] \
             [dict get $run corner] [dict get $run temp_c] [dict get $run l_um] \
             [dict get $run finger_width_um]]
+    }
+
+    file delete -force $staging $run_root
+    file mkdir $staging $run_root
+    set jobs {}
+    foreach run [runs $grid] deck $decks {
+        set dir [file join $run_root [dict get $run name]]
+        file mkdir $dir
         set chan [open [file join $dir deck.sp] w]
         puts -nonewline $chan $deck
         close $chan
-        variable command_script
-        set post [list [info nameofexecutable] $command_script tabulate \
-            --grid [file normalize $grid_path] --run [dict get $run name] --raw $dir --out $staging]
+        set post [list [info nameofexecutable] $this_script \
+            [file normalize $grid_path] [dict get $run name] $dir $staging]
         lappend jobs [dict create name [dict get $run name] dir $dir deck deck.sp run $run post $post]
     }
 
-    set failures [::spice::run_all $jobs $workers [dict get $grid kit] \
-        [list ::characterise::check_run $staging]]
+    if {[catch {::spice::run_all $jobs $workers [dict get $grid kit] \
+            [list ::characterise::check_run $staging]} failures]} {
+        file delete -force $staging
+        error $failures
+    }
     if {$failures ne {}} {
         file delete -force $staging
         lassign [lindex $failures 0] name message
-        error "run $name failed: $message (its folder: [file join $run_root $name]; no table was replaced)"
+        error "run $name failed: $message (its folder is [file join $run_root $name], and no table was replaced)"
     }
 
     # index of the tables, then the swap
     set names [lsort [glob -nocomplain -directory $staging -tails *.csv]]
+    if {[llength $names] != 2 * [llength $jobs]} {
+        file delete -force $staging
+        error "[llength $names] tables written for [llength $jobs] runs, two a run expected"
+    }
     set chan [open [file join $staging index.txt] w]
     puts $chan "# tables of [file tail $grid_path], written by `woosize characterise`"
     foreach name $names {
@@ -464,4 +483,21 @@ proc ::characterise::build {grid_path out_dir workers {kit ""}} {
         file rename $staging $out_dir
     }
     return [llength $names]
+}
+
+# Run as a script, this file is the post step of one run:
+#   tclsh characterise.tcl GRID RUN_NAME RAW_DIR STAGING_DIR
+if {[info exists ::argv0] && [file normalize $::argv0] eq $::characterise::this_script} {
+    foreach library {spice tables} {
+        source [file join [file dirname $::characterise::this_script] $library.tcl]
+    }
+    if {[llength $::argv] != 4} {
+        puts stderr "usage: tclsh characterise.tcl GRID RUN_NAME RAW_DIR STAGING_DIR"
+        exit 2
+    }
+    if {[catch {::characterise::tabulate {*}$::argv} message]} {
+        puts stderr "characterise post step: $message"
+        exit 1
+    }
+    exit 0
 }

@@ -9,7 +9,7 @@ namespace eval ::spice {
     variable pool
 }
 
-# A plain decimal number as ngspice prints it; rejects nan, inf and hex.
+# A plain decimal number as ngspice prints it, not nan, inf or hex
 proc ::spice::is_number {word} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
 }
@@ -49,7 +49,7 @@ proc ::spice::read_wrdata {path columns} {
     return $lines
 }
 
-# Error lines of an ngspice log; an empty list for a clean log.
+# Error lines of an ngspice log, none for a clean log
 proc ::spice::log_errors {path} {
     if {![file isfile $path]} {
         return [list "$path: missing ngspice log"]
@@ -72,7 +72,7 @@ proc ::spice::log_errors {path} {
 # once ngspice has exited 0, so that its work is shared out as well. The
 # kit's .spiceinit is copied beside each deck. `check` is called with the
 # job once both are done and returns an error message or "". Returns the
-# list of failures {name message}; after the first failure no new run starts.
+# list of failures {name message}. No new run starts after the first failure.
 proc ::spice::run_all {jobs workers kit check} {
     variable pool
     global env

@@ -57,7 +57,7 @@ proc ::tables::column_names {kind} {
     return [concat [lreverse $axes] [dict get $layout $kind values]]
 }
 
-# Writes a table; each line holds the columns of column_names, comma-separated.
+# Writes a table. Each line holds the columns of column_names, comma-separated.
 proc ::tables::write {path header lines} {
     variable title
     variable header_keys
@@ -91,6 +91,10 @@ proc ::tables::read_table {path} {
     set chan [open $path r]
     set text [read $chan]
     close $chan
+    # every table ends its last row with a newline, so one cut short does not
+    if {[string index $text end] ne "\n"} {
+        error "$path: truncated table, its last line has no end"
+    }
     set lines [split [string trimright $text \n] \n]
     if {![string match "$title*" [lindex $lines 0]]} {
         error "$path: not a woosize table (its first line is not '$title, ...')"
@@ -278,14 +282,30 @@ proc ::tables::interpolate {table point} {
 }
 
 # Lengths that dir holds tables of, for one device, corner, temperature and
-# finger width, in increasing order.
+# finger width, in increasing order. They come from the folder's index.txt,
+# and a table that the index lists must be there: a missing one would
+# otherwise be bridged by its neighbours without a word.
 proc ::tables::lengths {dir kind device corner temp_c finger_width_um} {
+    set index_path [file join $dir index.txt]
+    if {![file isfile $index_path]} {
+        error "$dir: no index.txt (run make tables)"
+    }
+    set chan [open $index_path r]
+    set names [lrange [split [string trim [read $chan]] \n] 1 end]
+    close $chan
     set pattern "${device}_${corner}_[temp_token $temp_c]_l*_fw[number_token $finger_width_um].$kind.csv"
     set lengths {}
-    foreach path [glob -nocomplain -directory $dir -tails $pattern] {
-        if {[regexp {_l([0-9.eE+-]+)_fw} $path -> l_um] && [string is double -strict $l_um]} {
-            lappend lengths $l_um
+    foreach name $names {
+        if {![string match $pattern $name]} {
+            continue
         }
+        if {![regexp {_l([0-9.eE+-]+)_fw} $name -> l_um] || ![string is double -strict $l_um]} {
+            error "$index_path: garbled table name '$name'"
+        }
+        if {![file isfile [file join $dir $name]]} {
+            error "$dir: $name is listed in index.txt but missing (run make tables)"
+        }
+        lappend lengths $l_um
     }
     return [lsort -real -unique $lengths]
 }
@@ -294,7 +314,6 @@ proc ::tables::lengths {dir kind device corner temp_c finger_width_um} {
 # tables that bracket it. Temperature, corner and finger width must be
 # points of the grid.
 proc ::tables::query {dir kind device corner temp_c l_um finger_width_um point} {
-    variable tolerance
     if {![file isdirectory $dir]} {
         error "$dir: no table folder (run make tables)"
     }

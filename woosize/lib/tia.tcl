@@ -31,31 +31,35 @@ proc ::tia::self_bias {dir corner temp_c vdd_v l_um inverter} {
             error "self_bias: the inverter gives no $key"
         }
     }
-    # the pmos table starts at V_DS = 0.05 V, and so does the nmos's
-    set low [expr {0.05}]
-    set high [expr {$vdd_v - 0.05}]
-    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $low] n_low p_low
-    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $high] n_high p_high
-    if {$n_low >= $p_low || $n_high <= $p_high} {
+    # V_M must leave both devices inside their tables' V_DS
+    set n_vds_v [::tables::axis_range $dir mos sg13_lv_nmos $corner $temp_c $l_um \
+        [dict get $inverter n_finger_width_um] vds_v]
+    set p_vds_v [::tables::axis_range $dir mos sg13_lv_pmos $corner $temp_c $l_um \
+        [dict get $inverter p_finger_width_um] vds_v]
+    set low [lindex $n_vds_v 0]
+    set high [expr {min([lindex $n_vds_v 1], $vdd_v - [lindex $p_vds_v 0])}]
+    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $low] n_low_a p_low_a
+    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $high] n_high_a p_high_a
+    if {$n_low_a >= $p_low_a || $n_high_a <= $p_high_a} {
         error "self_bias: no crossing of the nmos and pmos currents between $low and $high V at $corner, $temp_c C, $vdd_v V"
     }
     for {set i 0} {$i < $halvings} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $middle] n p
-        if {$n < $p} {
+        lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $middle] n_a p_a
+        if {$n_a < $p_a} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set v_m_v [expr {($low + $high) / 2.0}]
-    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $v_m_v] n p
-    return [dict create v_m_v $v_m_v i_d_a [expr {($n + $p) / 2.0}]]
+    lassign [inverter_currents $dir $corner $temp_c $vdd_v $l_um $inverter $v_m_v] n_a p_a
+    return [dict create v_m_v $v_m_v i_d_a [expr {($n_a + $p_a) / 2.0}]]
 }
 
 # V_GS at which a device of the triode table has R_on times W equal to
-# r_on_w_ohm_um, at V_SB = vsb_v. R_on falls as V_GS rises; a target that
-# the table's V_GS range does not reach is an error.
+# r_on_w_ohm_um, at V_SB = vsb_v. R_on falls as V_GS rises, and a target
+# that the table's V_GS range does not reach is an error.
 proc ::tia::vgs_for_r_on {dir device corner temp_c l_um finger_width_um vsb_v r_on_w_ohm_um} {
     variable halvings
     set point [dict create vsb_v $vsb_v]

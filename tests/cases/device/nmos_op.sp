@@ -1,4 +1,4 @@
-* sg13_lv_nmos, 3 fingers of 2 um, L = 0.25 um: I_D, gm, gds and cgg at V_GS = V_DS = 0.6 V, V_SB = 0.3 V
+* sg13_lv_nmos, 3 fingers of 2 um, L = 0.25 um: I_D, gm, gds and capacitances at V_GS = V_DS = 0.6 V, V_SB = 0.3 V
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 
@@ -46,5 +46,8 @@ alter vd ac = 1
 ac lin 1 1meg 1meg
 let cdd_f = -imag(vd#branch) / (2 * pi * 1e6)
 echo "cdd_f = $&cdd_f"
+* cgd from the gate current of the same run
+let cgd_f = imag(vg#branch) / (2 * pi * 1e6)
+echo "cgd_f = $&cgd_f"
 .endc
 .end

@@ -31,8 +31,8 @@ count). A table is read back with
     tclsh woosize/woosize.tcl table --device sg13_lv_nmos --corner tt --temp 27 \
         --l 0.25 --fw 2 --vgs 0.6 --vds 0.6 --vsb 0.3
 
-doc/characterisation.md gives the grid, the columns and the figures the
-design takes from the tables.
+The document "Device tables" gives the grid, the columns and the figures
+the design takes from the tables.
 
 ## Tools the project needs
 

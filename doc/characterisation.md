@@ -7,8 +7,7 @@ and never committed. One table holds one device at one corner, temperature,
 length and finger width, swept over V_GS, V_DS and V_SB, and gives the
 figures a gm/ID designer reads. A second, smaller table of the same device
 gives the triode on-resistance that the feedback devices M_GF and M_LF work
-with. This page gives the grid, how a table is built and read, the checks
-that hold the tables, and the figures the design takes from them.
+with.
 
 ## The grid
 
@@ -34,7 +33,7 @@ V_M, which is 0.49 to 0.60 V at the locked corners (below) and higher at a
 slow corner on a high supply.
 
 That is 315 runs of ngspice and 630 tables. On two cores `make tables`
-takes about 2.7 minutes (section "Time and memory").
+takes 2.7 minutes (section "Time and memory").
 
 ## How a table is built
 
@@ -102,8 +101,10 @@ file's name.
     ...
 
 A query is interpolated linearly in V_GS, V_DS, V_SB and L between grid
-points and never extrapolated: a point outside the grid is an error. The
-corner, temperature and finger width must be points of the grid. Add
+points and never extrapolated, so a point outside the grid is an error. The
+corner, temperature and finger width must be points of the grid. The
+folder's index.txt lists every table, and a listed table that is missing
+stops the query rather than being bridged by its neighbours. Add
 `--kind triode` (and leave out `--vds`) for the triode table. From Tcl,
 `::tables::query` of woosize/lib/tables.tcl does the same.
 
@@ -121,7 +122,8 @@ against separate simulations and hand physics:
 - A one-device .op deck for each device at L = 0.25 um, V_GS = V_DS =
   0.6 V, V_SB = 0.3 V, tt, 27 C, in three fingers where the table has two.
   The deck takes I_D from the source's current, gm and g_ds from 1 mV
-  steps, and cgg and cdd from the gate and drain currents of a 1 MHz .ac.
+  steps, and cgg, cdd and cgd from the gate and drain currents of a 1 MHz
+  .ac.
   Every figure agrees within 1 %:
 
   | figure | nmos table | nmos deck | pmos table | pmos deck |
@@ -131,6 +133,7 @@ against separate simulations and hand physics:
   | gm / g_ds | 19.873 | 19.873 | 42.504 | 42.504 |
   | cgg | 13.835 fF | 13.835 fF | 27.179 fF | 27.195 fF |
   | cdd (odd count) | 4.220 fF | 4.254 fF | 7.319 fF | 7.319 fF |
+  | cgd | 2.922 fF | 2.922 fF | 4.969 fF | 4.969 fF |
 
 - In weak inversion (V_GS = 0.1 V) gm/ID lies between q/2kT and q/kT at
   -40, 27 and 125 C, and is higher at -40 C than at 125 C, for both
@@ -172,9 +175,12 @@ inverter, input tied to output, draws equal nmos and pmos currents:
 | sf_1v20_27 | 0.571 V | 23.4 uA/um | 1.00 |
 | fs_1v20_27 | 0.518 V | 23.7 uA/um | 0.99 |
 
-At tt this agrees with the direct simulation of one finger pair in
-doc/runs/unit_inverter_tt.sp (0.5442 V and 47.0 uA against 0.5442 V and
-47.0 uA from the table). The current spreads by 4.27 times from tt to the
+The solve agrees with a direct .op of the self-biased inverter in three
+finger pairs (tests/tia.test): 0.5442 V and 141.06 uA from the deck against
+0.5442 V and 141.06 uA from the tables at tt, and 0.5080 V and 32.97 uA
+against 0.5080 V and 33.00 uA at ss_1v08_m40. On a 1.0 V supply at ff, -40 C,
+as a core rail held at the slow corners' level would give, V_M falls to
+0.457 V, against 0.595 V on 1.32 V. The current spreads by 4.27 times from tt to the
 slow-cold corner and by 9.7 times from there to ff_1v32_125. That is the
 spread the corner study must hold back. For comparison,
 shared/research/inverter_spread.sh finds 3.7 times from tt to ss, 1.08 V,
@@ -199,27 +205,35 @@ today's sizes. The margin is what is left below VDD - 0.1 V.
 | sf_1v20_27 | 0.355 V | 133 Ohm | 0.391 V | 0.962 V | 138 mV |
 | fs_1v20_27 | 0.303 V | 73 Ohm | 0.337 V | 0.855 V | 245 mV |
 
-The slow-cold corner has 32 mV of V_C to spare at the low-gain setting,
-and at every corner the low-gain setting sits 28 to 56 mV above V_t. The
-architecture's section "Where the hand design stands" puts V_t near 0.5 V
-with the source at V_M. The tables do not bear that out for PSP's
-threshold: 0.33 V at tt and 0.41 V at ss_1v08_m40. The settings therefore
-work in moderate inversion, near threshold, rather than far below it. The
-gain still follows V_C steeply, because R_on changes by 1.2 to 1.3 times
-per 10 mV there (tt and ss_1v08_m40). The bench's own V_C of the low-gain setting at tt is
-0.871 V (the same section) against 0.908 V here, because the table's
-figure leaves out the loop's finite gain and the wiring.
+The slow-cold corner has 32 mV of V_C to spare at the low-gain setting.
+At the top of V_C's range M_GF has 62 mV of overdrive there (V_GS - V_t),
+against 227 mV at tt. At every corner the low-gain setting sits 28 to 56 mV
+above V_t.
+
+The architecture's section "Where the hand design stands" puts V_t near
+0.5 V with the source at V_M. The tables do not bear that out for PSP's
+threshold, which is 0.33 V at tt and 0.41 V at ss_1v08_m40. The settings
+therefore work in moderate inversion, near threshold, rather than far below
+it. The gain still follows V_C steeply, because R_on changes by 1.13 to
+1.26 times per 10 mV of V_GS there, depending on the corner.
+
+The same section gives 0.871 V as the bench's V_C of the low-gain setting
+at tt, against 0.908 V here. We have not run a case that splits the 37 mV.
+The table's figure is M_GF alone at a round 620 Ohm with the V_M of one
+inverter, while the bench servos the whole extracted loop, so the two are
+not expected to agree closely.
 
 The same table answers the case of shared/research/ron_headroom.sh (ss,
 1.08 V, -40 C, gate at 0.98 V, source at 0.54 V): 10 um in 5 um fingers
 reads 5.05 kOhm. The research run gives 3.3 kOhm for one 10 um finger and
-7.4 kOhm for four 2.5 um fingers, so the finger width sets R_on about as
-much as the length does.
+7.4 kOhm for four 2.5 um fingers, so R_on of a given width rises as its
+fingers narrow.
 
 The second plot below shows R_on W of the feedback device against V_GS at
-the three temperatures. The curves cross near V_GS = 0.49 V and
-12 kOhm um. Every setting of today's M_GF (R_on W of 46 kOhm um and more)
-lies below the crossing, where R_on falls as the temperature rises, so the
+the three temperatures at V_SB = 0.6 V. The -40 C and 27 C curves cross at
+V_GS = 0.504 V and 10.1 kOhm um, the 27 C and 125 C curves at 0.470 V and
+13.2 kOhm um. Every setting of today's M_GF (R_on W of 46 kOhm um and more)
+lies below the crossings, where R_on falls as the temperature rises, so the
 gain of a fixed V_C drifts with temperature and only the servo holds it.
 
 ## Plots
@@ -242,9 +256,19 @@ nearly the same current density at every corner.
 tools/bench_tables.sh builds the whole grid three times into its own
 folders, on one core (`-j 1`, held there by taskset), on two (`-j 2`) and
 on every core, and checks that the three sets of tables are the same byte
-for byte.
+for byte. Its run of 2026-12-22 on this machine (8 cores, x86_64):
 
-BENCHMARK_TABLE
+| run | cores | time | speed-up | peak memory |
+|---|---|---|---|---|
+| `-j 1` | 1 | 297 s | 1.00 | 30 MB |
+| `-j 2` | 2 | 161 s | 1.84 | 30 MB |
+| `-j 8` | 8 | 40 s | 7.43 | 30 MB |
+
+The three runs wrote the same 630 tables (one checksum for all three).
+On two cores the build takes 2.7 minutes, inside the 4 minutes that the
+architecture's budget gives the tables. The tables fill about 360 MB of
+build/tables. Peak memory is that of the largest single process, a Tcl
+post step or one ngspice run.
 
 ## Limits
 
