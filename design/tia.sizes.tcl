@@ -1,14 +1,7 @@
 # Sizes of the adaptive TIA, the one input of the schematic and the layout
-# Written by hand until `woosize size` exists. "Hand sizes of the adaptive
-# TIA" gives each choice and its reason. Units are um, and w is a MOS
-# device's total width over its ng fingers (the kit's convention).
-#
-# Every inverter device has one finger width (nmos 2 um, pmos 4 um), so that
-# all inverters self-bias at one V_M and differ only in finger count.
-# W3 = W1 + W2 holds as inv2 and load3 having as many fingers as inv1 and
-# load1 together. M_GF and M_LF share L and finger width (5 um), with
-# W_GF / W_LF = 15 / 12 = 1.25. R_G0 and R_L0 are 4 and 5 rppd units in
-# series, so R_L0 / R_G0 = 1.25 = R_on,LF / R_on,GF, contact heads included.
+# Written by hand until `woosize size` exists, each choice explained in "Hand
+# sizes of the adaptive TIA". Units are um, w is a MOS device's total width
+# over its ng fingers, and R_G0 and R_L0 are chains of rppd units.
 set tia_sizes {
     inv1_n  {w 16.0 l 0.25 ng 8}
     inv1_p  {w 32.0 l 0.25 ng 8}

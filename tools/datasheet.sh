@@ -2,10 +2,9 @@
 # The TIA's datasheet from the specification table of a signoff run
 #   usage: sh tools/datasheet.sh "RUN" > doc/datasheet.md.new && mv ...
 #   (RUN names the run, e.g. "signoff run of 2026-12-22")
-# The table is the one `signoff run signoff/tia.toml` leaves in
-# build/signoff/tia/spec/table.md. A missing table, or one without rows,
-# fails and nothing is written.
 set -eu
+
+# the table `signoff run signoff/tia.toml` leaves, which must hold rows
 table=build/signoff/tia/spec/table.md
 [ $# -eq 1 ] || { echo "usage: sh tools/datasheet.sh RUN" >&2; exit 2; }
 [ -s "$table" ] || { echo "datasheet: $table is missing or empty; run signoff run signoff/tia.toml first" >&2; exit 1; }

@@ -1,8 +1,9 @@
 # Bandwidth and peaking of the high- and low-gain settings from one ac run
 #   usage: tclsh doc/runs/per_setting.tcl RUN_DIR
 #   e.g.   tclsh doc/runs/per_setting.tcl build/signoff/tia.sim.ac/spec/ac/tt
-# measure.tcl prints only the worst over the settings, so this script uses
-# its functions one setting at a time (s0 and s9, OUT open and with Cl).
+
+# measure.tcl prints only the worst over the settings, so its functions are
+# called here one setting at a time (s0 and s9, OUT open and with Cl).
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh doc/runs/per_setting.tcl RUN_DIR"
     exit 2

@@ -1,8 +1,7 @@
-# `woosize characterise`: DC sweeps of the kit's thin-oxide devices into the
-# tables of tables.tcl. One ngspice deck runs for each device, corner,
-# temperature, length and finger width, in its own folder. Every table is
-# written to a staging folder and moved into place only when every run is
-# good, so a failed run leaves the earlier tables as they were.
+# `woosize characterise`: one ngspice deck for each device, corner,
+# temperature, length and finger width, each in its own folder, into the
+# tables of tables.tcl. The tables are staged and moved into place only when
+# every run is good, so a failed run leaves the earlier tables as they were.
 
 package require Tcl 8.6
 

@@ -1,8 +1,7 @@
-# Device tables of woosize: one CSV file for each device, corner,
-# temperature, length and finger width, written by `woosize characterise`
-# and read here. A query interpolates linearly between grid points in every
-# axis (V_GS, V_DS, V_SB and L) and never extrapolates. Any damage to a
-# table, or a table of another kit, stops the caller with a clear message.
+# Device tables of woosize, one CSV file for each device, corner,
+# temperature, length and finger width. A query interpolates linearly in
+# V_GS, V_DS, V_SB and L and never extrapolates. A damaged table, or one of
+# another kit, stops the caller with a clear message.
 
 package require Tcl 8.6
 
