@@ -9,8 +9,8 @@ set grid {
     temps_c {-40 27 125}
     lengths_um {0.13 0.18 0.25 0.35 0.5 0.75 1.0}
     devices {
-        sg13_lv_nmos {polarity n finger_widths_um {2 5}}
-        sg13_lv_pmos {polarity p finger_widths_um {4}}
+        sg13_lv_nmos {finger_widths_um {2 5}}
+        sg13_lv_pmos {finger_widths_um {4}}
     }
     fingers 2
     vgs_range_v {0 1.32 0.01}

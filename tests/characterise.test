@@ -139,9 +139,9 @@ test grid-3 {a length at the kit's 0.13 um passes, just below fails} -body {
 } -result {{0.13 0.25} 1 1}
 
 test grid-4 {a finger width on the 10 nm grid passes, off it fails} -body {
-    set good [dict get [grid_with devices {sg13_lv_nmos {polarity n finger_widths_um {2.01}}}] devices]
+    set good [dict get [grid_with devices {sg13_lv_nmos {finger_widths_um {2.01}}}] devices]
     list [dict get $good sg13_lv_nmos finger_widths_um] \
-        [catch {grid_with devices {sg13_lv_nmos {polarity n finger_widths_um {2.005}}}} message] \
+        [catch {grid_with devices {sg13_lv_nmos {finger_widths_um {2.005}}}} message] \
         [string match "*multiple of 10 nm*" $message]
 } -result {2.01 1 1}
 
@@ -159,7 +159,7 @@ test run-1 {an ngspice run that fails keeps the earlier tables and names the run
     set out [earlier_output broken_model_out]
     set before [folder_contents $out]
     lassign [woosize characterise --grid $grid --out $out -j 2] code output
-    list $code [string match "*run sg13_lv_nmos_tt_*failed: ngspice failed: *no_such_device*no table was replaced*" $output] \
+    list $code [string match "*run sg13_lv_nmos_tt_*failed: ngspice log: *no_such_device*no table was replaced*" $output] \
         [expr {[folder_contents $out] eq $before}]
 } -result {1 1 1}
 

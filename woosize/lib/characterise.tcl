@@ -9,8 +9,8 @@ namespace eval ::characterise {
     variable known_kits {ihp-sg13g2}
     variable grid_keys {kit template corners temps_c lengths_um devices fingers
         vgs_range_v vds_v vsb_v triode_vds_v triode_vsb_range_v}
-    # the kit's devices and the corners of its cornerMOSlv.lib
-    variable known_devices {sg13_lv_nmos sg13_lv_pmos}
+    # the kit's devices, with their polarity, and the corners of cornerMOSlv.lib
+    variable polarities {sg13_lv_nmos n sg13_lv_pmos p}
     variable known_corners {tt ss ff sf fs}
     variable min_length_um 0.13
     variable min_finger_width_um 0.15
@@ -73,7 +73,7 @@ proc ::characterise::check_increasing {values what} {
 proc ::characterise::load_grid {path} {
     variable grid_keys
     variable known_kits
-    variable known_devices
+    variable polarities
     variable known_corners
     variable min_length_um
     variable min_finger_width_um
@@ -137,11 +137,8 @@ proc ::characterise::load_grid {path} {
         error "$path: devices is not a dict"
     }
     dict for {device spec} [dict get $grid devices] {
-        if {$device ni $known_devices} {
-            error "$path: device '$device' is not one of [join $known_devices {, }]"
-        }
-        if {[catch {dict get $spec polarity} polarity] || $polarity ni {n p}} {
-            error "$path: $device needs polarity n or p"
+        if {![dict exists $polarities $device]} {
+            error "$path: device '$device' is not one of [join [dict keys $polarities] {, }]"
         }
         if {[catch {dict get $spec finger_widths_um} widths] || ![is_number_list $widths]} {
             error "$path: $device needs finger_widths_um, a list of numbers"
@@ -213,6 +210,7 @@ proc ::characterise::render_deck {grid template device polarity corner temp_c l_
 
 # Every run of the grid: a dict a run, in a fixed order.
 proc ::characterise::runs {grid} {
+    variable polarities
     set runs {}
     dict for {device spec} [dict get $grid devices] {
         foreach corner [dict get $grid corners] {
@@ -222,7 +220,7 @@ proc ::characterise::runs {grid} {
                         set stem [file rootname [file rootname \
                             [::tables::file_name mos $device $corner $temp_c $l_um $finger_width_um]]]
                         lappend runs [dict create name $stem device $device \
-                            polarity [dict get $spec polarity] corner $corner \
+                            polarity [dict get $polarities $device] corner $corner \
                             temp_c $temp_c l_um $l_um finger_width_um $finger_width_um]
                     }
                 }

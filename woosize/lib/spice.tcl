@@ -130,28 +130,23 @@ proc ::spice::on_output {chan job} {
         return
     }
     fconfigure $chan -blocking 1
-    set message ""
-    if {[catch {close $chan} close_message]} {
-        set errors [log_errors [file join [dict get $job dir] ngspice.log]]
-        set last [lindex [split [string trim $pool(output,[dict get $job name])] \n] end]
-        if {$errors ne {} && ![string match "woosize*" $last]} {
-            set message "ngspice failed: [lindex $errors 0]"
-        } elseif {[string trim $last] ne ""} {
-            set message "ngspice or its post step failed: [string trim $last]"
-        } else {
-            set message "ngspice or its post step failed: [string trim $close_message]"
-        }
-    }
+    set failed [catch {close $chan} close_message]
+    set output [string trim $pool(output,[dict get $job name])]
     unset pool(output,[dict get $job name])
-    if {$message eq ""} {
-        set errors [log_errors [file join [dict get $job dir] ngspice.log]]
-        if {$errors ne {}} {
-            set message "ngspice log: [lindex $errors 0]"
+
+    # an error in the log is the first cause, whatever failed after it
+    set errors [log_errors [file join [dict get $job dir] ngspice.log]]
+    set message ""
+    if {$errors ne {}} {
+        set message "ngspice log: [lindex $errors 0]"
+    } elseif {$failed} {
+        set last [lindex [split $output \n] end]
+        if {$last eq ""} {
+            set last $close_message
         }
+        set message "ngspice or its post step failed: [string trim $last]"
     }
-    if {$message eq "" && [catch {{*}$pool(check) $job} check_message]} {
-        set message $check_message
-    } elseif {$message eq "" && $check_message ne ""} {
+    if {$message eq "" && ([catch {{*}$pool(check) $job} check_message] || $check_message ne "")} {
         set message $check_message
     }
     if {$message ne ""} {

@@ -6,7 +6,7 @@ set grid {
     temps_c {-40 27}
     lengths_um {0.25 0.5}
     devices {
-        sg13_lv_nmos {polarity n finger_widths_um {2}}
+        sg13_lv_nmos {finger_widths_um {2}}
     }
     fingers 2
     vgs_range_v {0 1.2 0.05}

@@ -6,7 +6,7 @@ set grid {
     temps_c {27}
     lengths_um {0.25}
     devices {
-        sg13_lv_pmos {polarity p finger_widths_um {4}}
+        sg13_lv_pmos {finger_widths_um {4}}
     }
     fingers 2
     vgs_range_v {0.5 0.6 0.1}
