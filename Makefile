@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 PYTHON_EXE ?= python3
 
 SIZES    := design/tia.sizes.tcl
-BENCHES  := ac noise op
+BENCHES  := ac noise op predict
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
 .PHONY: all tables plots netlist benches layout report test signoff clean
@@ -17,7 +17,7 @@ all: netlist layout report
 # ---- device tables (woosize characterise) ----------------------------------
 # TABLE_JOBS sets the number of parallel ngspice runs (default: every core).
 TABLE_DIR ?= build/tables
-TABLE_SOURCES := char/grid.tcl char/mos.sp \
+TABLE_SOURCES := char/grid.tcl char/mos.sp char/rppd.sp \
 	woosize/lib/spice.tcl woosize/lib/tables.tcl woosize/lib/characterise.tcl
 tables: $(TABLE_DIR)/index.txt
 
@@ -51,14 +51,15 @@ build/gds/tia.gds: $(LAYOUT_TCL) $(SIZES) layout/finish_gds.py
 # ---- tt figure report ------------------------------------------------------
 report: build/report/tt.txt
 
-build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds $(BENCHES:%=build/benches/%.spice) signoff/tia.toml woosize/lib/measure.tcl
+build/report/tt.txt: build/netlist/tia.spice build/gds/tia.gds $(BENCHES:%=build/benches/%.spice) signoff/tia.toml woosize/lib/measure.tcl $(TABLE_DIR)/index.txt
 	mkdir -p build/report
 	sh tools/tt_report.sh $(BENCHES) > $@.new || { cat $@.new; rm -f $@.new; exit 1; }
 	mv $@.new $@
 	cat $@
 
 # ---- tests and sign-off ----------------------------------------------------
-test: $(TABLE_DIR)/index.txt
+# the prediction test runs the schematic netlist
+test: $(TABLE_DIR)/index.txt build/netlist/tia.spice
 	WOOSIZE_TABLES=$(TABLE_DIR) $(TCLSH) tests/all.tcl
 
 signoff: netlist layout

@@ -1,7 +1,8 @@
 # Characterisation grid of `make tables`
-# Every length and finger width of design/tia.sizes.tcl must be here
-# (tests/device.test holds the two together). The device has two fingers,
-# which share one drain as in the many-finger devices of the TIA.
+# Every length and finger width of design/tia.sizes.tcl must be here, and
+# so must every rppd width, with each rppd length between the least and the
+# greatest of lengths_um (tests/device.test holds the two together). The device has two fingers, which share one drain
+# as in the many-finger devices of the TIA.
 set grid {
     kit ihp-sg13g2
     template mos.sp
@@ -18,4 +19,13 @@ set grid {
     vsb_v {0 0.3 0.6 0.9}
     triode_vds_v 0.01
     triode_vsb_range_v {0 0.9 0.05}
+    resistors {
+        rppd {
+            template rppd.sp
+            res_corners {typ bcs wcs}
+            widths_um {1.0}
+            lengths_um {1.0 1.665 2.5}
+            force_v 0.01
+        }
+    }
 }

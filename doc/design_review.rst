@@ -70,14 +70,16 @@ work was filed.
        figures did not name their run.
      - medium
      - The hand sizes cite ``shared/research/ron_headroom.sh`` by name
-       (Hand sizes of the adaptive TIA, section "Choices and reasons").
-       The triode relation, fitted only in a strong-inversion window, comes
-       with sizing.
-     - Not built yet. The triode relation and its tests at V_t come with
-       sizing (pending ``woosize:sizing``). The triode table it will be
-       fitted to is built by ``make tables``, and ``tests/device.test`` holds
-       it against a separate .op deck and checks that R_on halves when
-       V_GS - V_t doubles.
+       (Sizes and prediction of the adaptive TIA, section "Choices and reasons").
+       ``woosize/lib/triode.tcl`` fits the triode relation only where
+       V_GS - V_t is at least 0.15 V, refuses below that window, and
+       prediction reads R_on from the triode table itself. Below the
+       table's least V_GS (0 V) the device counts as off and R_0 stands
+       alone.
+     - ``tests/triode.test``: the fit at V_t and just below its window
+       (refused), just inside it, and against the table within its stated
+       worst error. ``tests/device.test`` holds the triode table against a
+       separate .op deck.
    * - R6
      - A fault's ``fails`` names one item, and a peaking entry for
        mlf_fixed_gate is never caught.

@@ -59,14 +59,20 @@ proc earlier_output {name} {
     return $dir
 }
 
-# A copy of the small grid beside a template changed by `edit`.
-proc grid_with_template {name edit} {
+# A copy of the small grid beside its two templates, the one named changed
+# by `edit`.
+proc grid_with_template {name edit {edited mos.sp}} {
     set dir [file join $::scratch $name]
     file mkdir $dir
-    set template [read_file [file join $::root char mos.sp]]
-    write_file [file join $dir mos.sp] [string map $edit $template]
+    foreach template {mos.sp rppd.sp} {
+        set text [read_file [file join $::root char $template]]
+        if {$template eq $edited} {
+            set text [string map $edit $text]
+        }
+        write_file [file join $dir $template] $text
+    }
     set grid [read_file [file join $::cases small_grid.tcl]]
-    write_file [file join $dir grid.tcl] [string map {../../../char/mos.sp mos.sp} $grid]
+    write_file [file join $dir grid.tcl] [string map {../../../char/ {}} $grid]
     return [file join $dir grid.tcl]
 }
 
@@ -77,9 +83,10 @@ test jobs-1 {-j 1 and -j 3 write the same files, byte for byte} -body {
     set three [file join $scratch j3]
     lassign [woosize characterise --grid [file join $cases small_grid.tcl] --out $one -j 1] code_one out_one
     lassign [woosize characterise --grid [file join $cases small_grid.tcl] --out $three -j 3] code_three out_three
-    list $code_one $code_three [llength [glob -directory $one *.csv]] \
+    list $code_one $code_three [llength [glob -directory $one *.mos.csv *.triode.csv]] \
+        [llength [glob -directory $one *.rppd.csv]] \
         [expr {[folder_contents $one] eq [folder_contents $three]}]
-} -result {0 0 8 1}
+} -result {0 0 8 4 1}
 
 test jobs-2 {the index names every table} -body {
     set lines [split [string trim [read_file [file join $scratch j1 index.txt]]] \n]
@@ -90,6 +97,25 @@ test jobs-3 {the tables read back at a grid point} -body {
     set figures [::tables::query [file join $scratch j1] triode sg13_lv_nmos tt 27 0.5 2 {vgs_v 0.7 vsb_v 0.2}]
     expr {[dict get $figures r_on_w_ohm_um] > 0}
 } -result 1
+
+test jobs-5 {the rppd tables read back: R rises with l, falls with w and is highest at wcs} -body {
+    set dir [file join $scratch j1]
+    set base [::tables::rppd_ohm $dir typ 27 1.0 1.0 0]
+    list [expr {[::tables::rppd_ohm $dir typ 27 1.0 2.0 0] > $base}] \
+        [expr {[::tables::rppd_ohm $dir typ 27 2.0 1.0 0] < $base}] \
+        [expr {[::tables::rppd_ohm $dir wcs 27 1.0 1.0 0] > $base}] \
+        [llength [lsearch -all [split [read_file [file join $dir index.txt]] \n] rppd_*.rppd.csv]]
+} -result {1 1 1 4}
+
+test jobs-6 {woosize table --kind rppd prints R of the table; a missing --l or an MOS option fails} -body {
+    set dir [file join $scratch j1]
+    lassign [woosize table --kind rppd --corner wcs --temp -40 --w 2 --l 1.5 --dir $dir] code output
+    lassign [woosize table --kind rppd --corner wcs --temp -40 --w 2 --dir $dir] code_no_l output_no_l
+    lassign [woosize table --kind rppd --corner wcs --temp -40 --w 2 --l 1.5 --fw 2 --dir $dir] code_fw output_fw
+    list $code [expr {$output eq [format "r_ohm = %.6g" [::tables::rppd_ohm $dir wcs -40 2 1.5 0]]}] \
+        $code_no_l [string match "*table --kind rppd needs --l*" $output_no_l] \
+        $code_fw [string match "*unknown option '--fw'*" $output_fw]
+} -result {0 1 1 1 1 1}
 
 test jobs-4 {the default worker count is the core count, whatever OMP_NUM_THREADS says} -body {
     set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
@@ -132,6 +158,18 @@ proc grid_with {key value} {
     return [::characterise::load_grid $path]
 }
 
+# The small grid's rppd entry with one key changed.
+proc grid_with_rppd {key value} {
+    set rppd [dict create template [file join $::root char rppd.sp] res_corners {typ wcs} \
+        widths_um {1.0 2.0} lengths_um {1.0 2.0} force_v 0.01]
+    if {$value eq "-"} {
+        dict unset rppd $key
+    } else {
+        dict set rppd $key $value
+    }
+    grid_with resistors [list rppd $rppd]
+}
+
 test grid-3 {a length at the kit's 0.13 um passes, just below fails} -body {
     set at [dict get [grid_with lengths_um {0.13 0.25}] lengths_um]
     list $at [catch {grid_with lengths_um {0.129 0.25}} message] \
@@ -154,6 +192,37 @@ test grid-6 {a corner that cornerMOSlv.lib lacks fails} -body {
     list [catch {grid_with corners {tt xx}} message] [string match "*corner 'xx'*" $message]
 } -result {1 1}
 
+test grid-7 {a res corner that cornerRES.lib lacks fails} -body {
+    set good [dict get [grid_with_rppd res_corners {typ bcs wcs}] resistors rppd res_corners]
+    list $good [catch {grid_with_rppd res_corners {typ xx}} message] \
+        [string match "*rppd res corner 'xx' is not one of cornerRES.lib (typ, bcs, wcs)*" $message]
+} -result {{typ bcs wcs} 1 1}
+
+test grid-8 {an rppd width and length at the kit's 0.5 um pass, just below fail} -body {
+    set at [grid_with_rppd widths_um {0.5 1.0}]
+    set at [grid_with_rppd lengths_um {0.5 1.0}]
+    list [catch {grid_with_rppd widths_um {0.499 1.0}} width_message] \
+        [string match "*rppd width 0.499 um is below the kit's 0.5 um*" $width_message] \
+        [catch {grid_with_rppd lengths_um {0.499 1.0}} length_message] \
+        [string match "*rppd length 0.499 um is below the kit's 0.5 um*" $length_message]
+} -result {1 1 1 1}
+
+test grid-9 {rppd lengths that do not increase fail} -body {
+    list [catch {grid_with_rppd lengths_um {2.0 1.0}} message] \
+        [string match "*rppd lengths_um: values must increase*" $message]
+} -result {1 1}
+
+test grid-10 {a grid without resistors, or an rppd entry without force_v, fails} -body {
+    set reader [interp create -safe]
+    $reader eval [read_file [file join $::cases small_grid.tcl]]
+    set grid [$reader eval {set grid}]
+    interp delete $reader
+    set path [file join $scratch no_resistors.tcl]
+    write_file $path [list set grid [dict remove $grid resistors]]\n
+    list [catch {::characterise::load_grid $path} message] [string match "*: no 'resistors'" $message] \
+        [catch {grid_with_rppd force_v -} force_message] [string match "*rppd has no 'force_v'" $force_message]
+} -result {1 1 1 1}
+
 test run-1 {an ngspice run that fails keeps the earlier tables and names the run} -body {
     set grid [grid_with_template broken_model {@DEVICE@ no_such_device}]
     set out [earlier_output broken_model_out]
@@ -173,6 +242,25 @@ test template-1 {a missing deck template fails and keeps the earlier tables} -bo
         [expr {[folder_contents $out] eq $before}]
 } -result {1 1 1}
 
+test template-3 {a missing rppd template fails and keeps the earlier tables} -body {
+    set grid [grid_with_template no_rppd_template {}]
+    file delete [file join [file dirname $grid] rppd.sp]
+    set out [earlier_output no_rppd_template_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out] code output
+    list $code [string match "*rppd.sp: missing deck template*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
+
+test template-4 {an rppd template with an unknown placeholder fails and keeps the earlier tables} -body {
+    set grid [grid_with_template rppd_placeholder {@VECTORS@ @VECTOR_LIST@} rppd.sp]
+    set out [earlier_output rppd_placeholder_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out] code output
+    list $code [string match "*unknown placeholder @VECTOR_LIST@*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
+
 test template-2 {a template with an unknown placeholder fails and keeps the earlier tables} -body {
     set grid [grid_with_template unknown_placeholder {@L_UM@u @LENGTH@u}]
     set out [earlier_output unknown_placeholder_out]
@@ -188,6 +276,24 @@ test run-2 {a run that writes short sweeps fails} -body {
     lassign [woosize characterise --grid $grid --out $out -j 2] code output
     list $code [string match "*rows, the grid has*" $output]
 } -result {1 1}
+
+test run-3 {an rppd run that fails keeps the earlier tables and names the run} -body {
+    set grid [grid_with_template broken_res_corner {{.lib cornerRES.lib res_@RES_CORNER@} {.lib cornerRES.lib res_nosuch}} rppd.sp]
+    set out [earlier_output broken_res_corner_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out -j 2] code output
+    list $code [string match "*run rppd_*failed: *no table was replaced*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
+
+test run-4 {an rppd run that writes extra columns fails and keeps the earlier tables} -body {
+    set grid [grid_with_template rppd_extra_columns {{wrdata rppd.dat @VECTORS@} {wrdata rppd.dat @VECTORS@ @VECTORS@}} rppd.sp]
+    set out [earlier_output rppd_extra_columns_out]
+    set before [folder_contents $out]
+    lassign [woosize characterise --grid $grid --out $out -j 2] code output
+    list $code [string match "*run rppd_*failed: *rppd.dat:1: expected 9 numbers, got 17*" $output] \
+        [expr {[folder_contents $out] eq $before}]
+} -result {1 1 1}
 
 # ---- tables from raw sweeps -------------------------------------------------
 # raw_mos.dat and raw_triode.dat are two made-up pmos points of
@@ -244,6 +350,61 @@ test raw-5 {a raw sweep off the grid's V_GS fails} -body {
     list [catch {::characterise::mos_lines $grid $run $path} message] \
         [string match "*row 2 has V_GS node at -6.5*e-01 V, the grid expects -0.6 V*" $message]
 } -result {1 1}
+
+# raw_rppd.dat is a made-up operating point of two_point_grid.tcl's rppd
+# entry: w 1 and 2 um at l 1.665 um, 10 mV across each, drawing 20 and 40 uA,
+# so 500 and 250 Ohm.
+
+proc two_point_rppd_run {} {
+    set grid [::characterise::load_grid [file join $::cases two_point_grid.tcl]]
+    set run [lsearch -inline -index 3 [::characterise::runs $grid] resistor]
+    return [list $grid $run]
+}
+
+# raw_rppd.dat with its one line replaced by `line`, in a file of its own.
+proc raw_rppd_copy {tag line} {
+    set path [file join $::scratch raw_rppd_$tag.dat]
+    write_file $path $line\n
+    return $path
+}
+
+test raw-6 {the rppd table's R from a raw operating point, worked by hand} -body {
+    lassign [two_point_rppd_run] grid run
+    list [dict get $run name] [::characterise::rppd_lines $grid $run [file join $cases raw_rppd.dat]]
+} -result {rppd_wcs_27c {1,1.665,500 2,1.665,250}}
+
+test raw-7 {an rppd resistor off the forced voltage fails} -body {
+    lassign [two_point_rppd_run] grid run
+    set path [raw_rppd_copy off_voltage "1.0e-02 1.0e-02 -2.0e-05 1.1e-02 -4.0e-05"]
+    list [catch {::characterise::rppd_lines $grid $run $path} message] \
+        [string match "*resistor 2 (w 2.0 um, l 1.665 um) is at 1.1e-02 V, the grid forces 0.01 V" $message]
+} -result {1 1}
+
+test raw-8 {an rppd source current of the wrong sign, or zero, fails} -body {
+    lassign [two_point_rppd_run] grid run
+    set messages {}
+    foreach {tag current} {positive 2.0e-05 zero 0.0} {
+        set path [raw_rppd_copy $tag "1.0e-02 1.0e-02 $current 1.0e-02 -4.0e-05"]
+        lappend messages [catch {::characterise::rppd_lines $grid $run $path} message] \
+            [string match "*resistor 1 (w 1.0 um, l 1.665 um) has source current $current A: no resistance can be formed" $message]
+    }
+    set messages
+} -result {1 1 1 1}
+
+test raw-9 {an rppd raw file of two rows, one short row or a garbled number fails} -body {
+    lassign [two_point_rppd_run] grid run
+    set line "1.0e-02 1.0e-02 -2.0e-05 1.0e-02 -4.0e-05"
+    set results {}
+    foreach {tag text pattern} [list \
+        two_rows "$line\n$line" "*2 rows, one operating point expected" \
+        short "1.0e-02 1.0e-02 -2.0e-05 1.0e-02" "*:1: expected 5 numbers, got 4" \
+        garbled "1.0e-02 1.0e-02 -2.0e-05 1.0e-02 nan" "*:1: not a number 'nan'"] {
+        set path [raw_rppd_copy $tag $text]
+        lappend results [catch {::characterise::rppd_lines $grid $run $path} message] \
+            [string match $pattern $message]
+    }
+    set results
+} -result {1 1 1 1 1 1}
 
 test log-1 {an error line in an ngspice log is found, a clean log passes} -body {
     set path [file join $scratch ngspice.log]

@@ -195,13 +195,39 @@ proc halving_verdict {ratio} {
     format "R(0.25 V) / R(0.5 V) = %.4g, want 2 within 25 %%" $ratio
 }
 
-# Lengths and finger widths of tia_sizes that grid lacks; an unknown device
-# name is an error.
+# The rppd widths that grid lacks, lengths outside its lengths and bends
+# other than 0 of one resistor chain of tia_sizes.
+proc resistor_misses {name size grid} {
+    if {![dict exists $grid resistors rppd]} {
+        return [list "$name: rppd is not characterised"]
+    }
+    set spec [dict get $grid resistors rppd]
+    set misses {}
+    set w_um [dict get $size w]
+    if {![tcl::mathfunc::max 0 {*}[lmap w [dict get $spec widths_um] {expr {abs($w - $w_um) < 1e-6}}]]} {
+        lappend misses "$name: rppd width [format %g $w_um] um"
+    }
+    set l_um [dict get $size l]
+    set lengths [lsort -real [dict get $spec lengths_um]]
+    if {$l_um < [lindex $lengths 0] - 1e-6 || $l_um > [lindex $lengths end] + 1e-6} {
+        lappend misses "$name: rppd length [format %g $l_um] um"
+    }
+    if {[dict get $size b] != 0} {
+        lappend misses "$name: rppd b = [dict get $size b]"
+    }
+    return $misses
+}
+
+# Lengths and finger widths of tia_sizes that grid lacks, with the rppd
+# misses of resistor_misses; an unknown device name is an error.
 proc size_misses {sizes grid} {
     set misses {}
     dict for {name size} $sizes {
         switch -glob -- $name {
-            rg0 - rl0 {continue}
+            rg0 - rl0 {
+                lappend misses {*}[resistor_misses $name $size $grid]
+                continue
+            }
             *_n - mgf - mlf {set device sg13_lv_nmos}
             *_p {set device sg13_lv_pmos}
             default {return -code error "tia_sizes: no device type is known for '$name'"}
@@ -263,16 +289,26 @@ test device-increasing-1 {increasing orders unequal figures in both orders} {
 
 test device-sizes-check-1 {a length or finger width just off the grid is a miss} {
     set grid {lengths_um {0.25 0.5} devices {sg13_lv_nmos {finger_widths_um {2 5}}
-        sg13_lv_pmos {finger_widths_um {4}}}}
+        sg13_lv_pmos {finger_widths_um {4}}} resistors {rppd {widths_um {1.0} lengths_um {1.0 2.5}}}}
     list [size_misses {a_n {w 6.0 l 0.25 ng 3} a_p {w 12.0 l 0.5 ng 3} rg0 {w 1.0 l 1.665 b 0 units 4}} $grid] \
         [size_misses {a_n {w 6.0 l 0.26 ng 3}} $grid] \
         [size_misses {a_p {w 12.3 l 0.25 ng 3}} $grid] \
         [catch {size_misses {m9 {w 1.0 l 0.25 ng 1}} $grid}]
 } {{} {{a_n: L = 0.26 um}} {{a_p: finger width 4.1 um}} 1}
 
+test device-sizes-check-2 {an rppd width off the grid, a length just outside its lengths or b = 1 is a miss} {
+    set grid {lengths_um {0.25} devices {} resistors {rppd {widths_um {1.0 2.0} lengths_um {1.0 2.5}}}}
+    list [size_misses {rg0 {w 1.0 l 1.0 b 0 units 4} rl0 {w 2.0 l 2.5 b 0 units 5}} $grid] \
+        [size_misses {rg0 {w 1.5 l 1.665 b 0 units 4}} $grid] \
+        [size_misses {rg0 {w 1.0 l 0.999 b 0 units 4}} $grid] \
+        [size_misses {rl0 {w 2.0 l 2.501 b 0 units 5}} $grid] \
+        [size_misses {rg0 {w 1.0 l 1.665 b 1 units 4}} $grid] \
+        [size_misses {rg0 {w 1.0 l 1.665 b 0 units 4}} {lengths_um {0.25} devices {}}]
+} {{} {{rg0: rppd width 1.5 um}} {{rg0: rppd length 0.999 um}} {{rl0: rppd length 2.501 um}} {{rg0: rppd b = 1}} {{rg0: rppd is not characterised}}}
+
 # ---- sizes on the grid ------------------------------------------------------
 
-test device-sizes-1 {every length and finger width of design/tia.sizes.tcl is in char/grid.tcl} {
+test device-sizes-1 {every length, finger width and rppd size of design/tia.sizes.tcl is in char/grid.tcl} {
     set sizes [safe_value [file join $root design tia.sizes.tcl] tia_sizes]
     set grid [safe_value [file join $root char grid.tcl] grid]
     size_misses $sizes $grid
@@ -401,6 +437,32 @@ foreach {device finger_width_um deck} {
         halving_verdict [expr {$r_low / $r_high}]
     } -result ok
 }
+
+# ---- rppd table -------------------------------------------------------------
+
+# R of one rppd of the tables, with a missing table an error as in `table`.
+proc table_rppd_ohm {res_corner temp_c w_um l_um} {
+    if {![file isdirectory $::tables_dir]} {
+        return -code error "$::tables_dir: no table folder; run `make tables`"
+    }
+    if {[catch {::tables::rppd_ohm $::tables_dir $res_corner $temp_c $w_um $l_um 0} r_ohm]} {
+        return -code error "$r_ohm; run `make tables` if a table is missing"
+    }
+    return $r_ohm
+}
+
+test device-rppd-1 {rppd R at wcs, -40 C, w 1 um, l 1.665 um against rppd_wcs_m40c.sp within 0.1 %} -body {
+    within [deck_figure rppd_wcs_m40c.sp r_ohm] [table_rppd_ohm wcs -40 1.0 1.665] 0.001
+} -result ok
+
+test device-rppd-2 {the same R with both ends near V_M (0.55 V) and the body at ground, within 0.1 %} -body {
+    within [deck_figure rppd_wcs_m40c.sp r_at_vm_ohm] [table_rppd_ohm wcs -40 1.0 1.665] 0.001
+} -result ok
+
+# The grid holds l = 1.665 and 2.5 um, so l = 2 um is read between them.
+test device-rppd-3 {rppd R at typ, 27 C, l 2 um, between the grid's lengths, against rppd_typ_27c_l2.sp within 0.1 %} -body {
+    within [deck_figure rppd_typ_27c_l2.sp r_ohm] [table_rppd_ohm typ 27 1.0 2.0] 0.001
+} -result ok
 
 file delete -force $temp_dir
 cleanupTests

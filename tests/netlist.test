@@ -172,7 +172,7 @@ test netlist-wrong-kit "PDK=nokit in the environment still netlists on ihp-sg13g
     list $code [expr {".subckt tia IN OUT VC VDD VSS" in [split $text \n]}] [regexp {IS MISSING} $text]
 } -result {0 1 0}
 
-foreach bench {ac noise op} {
+foreach bench {ac noise op predict} {
     test netlist-bench-$bench "the $bench bench is a plain deck that calls tia and includes its body" -body {
         set tree [clean_tree]
         lassign [netlist $tree xschem/tb/$bench.sch build/benches $bench.spice bench] code out

@@ -380,5 +380,138 @@ foreach {name old new pattern} $disagreements {
     } -returnCodes error -match glob -result $pattern
 }
 
+# ---- rppd tables ------------------------------------------------------------
+# rppd_typ_27c holds w 1 and 2 um by l 1, 2 and 4 um, R 400, 700, 1300 Ohm
+# for w 1 and 210, 360, 660 Ohm for w 2. rppd_wcs_m40c holds w 1 at l 1 and
+# 2 um, 450 and 790 Ohm.
+
+set rppd_case rppd_typ_27c.rppd.csv
+
+proc rppd {args} {
+    ::tables::rppd_ohm $::cases_dir {*}$args
+}
+
+test tables-rppd-name-1 {file name of an rppd table} {
+    ::tables::resistor_file_name rppd wcs -40
+} rppd_wcs_m40c.rppd.csv
+
+test tables-rppd-read-1 {rppd case: kind, grid and row count} {
+    set table [::tables::read_table [file join $cases_dir $rppd_case]]
+    list [dict get $table kind] [dict get $table axis_values] [llength [dict get $table rows]]
+} {rppd {l_um {1 2 4} w_um {1 2}} 6}
+
+test tables-rppd-grid-1 {grid points of both widths and both tables} {
+    list [rppd typ 27 1 1 0] [rppd typ 27 2 2 0] [rppd typ 27 2.0 4.0 0.0] [rppd wcs -40 1 2 0]
+} {400.0 360.0 660.0 790.0}
+
+test tables-rppd-mean-1 {R rises, l 1.5 of 1 and 2 at w 1} {
+    within [rppd typ 27 1 1.5 0] [mean 400 700]
+} ok
+
+test tables-rppd-mean-2 {R rises, l 3 of 2 and 4 at w 2} {
+    within [rppd typ 27 2 3 0] [mean 360 660]
+} ok
+
+test tables-rppd-quarter-1 {R at l 1.25 is 3/4 of l 1 and 1/4 of l 2} {
+    within [rppd typ 27 1 1.25 0] [expr {0.75 * 400 + 0.25 * 700}]
+} ok
+
+test tables-rppd-width-1 {a width within 1e-9 of the table's reads it, one 2e-9 off fails} -body {
+    set near [rppd typ 27 [expr {1.0 + 5e-10}] 2 0]
+    list $near [catch {rppd typ 27 [expr {1.0 + 2e-9}] 2 0} message] \
+        [string match "*/$rppd_case: w_um = 1.000000002 is not a width of the table (1, 2)" $message]
+} -result {700.0 1 1}
+
+test tables-rppd-width-2 {a width between the table's fails} -body {
+    rppd typ 27 1.5 2 0
+} -returnCodes error -match glob -result "*/$rppd_case: w_um = 1.5 is not a width of the table (1, 2)"
+
+test tables-rppd-ends-1 {l at each end of the table reads the row} {
+    list [rppd typ 27 1 1 0] [rppd typ 27 1 4 0]
+} {400.0 1300.0}
+
+test tables-rppd-below {l just below the table's least fails} -body {
+    rppd typ 27 1 0.999 0
+} -returnCodes error -match glob -result "*/$rppd_case: l_um = 0.999 is outside the table's 1 to 4 (no extrapolation)"
+
+test tables-rppd-above {l just above the table's greatest fails} -body {
+    rppd typ 27 1 4.001 0
+} -returnCodes error -match glob -result "*/$rppd_case: l_um = 4.001 is outside the table's 1 to 4 (no extrapolation)"
+
+test tables-rppd-bends-1 {b = 1 fails} -body {
+    rppd typ 27 1 2 1
+} -returnCodes error -result {rppd: b = 1, but only b = 0 is tabled}
+
+test tables-rppd-bends-2 {b that is no number fails} -body {
+    rppd typ 27 1 2 none
+} -returnCodes error -result {rppd: b = 'none' is not a number}
+
+test tables-rppd-number-1 {l that is no number fails} -body {
+    rppd typ 27 1 NaN 0
+} -returnCodes error -result {rppd: l_um = 'NaN' is not a number}
+
+test tables-rppd-missing-1 {a res corner without a table fails and names the tables there} -body {
+    rppd bcs 27 1 2 0
+} -returnCodes error -match glob -result {*: no rppd table of res corner bcs at 27 C (the folder has typ 27 C, wcs -40 C)}
+
+test tables-rppd-missing-2 {a temperature without a table fails and names the tables there} -body {
+    rppd typ 125 1 2 0
+} -returnCodes error -match glob -result {*: no rppd table of res corner typ at 125 C (the folder has typ 27 C, wcs -40 C)}
+
+test tables-rppd-missing-3 {a folder whose index lists no rppd table} -body {
+    set dir [file join $temp_dir rppd_none]
+    file mkdir $dir
+    file copy [file join $cases_dir $triode_case] $dir
+    set chan [open [file join $dir index.txt] w]
+    puts $chan "# one triode table\n$triode_case"
+    close $chan
+    ::tables::rppd_ohm $dir typ 27 1 2 0
+} -returnCodes error -match glob -result {*/rppd_none: no rppd table of res corner typ at 27 C, and no rppd table at all}
+
+test tables-rppd-missing-4 {an rppd table that the index lists but the folder lacks fails} -body {
+    set dir [file join $temp_dir rppd_listed_missing]
+    file mkdir $dir
+    set chan [open [file join $dir index.txt] w]
+    puts $chan "# listed, not there\n$rppd_case"
+    close $chan
+    ::tables::rppd_ohm $dir typ 27 1 2 0
+} -returnCodes error -match glob -result "*: $rppd_case is listed in index.txt but missing (run make tables)"
+
+test tables-rppd-missing-5 {an rppd query of a folder that is not there fails} -body {
+    ::tables::rppd_ohm [file join $temp_dir no_such_folder] typ 27 1 2 0
+} -returnCodes error -match glob -result {*/no_such_folder: no table folder (run make tables)}
+
+# name, text, its replacement, message
+set rppd_damages {
+    garbled_row    "2,2,360"  "2,2,36O"
+        {*:12: not a finite number '36O'}
+    short_row      "2,2,360"  "2,360"
+        {*:12: 3 fields expected, got 2}
+    other_kit      "# kit = ihp-sg13g2" "# kit = nokit"
+        {*: a table of kit 'nokit', not of ihp-sg13g2}
+    no_corner      "# corner = typ\n" ""
+        {*: header has no 'corner'}
+    rows_swapped   "1,2,700\n2,2,360" "2,2,360\n1,2,700"
+        {*: row 3 is out of the grid's order (w_um = 2, expected 1)}
+    columns_swapped "w_um,l_um,r_ohm" "l_um,w_um,r_ohm"
+        {*:8: columns 'l_um,w_um,r_ohm', expected 'w_um,l_um,r_ohm'}
+    truncated_rows "\n2,4,660" ""
+        {*: truncated table, 5 rows of the 6 its header names}
+    header_corner  "# corner = typ" "# corner = wcs"
+        {*: header says corner = wcs, its name says typ}
+    header_temp    "# temp_c = 27" "# temp_c = 125"
+        {*: header says temp_c = 125, its name says 27}
+    header_device  "# device = rppd" "# device = rhigh"
+        {*: header says device = rhigh, its name says rppd}
+    header_kind    "# kind = rppd" "# kind = triode"
+        {*: header has no 'l_um'}
+}
+foreach {name old new pattern} $rppd_damages {
+    test tables-rppd-damage-$name "rppd table with damage $name fails" -body {
+        set path [damaged_copy $rppd_case rppd_$name $old $new]
+        ::tables::rppd_ohm [file dirname $path] typ 27 1 2 0
+    } -returnCodes error -match glob -result $pattern
+}
+
 file delete -force $temp_dir
 cleanupTests

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set woosize_root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice tables characterise} {
+foreach library {spice tables characterise triode response network tia} {
     source [file join $woosize_root woosize lib $library.tcl]
 }
 
@@ -11,7 +11,11 @@ namespace eval ::woosize {
     variable usage {usage:
   woosize characterise [--grid FILE] [--out DIR] [-j N] [--kit KIT]
   woosize table --device D --corner C --temp T --l L --fw W --vgs V --vsb V
-                [--vds V] [--kind mos|triode] [--dir DIR]}
+                [--vds V] [--kind mos|triode] [--dir DIR]
+  woosize table --kind rppd --corner RES --temp T --w W --l L [--b 0] [--dir DIR]
+  woosize triode --device D --corner C --temp T --l L --fw W --vsb V [--dir DIR]
+  woosize predict --corner C --vdd V --temp T (--setting DBOHM | --vc V)
+                [--res typ|bcs|wcs] [--sizes FILE] [--dir DIR] [--kit KIT]}
 }
 
 # Options as a dict. Each takes a value and must be one of `known`.
@@ -53,8 +57,27 @@ proc ::woosize::characterise {arguments} {
         $count $out $seconds $workers]
 }
 
+# R of one rppd unit, from the rppd table of a res corner and temperature
+proc ::woosize::rppd_table {arguments} {
+    global woosize_root
+    set given [options $arguments {--kind --corner --temp --w --l --b --dir}]
+    foreach name {--corner --temp --w --l} {
+        if {![dict exists $given $name]} {
+            error "table --kind rppd needs $name"
+        }
+    }
+    set dir [option_or $given --dir [file join $woosize_root build tables]]
+    set r_ohm [::tables::rppd_ohm $dir [dict get $given --corner] [dict get $given --temp] \
+        [dict get $given --w] [dict get $given --l] [option_or $given --b 0]]
+    puts [format "r_ohm = %.6g" $r_ohm]
+}
+
 proc ::woosize::table {arguments} {
     global woosize_root
+    if {[llength $arguments] % 2 == 0 && [dict exists $arguments --kind]
+            && [dict get $arguments --kind] eq "rppd"} {
+        return [rppd_table $arguments]
+    }
     set given [options $arguments {--device --corner --temp --l --fw --vgs --vds --vsb --kind --dir}]
     foreach name {--device --corner --temp --l --fw --vgs --vsb} {
         if {![dict exists $given $name]} {
@@ -90,10 +113,87 @@ proc ::woosize::table {arguments} {
     }
 }
 
+# The triode relation fitted to one triode table at one V_SB.
+proc ::woosize::triode {arguments} {
+    global woosize_root
+    set given [options $arguments {--device --corner --temp --l --fw --vsb --dir}]
+    foreach name {--device --corner --temp --l --fw --vsb} {
+        if {![dict exists $given $name]} {
+            error "triode needs $name"
+        }
+    }
+    foreach name {--temp --l --fw --vsb} {
+        if {![string is double -strict [dict get $given $name]]} {
+            error "$name must be a number, got '[dict get $given $name]'"
+        }
+    }
+    set dir [option_or $given --dir [file join $woosize_root build tables]]
+    set fit [::triode::fit $dir [dict get $given --device] [dict get $given --corner] \
+        [dict get $given --temp] [dict get $given --l] [dict get $given --fw] [dict get $given --vsb]]
+    dict for {name value} $fit {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Z_T, w0, Q, bandwidth, peaking and noise of the sized TIA at one corner,
+# from the letter's equations and from the four-node model.
+proc ::woosize::predict {arguments} {
+    global woosize_root
+    set given [options $arguments {--corner --vdd --temp --setting --vc --res --sizes --dir --kit}]
+    foreach name {--corner --vdd --temp} {
+        if {![dict exists $given $name]} {
+            error "predict needs $name"
+        }
+    }
+    if {[dict exists $given --setting] == [dict exists $given --vc]} {
+        error "predict needs one of --setting (dBOhm) and --vc (V)"
+    }
+    foreach name {--vdd --temp --setting --vc} {
+        if {[dict exists $given $name] && ![string is double -strict [dict get $given $name]]} {
+            error "$name must be a number, got '[dict get $given $name]'"
+        }
+    }
+    set kit [option_or $given --kit $::tables::kit]
+    if {$kit ne $::tables::kit} {
+        error "kit '$kit' has no tables here (woosize knows $::tables::kit)"
+    }
+    set res_corner [option_or $given --res typ]
+    set sizes_path [option_or $given --sizes [file join $woosize_root design tia.sizes.tcl]]
+    set dir [option_or $given --dir [file join $woosize_root build tables]]
+    set sizes [::tia::read_sizes $sizes_path]
+    set corner [dict get $given --corner]
+    set vdd_v [dict get $given --vdd]
+    set temp_c [dict get $given --temp]
+    set target [option_or $given --setting ""]
+    set prediction [::tia::predict $dir $sizes $corner $res_corner $temp_c $vdd_v $target \
+        [option_or $given --vc ""]]
+
+    if {$target ne ""} {
+        set what "setting $target dBOhm"
+    } else {
+        set what "V_C [dict get $given --vc] V"
+    }
+    puts "woosize predict: corner $corner, res $res_corner, VDD $vdd_v V, $temp_c C, $what"
+    puts [format "v_m_v = %.6g" [dict get $prediction v_m_v]]
+    puts [format "v_c_v = %.6g" [dict get $prediction v_c_v]]
+    puts [format "%-20s%-12s%s" figure letter model]
+    foreach name {tz_dbohm bw_3db_ghz peaking_db w0_grad_per_s q noise_500m_parthz} {
+        set row {}
+        foreach column {letter model} {
+            if {[dict exists $prediction $column $name]} {
+                lappend row [format %.6g [dict get $prediction $column $name]]
+            } else {
+                lappend row -
+            }
+        }
+        puts [format "%-20s%-12s%s" $name {*}$row]
+    }
+}
+
 proc ::woosize::main {argv} {
     variable usage
     set command [lindex $argv 0]
-    if {$command ni {characterise table}} {
+    if {$command ni {characterise table triode predict}} {
         puts stderr $usage
         return 2
     }

@@ -1,19 +1,25 @@
 # `woosize characterise`: one ngspice deck for each device, corner,
-# temperature, length and finger width, each in its own folder, into the
-# tables of tables.tcl. The tables are staged and moved into place only when
-# every run is good, so a failed run leaves the earlier tables as they were.
+# temperature, length and finger width, and one for the rppd resistor at each
+# res corner and temperature, each in its own folder, into the tables of
+# tables.tcl. The tables are staged and moved into place only when every run
+# is good, so a failed run leaves the earlier tables as they were.
 
 package require Tcl 8.6
 
 namespace eval ::characterise {
     variable known_kits {ihp-sg13g2}
     variable grid_keys {kit template corners temps_c lengths_um devices fingers
-        vgs_range_v vds_v vsb_v triode_vds_v triode_vsb_range_v}
+        vgs_range_v vds_v vsb_v triode_vds_v triode_vsb_range_v resistors}
+    variable resistor_keys {template res_corners widths_um lengths_um force_v}
     # the kit's devices, with their polarity, and the corners of cornerMOSlv.lib
     variable polarities {sg13_lv_nmos n sg13_lv_pmos p}
     variable known_corners {tt ss ff sf fs}
     variable min_length_um 0.13
     variable min_finger_width_um 0.15
+    # the resistors, with their least width and length, and the sections of
+    # cornerRES.lib
+    variable resistor_minimums_um {rppd {0.5 0.5}}
+    variable known_res_corners {typ bcs wcs}
     variable opvars {ids gm gds cgg cgsol cgdol cgd cdd cjd vth}
     # of the second device, twice as wide in twice the fingers
     variable capacitance_opvars {cgg cgsol cgdol cgd cdd cjd}
@@ -158,7 +164,68 @@ proc ::characterise::load_grid {path} {
         error "$path: triode_vds_v must be a positive number"
     }
     dict set grid template_path [file join [file dirname $path] [dict get $grid template]]
+    dict set grid resistors [load_resistors $path [dict get $grid resistors]]
     return $grid
+}
+
+# Checks the grid's resistors and adds each one's template_path.
+proc ::characterise::load_resistors {path resistors} {
+    variable resistor_keys
+    variable resistor_minimums_um
+    variable known_res_corners
+    if {[catch {dict size $resistors}]} {
+        error "$path: resistors is not a dict"
+    }
+    dict for {device spec} $resistors {
+        if {![dict exists $resistor_minimums_um $device]} {
+            error "$path: resistor '$device' is not one of [join [dict keys $resistor_minimums_um] {, }]"
+        }
+        if {[catch {dict size $spec}]} {
+            error "$path: $device is not a dict"
+        }
+        foreach key [dict keys $spec] {
+            if {$key ni $resistor_keys} {
+                error "$path: $device has an unknown key '$key'"
+            }
+        }
+        foreach key $resistor_keys {
+            if {![dict exists $spec $key]} {
+                error "$path: $device has no '$key'"
+            }
+        }
+        set corners [dict get $spec res_corners]
+        if {[llength $corners] == 0} {
+            error "$path: $device needs at least one res corner"
+        }
+        foreach corner $corners {
+            if {$corner ni $known_res_corners} {
+                error "$path: $device res corner '$corner' is not one of cornerRES.lib ([join $known_res_corners {, }])"
+            }
+        }
+        if {[llength [lsort -unique $corners]] != [llength $corners]} {
+            error "$path: $device names a res corner twice"
+        }
+        lassign [dict get $resistor_minimums_um $device] min_width_um min_length_um
+        foreach {key what least} [list widths_um width $min_width_um lengths_um length $min_length_um] {
+            set values [dict get $spec $key]
+            if {![is_number_list $values]} {
+                error "$path: $device $key must be a list of numbers, got '$values'"
+            }
+            check_increasing $values "$path: $device $key"
+            foreach value $values {
+                if {$value < $least - 1e-9} {
+                    error "$path: $device $what $value um is below the kit's $least um"
+                }
+            }
+        }
+        set force_v [dict get $spec force_v]
+        if {![string is double -strict $force_v] || $force_v <= 0} {
+            error "$path: $device force_v must be a positive number"
+        }
+        dict set resistors $device template_path \
+            [file join [file dirname $path] [dict get $spec template]]
+    }
+    return $resistors
 }
 
 # ---- decks ------------------------------------------------------------------
@@ -208,7 +275,35 @@ proc ::characterise::render_deck {grid template device polarity corner temp_c l_
     return $deck
 }
 
-# Every run of the grid: a dict a run, in a fixed order.
+# rppd deck lines: one resistor of each length and width, in the table's
+# row order, each held at force_v by its own source with its far end and
+# body at ground.
+proc ::characterise::render_resistor_deck {grid template run} {
+    set device [dict get $run device]
+    set spec [dict get $grid resistors $device]
+    set force_v [dict get $spec force_v]
+    set lines {}
+    set vectors {}
+    set k 0
+    foreach l_um [dict get $spec lengths_um] {
+        foreach w_um [dict get $spec widths_um] {
+            incr k
+            lappend lines "Vr$k r$k 0 dc $force_v" \
+                "XR$k r$k 0 0 $device w=[::tables::number_token $w_um]u l=[::tables::number_token $l_um]u b=0 m=1"
+            lappend vectors v(r$k) i(vr$k)
+        }
+    }
+    set map [list @DEVICE@ $device @RES_CORNER@ [dict get $run corner] \
+        @TEMP_C@ [dict get $run temp_c] @FORCE_V@ $force_v \
+        @RESISTORS@ [join $lines \n] @VECTORS@ [join $vectors]]
+    set deck [string map $map $template]
+    if {[regexp {@[A-Z_]+@} $deck left]} {
+        error "template: unknown placeholder $left"
+    }
+    return $deck
+}
+
+# Every run of the grid: a dict a run, in a fixed order, the MOS runs first.
 proc ::characterise::runs {grid} {
     variable polarities
     set runs {}
@@ -219,7 +314,7 @@ proc ::characterise::runs {grid} {
                     foreach finger_width_um [dict get $spec finger_widths_um] {
                         set stem [file rootname [file rootname \
                             [::tables::file_name mos $device $corner $temp_c $l_um $finger_width_um]]]
-                        lappend runs [dict create name $stem device $device \
+                        lappend runs [dict create name $stem family mos device $device \
                             polarity [dict get $polarities $device] corner $corner \
                             temp_c $temp_c l_um $l_um finger_width_um $finger_width_um]
                     }
@@ -227,7 +322,32 @@ proc ::characterise::runs {grid} {
             }
         }
     }
+    dict for {device spec} [dict get $grid resistors] {
+        foreach corner [dict get $spec res_corners] {
+            foreach temp_c [dict get $grid temps_c] {
+                set stem [file rootname [file rootname \
+                    [::tables::resistor_file_name $device $corner $temp_c]]]
+                lappend runs [dict create name $stem family resistor device $device \
+                    corner $corner temp_c $temp_c]
+            }
+        }
+    }
     return $runs
+}
+
+# The tables a run writes: a list of {kind file_name}.
+proc ::characterise::run_tables {run} {
+    set device [dict get $run device]
+    if {[dict get $run family] eq "resistor"} {
+        return [list [list $device [::tables::resistor_file_name $device \
+            [dict get $run corner] [dict get $run temp_c]]]]
+    }
+    set tables {}
+    foreach kind {mos triode} {
+        lappend tables [list $kind [::tables::file_name $kind $device [dict get $run corner] \
+            [dict get $run temp_c] [dict get $run l_um] [dict get $run finger_width_um]]]
+    }
+    return $tables
 }
 
 # ---- tables from a run ------------------------------------------------------
@@ -245,6 +365,10 @@ proc ::characterise::check_bias {path row polarity vg vd vb vgs vds vsb} {
 }
 
 proc ::characterise::run_header {grid run kind} {
+    if {[dict get $run family] eq "resistor"} {
+        return [dict create kit [dict get $grid kit] kind $kind device [dict get $run device] \
+            corner [dict get $run corner] temp_c [dict get $run temp_c]]
+    }
     return [dict create kit [dict get $grid kit] kind $kind \
         device [dict get $run device] corner [dict get $run corner] \
         temp_c [dict get $run temp_c] l_um [dict get $run l_um] \
@@ -358,8 +482,40 @@ proc ::characterise::triode_lines {grid run path} {
     return $lines
 }
 
-# The post step of a run, in its worker: its two tables into the staging
-# folder, then the raw sweep files are dropped.
+# CSV lines of the rppd table from the run's operating point: R = V / I of
+# each resistor, in the order of render_resistor_deck.
+proc ::characterise::rppd_lines {grid run path} {
+    set spec [dict get $grid resistors [dict get $run device]]
+    set force_v [dict get $spec force_v]
+    set count [expr {[llength [dict get $spec lengths_um]] * [llength [dict get $spec widths_um]]}]
+    set raw [::spice::read_wrdata $path [expr {1 + 2 * $count}]]
+    if {[llength $raw] != 1} {
+        error "$path: [llength $raw] rows, one operating point expected"
+    }
+    set values [lrange [lindex $raw 0] 1 end]
+    set lines {}
+    set k 0
+    foreach l_um [dict get $spec lengths_um] {
+        foreach w_um [dict get $spec widths_um] {
+            lassign [lrange $values [expr {2 * $k}] [expr {2 * $k + 1}]] v_v i_a
+            incr k
+            if {abs($v_v - $force_v) > 1e-6} {
+                error "$path: resistor $k (w $w_um um, l $l_um um) is at $v_v V, the grid forces $force_v V"
+            }
+            # ngspice gives the current into the source's + node, so the
+            # resistor draws -i_a
+            if {$i_a >= 0.0} {
+                error "$path: resistor $k (w $w_um um, l $l_um um) has source current $i_a A: no resistance can be formed"
+            }
+            lappend lines [format %s,%s,%.6g [::tables::number_token $w_um] \
+                [::tables::number_token $l_um] [expr {-$v_v / $i_a}]]
+        }
+    }
+    return $lines
+}
+
+# The post step of a run, in its worker: its tables into the staging
+# folder, then the raw files are dropped.
 proc ::characterise::tabulate {grid_path name raw_dir out_dir} {
     set grid [load_grid $grid_path]
     set matches [lsearch -all -inline -index 1 [lmap run [runs $grid] {list $run [dict get $run name]}] $name]
@@ -367,26 +523,23 @@ proc ::characterise::tabulate {grid_path name raw_dir out_dir} {
         error "$grid_path: no run named '$name'"
     }
     set run [lindex $matches 0 0]
-    foreach kind {mos triode} {
+    set tables [run_tables $run]
+    foreach table $tables {
+        lassign $table kind file_name
         set lines [${kind}_lines $grid $run [file join $raw_dir $kind.dat]]
-        set table [::tables::file_name $kind [dict get $run device] [dict get $run corner] \
-            [dict get $run temp_c] [dict get $run l_um] [dict get $run finger_width_um]]
-        ::tables::write [file join $out_dir $table] [run_header $grid $run $kind] $lines
+        ::tables::write [file join $out_dir $file_name] [run_header $grid $run $kind] $lines
     }
-    foreach kind {mos triode} {
-        file delete [file join $raw_dir $kind.dat]
+    foreach table $tables {
+        file delete [file join $raw_dir [lindex $table 0].dat]
     }
 }
 
-# Called by the pool in the parent: both tables of the run must be there.
+# Called by the pool in the parent: every table of the run must be there.
 proc ::characterise::check_run {staging job} {
-    set run [dict get $job run]
-    foreach kind {mos triode} {
-        set table [file join $staging [::tables::file_name $kind [dict get $run device] \
-            [dict get $run corner] [dict get $run temp_c] [dict get $run l_um] \
-            [dict get $run finger_width_um]]]
-        if {![file isfile $table] || [file size $table] == 0} {
-            return "its post step wrote no $table"
+    foreach table [run_tables [dict get $job run]] {
+        set path [file join $staging [lindex $table 1]]
+        if {![file isfile $path] || [file size $path] == 0} {
+            return "its post step wrote no $path"
         }
     }
     return ""
@@ -404,6 +557,16 @@ proc ::characterise::core_count {} {
     return $count
 }
 
+proc ::characterise::read_template {path} {
+    if {![file isfile $path]} {
+        error "$path: missing deck template"
+    }
+    set chan [open $path r]
+    set template [read $chan]
+    close $chan
+    return $template
+}
+
 # Builds every table of the grid into out_dir and returns their number.
 proc ::characterise::build {grid_path out_dir workers {kit ""}} {
     set grid [load_grid $grid_path]
@@ -414,13 +577,10 @@ proc ::characterise::build {grid_path out_dir workers {kit ""}} {
         }
         error "kit '$kit' differs from the grid's kit '[dict get $grid kit]'"
     }
-    set template_path [dict get $grid template_path]
-    if {![file isfile $template_path]} {
-        error "$template_path: missing deck template"
+    set templates [dict create mos [read_template [dict get $grid template_path]]]
+    dict for {device spec} [dict get $grid resistors] {
+        dict set templates $device [read_template [dict get $spec template_path]]
     }
-    set chan [open $template_path r]
-    set template [read $chan]
-    close $chan
 
     # decks first, so that a bad template touches no folder
     variable this_script
@@ -429,9 +589,13 @@ proc ::characterise::build {grid_path out_dir workers {kit ""}} {
     set run_root $out_dir.runs
     set decks {}
     foreach run [runs $grid] {
-        lappend decks [render_deck $grid $template [dict get $run device] [dict get $run polarity] \
-            [dict get $run corner] [dict get $run temp_c] [dict get $run l_um] \
-            [dict get $run finger_width_um]]
+        if {[dict get $run family] eq "resistor"} {
+            lappend decks [render_resistor_deck $grid [dict get $templates [dict get $run device]] $run]
+            continue
+        }
+        lappend decks [render_deck $grid [dict get $templates mos] [dict get $run device] \
+            [dict get $run polarity] [dict get $run corner] [dict get $run temp_c] \
+            [dict get $run l_um] [dict get $run finger_width_um]]
     }
 
     file delete -force $staging $run_root
@@ -461,9 +625,15 @@ proc ::characterise::build {grid_path out_dir workers {kit ""}} {
 
     # index of the tables, then the swap
     set names [lsort [glob -nocomplain -directory $staging -tails *.csv]]
-    if {[llength $names] != 2 * [llength $jobs]} {
+    set expected {}
+    foreach job $jobs {
+        foreach table [run_tables [dict get $job run]] {
+            lappend expected [lindex $table 1]
+        }
+    }
+    if {$names ne [lsort $expected]} {
         file delete -force $staging
-        error "[llength $names] tables written for [llength $jobs] runs, two a run expected"
+        error "[llength $names] tables written for [llength $jobs] runs, [llength $expected] expected"
     }
     set chan [open [file join $staging index.txt] w]
     puts $chan "# tables of [file tail $grid_path], written by `woosize characterise`"

@@ -1,13 +1,15 @@
-# measure.tcl: bench figures from the vectors that the ac and noise benches
-# write with ngspice wrdata; prints `name = value` lines on stdout.
+# measure.tcl: bench figures from the vectors that the ac, noise and predict
+# benches write with ngspice wrdata; prints `name = value` lines on stdout.
 #
-#   tclsh woosize/lib/measure.tcl BENCH [DIR]     BENCH: ac | noise
+#   tclsh woosize/lib/measure.tcl BENCH [DIR]     BENCH: ac | noise | predict
 #
 # DIR defaults to $env(SIGNOFF_DIR), else the current folder. Any bad or
 # missing input is an error on stderr with a non-zero exit; figures are
 # printed only once every one of them is computed.
 
 package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] response.tcl]
 
 namespace eval ::measure {
     # ten gain settings: k = 0 is the high-gain end, k = 9 the low-gain end
@@ -18,6 +20,13 @@ namespace eval ::measure {
     # the ac sweep must start at 1 MHz within this fraction
     variable f_start_tol 1e-3
     variable f_noise_hz 5e8
+    # the predict bench: the two settings, their files and servo targets
+    variable predict_settings {high predict_high.txt 62.5 low predict_low.txt 53.5}
+    # woosize predict runs from the project's root, two folders above this one
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # a command prefix that takes {corner setting_dbohm} and returns the
+    # output of woosize predict; tests put their own in its place
+    variable predictor ::measure::run_prediction
 }
 
 # A plain decimal number as wrdata prints it; rejects nan, inf and hex.
@@ -215,6 +224,225 @@ proc ::measure::noise_figures {dir} {
     return [dict create in_500meg_max_parthz [expr {$worst * 1e12}]]
 }
 
+# ---- predict bench ---------------------------------------------------------
+
+# Reads one wrdata file of a complex vector (frequency, real, imaginary)
+# into a flat list {f re im ...}, rising in frequency from 1 MHz.
+proc ::measure::read_response {path} {
+    if {![file isfile $path]} {
+        error "$path: missing vector file"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    if {$text eq ""} {
+        error "$path: empty file, no rows"
+    }
+    set rows {}
+    set line_no 0
+    set f_prev ""
+    foreach line [split $text \n] {
+        incr line_no
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            error "$path:$line_no: expected three numbers (frequency, real, imaginary), got [llength $words] field(s): '[string trim $line]'"
+        }
+        foreach word $words {
+            if {![is_decimal $word]} {
+                if {[regexp -nocase {^[-+]?(nan|inf)} $word]} {
+                    error "$path:$line_no: non-finite number '$word'"
+                }
+                error "$path:$line_no: not a number '$word'"
+            }
+        }
+        lassign $words f re im
+        set f [expr {double($f)}]
+        set re [expr {double($re)}]
+        set im [expr {double($im)}]
+        if {max(abs($f), abs($re), abs($im)) > 1.7976931348623157e308} {
+            error "$path:$line_no: non-finite number"
+        }
+        if {$f <= 0.0} {
+            error "$path:$line_no: frequency $f Hz is not positive"
+        }
+        if {$f_prev ne "" && $f <= $f_prev} {
+            error "$path:$line_no: frequency $f Hz does not increase (previous $f_prev Hz)"
+        }
+        set f_prev $f
+        lappend rows $f $re $im
+    }
+    check_start_1meg $path $rows
+    ::response::check $rows $path
+    return $rows
+}
+
+# w0 (Grad/s) and Q of both settings' simulated responses, as a dict
+# setting -> {w0_grad_per_s W q Q}.
+proc ::measure::simulated_w0_q {dir} {
+    variable predict_settings
+    set names {}
+    foreach {setting name -} $predict_settings {
+        lappend names $name
+    }
+    require_files $dir $names
+    set simulated [dict create]
+    foreach {setting name -} $predict_settings {
+        set path [file join $dir $name]
+        lassign [::response::w0_q [read_response $path] $path] w0_rad_per_s q
+        dict set simulated $setting [dict create w0_grad_per_s [expr {$w0_rad_per_s / 1e9}] q $q]
+    }
+    return $simulated
+}
+
+# The corner of this run as woosize predict's options, from signoff's
+# environment; every variable missing or empty is named at once.
+proc ::measure::predict_corner {} {
+    global env
+    set missing {}
+    set corner {}
+    foreach {name option} {SIGNOFF_PROCESS --corner SIGNOFF_RES --res SIGNOFF_VDD --vdd SIGNOFF_TEMP --temp} {
+        if {![info exists env($name)] || [string trim $env($name)] eq ""} {
+            lappend missing $name
+            continue
+        }
+        lappend corner $option [string trim $env($name)]
+    }
+    if {[llength $missing] > 0} {
+        error "the corner is not in the environment: [join $missing {, }] not set"
+    }
+    foreach {option name} {--vdd SIGNOFF_VDD --temp SIGNOFF_TEMP} {
+        if {![string is double -strict [dict get $corner $option]]} {
+            error "$name = '[dict get $corner $option]' is not a number"
+        }
+    }
+    return $corner
+}
+
+# The first lines of a text, quoted on one line for a message.
+proc ::measure::quote_lines {text {count 4}} {
+    set lines [lrange [split [string trim $text] \n] 0 [expr {$count - 1}]]
+    if {[llength $lines] == 0 || [string trim $text] eq ""} {
+        return "(no output)"
+    }
+    return "'[join $lines { | }]'"
+}
+
+# Runs woosize predict at one setting from the project's root; returns its
+# output, or errors quoting what it printed when it exits non-zero.
+proc ::measure::run_prediction {corner setting_dbohm} {
+    variable root
+    set script [file join $root woosize woosize.tcl]
+    set what "woosize predict --setting $setting_dbohm"
+    if {![file isfile $script]} {
+        error "$what: no $script"
+    }
+    set command [list [info nameofexecutable] $script predict {*}$corner --setting $setting_dbohm]
+    set saved [pwd]
+    cd $root
+    try {
+        set status [catch {exec {*}$command 2>@1} output options]
+    } finally {
+        cd $saved
+    }
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "$what did not run: $output"
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+        error "$what exited [lindex $code 2], printing [quote_lines $output]"
+    }
+    set stdout $output
+    return $stdout
+}
+
+# The model column of w0_grad_per_s and q in one output of woosize predict,
+# as a dict {w0_grad_per_s W q Q}; what names the run in messages.
+proc ::measure::parse_prediction {text what} {
+    set lines [split $text \n]
+    set header [lsearch -regexp $lines {^\s*figure\s+letter\s+model\s*$}]
+    if {$header < 0} {
+        error "$what: no 'figure letter model' header line, output begins [quote_lines $text]"
+    }
+    set predicted [dict create]
+    foreach name {w0_grad_per_s q} {
+        set found [lsearch -all -regexp [lrange $lines [expr {$header + 1}] end] "^\\s*$name\\s"]
+        if {[llength $found] == 0} {
+            error "$what: no $name row below the header, output begins [quote_lines $text]"
+        }
+        if {[llength $found] > 1} {
+            error "$what: [llength $found] $name rows below the header, output begins [quote_lines $text]"
+        }
+        set line [lindex $lines [expr {$header + 1 + [lindex $found 0]}]]
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            error "$what: the $name row has [llength $words] field(s), not figure, letter and model: '[string trim $line]'"
+        }
+        set model [lindex $words 2]
+        if {![is_decimal $model]} {
+            error "$what: the model $name '$model' is not a number: '[string trim $line]'"
+        }
+        if {$model <= 0.0 || $model > 1.7976931348623157e308} {
+            error "$what: the model $name $model is not a positive finite number"
+        }
+        dict set predicted $name [expr {double($model)}]
+    }
+    return $predicted
+}
+
+# 100 |predicted - simulated| / simulated.
+proc ::measure::error_pct {simulated predicted name} {
+    if {$simulated <= 0.0} {
+        error "simulated $name $simulated is not positive"
+    }
+    return [expr {100.0 * abs($predicted - $simulated) / $simulated}]
+}
+
+# The predict bench's figures from the simulated and predicted dicts (each
+# setting -> {w0_grad_per_s W q Q}): the worse error of the two settings
+# for w0 and for Q, then both sides of each setting for the record.
+proc ::measure::prediction_errors {simulated predicted} {
+    variable predict_settings
+    set w0_err_pct 0.0
+    set q_err_pct 0.0
+    set record [dict create]
+    foreach {setting - -} $predict_settings {
+        foreach side [list $simulated $predicted] label {simulated predicted} {
+            if {![dict exists $side $setting w0_grad_per_s] || ![dict exists $side $setting q]} {
+                error "no $label w0 and Q for the $setting-gain setting"
+            }
+        }
+        set w0_sim [dict get $simulated $setting w0_grad_per_s]
+        set w0_model [dict get $predicted $setting w0_grad_per_s]
+        set q_sim [dict get $simulated $setting q]
+        set q_model [dict get $predicted $setting q]
+        set w0_err_pct [expr {max($w0_err_pct, [error_pct $w0_sim $w0_model "w0 ($setting gain)"])}]
+        set q_err_pct [expr {max($q_err_pct, [error_pct $q_sim $q_model "Q ($setting gain)"])}]
+        dict set record w0_sim_${setting}_grad_per_s $w0_sim
+        dict set record w0_model_${setting}_grad_per_s $w0_model
+        dict set record q_sim_${setting} $q_sim
+        dict set record q_model_${setting} $q_model
+    }
+    return [dict merge [dict create w0_err_pct $w0_err_pct q_err_pct $q_err_pct] $record]
+}
+
+# Vectors first, then the corner, then woosize predict at both settings.
+proc ::measure::predict_figures {dir} {
+    variable predict_settings
+    variable predictor
+    set simulated [simulated_w0_q $dir]
+    set corner [predict_corner]
+    set predicted [dict create]
+    foreach {setting - setting_dbohm} $predict_settings {
+        set text [{*}$predictor $corner $setting_dbohm]
+        dict set predicted $setting [parse_prediction $text "woosize predict --setting $setting_dbohm"]
+    }
+    return [prediction_errors $simulated $predicted]
+}
+
 # `name = value` lines, one a figure.
 proc ::measure::format_figures {figures} {
     set lines {}
@@ -243,7 +471,7 @@ proc ::measure::vector_dir {args_left} {
 # Command line: returns the exit code; figures go to stdout only on success.
 proc ::measure::main {argv} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh measure.tcl BENCH \[DIR\]   (BENCH: ac | noise)"
+        puts stderr "usage: tclsh measure.tcl BENCH \[DIR\]   (BENCH: ac | noise | predict)"
         return 2
     }
     set bench [lindex $argv 0]
@@ -252,7 +480,8 @@ proc ::measure::main {argv} {
         switch -exact -- $bench {
             ac {set figures [ac_figures $dir]}
             noise {set figures [noise_figures $dir]}
-            default {error "unknown bench '$bench' (ac | noise)"}
+            predict {set figures [predict_figures $dir]}
+            default {error "unknown bench '$bench' (ac | noise | predict)"}
         }
     } message]} {
         puts stderr "measure.tcl: $bench: $message"

@@ -1,7 +1,8 @@
 # Device tables of woosize, one CSV file for each device, corner,
-# temperature, length and finger width. A query interpolates linearly in
-# V_GS, V_DS, V_SB and L and never extrapolates. A damaged table, or one of
-# another kit, stops the caller with a clear message.
+# temperature, length and finger width, and one for the rppd resistor at each
+# res corner and temperature. A query interpolates linearly in V_GS, V_DS,
+# V_SB and L and never extrapolates. A damaged table, or one of another kit,
+# stops the caller with a clear message.
 
 package require Tcl 8.6
 
@@ -23,8 +24,18 @@ namespace eval ::tables {
             axes {vsb_v vgs_v}
             values {id_per_w_a_per_um r_on_w_ohm_um vt_v}
         }
+        rppd {
+            axes {l_um w_um}
+            values {r_ohm}
+        }
     }
-    variable header_keys {kit kind device corner temp_c l_um finger_width_um fingers rows}
+    # every table's header holds these, the MOS tables the device's size too
+    variable header_keys {kit kind device corner temp_c rows}
+    variable size_keys {
+        mos {l_um finger_width_um fingers}
+        triode {l_um finger_width_um fingers}
+        rppd {}
+    }
     variable title "# woosize table"
     # grid values that differ by less than this are one point
     variable tolerance 1e-9
@@ -46,11 +57,24 @@ proc ::tables::file_name {kind device corner temp_c l_um finger_width_um} {
     return "${device}_${corner}_[temp_token $temp_c]_l[number_token $l_um]_fw[number_token $finger_width_um].$kind.csv"
 }
 
+# A resistor's table holds every width and length of one res corner and
+# temperature.
+proc ::tables::resistor_file_name {device res_corner temp_c} {
+    return "${device}_${res_corner}_[temp_token $temp_c].$device.csv"
+}
+
+# Header keys of a kind, in the order they are written
+proc ::tables::kind_header_keys {kind} {
+    variable header_keys
+    variable size_keys
+    return [linsert [concat [lrange $header_keys 0 end-1] [dict get $size_keys $kind]] end rows]
+}
+
 # The CSV header line of a kind: the axes, inner first, then the figures.
 proc ::tables::column_names {kind} {
     variable layout
     if {![dict exists $layout $kind]} {
-        error "unknown table kind '$kind' (mos | triode)"
+        error "unknown table kind '$kind' ([join [dict keys $layout] { | }])"
     }
     set axes [dict get $layout $kind axes]
     return [concat [lreverse $axes] [dict get $layout $kind values]]
@@ -59,15 +83,15 @@ proc ::tables::column_names {kind} {
 # Writes a table. Each line holds the columns of column_names, comma-separated.
 proc ::tables::write {path header lines} {
     variable title
-    variable header_keys
     set kind [dict get $header kind]
+    set names [column_names $kind]
     set chan [open $path w]
     puts $chan "$title, written by `woosize characterise` (woosize/lib/characterise.tcl); build output, never edited"
     dict set header rows [llength $lines]
-    foreach key $header_keys {
+    foreach key [kind_header_keys $kind] {
         puts $chan "# $key = [dict get $header $key]"
     }
-    puts $chan [join [column_names $kind] ,]
+    puts $chan [join $names ,]
     puts $chan [join $lines \n]
     close $chan
 }
@@ -123,6 +147,11 @@ proc ::tables::read_table {path} {
     set kind [dict get $header kind]
     if {![dict exists $layout $kind]} {
         error "$path: unknown table kind '$kind'"
+    }
+    foreach key [kind_header_keys $kind] {
+        if {![dict exists $header $key]} {
+            error "$path: header has no '$key'"
+        }
     }
     set expected_rows [dict get $header rows]
     if {![string is integer -strict $expected_rows] || $expected_rows < 1} {
@@ -286,12 +315,7 @@ proc ::tables::interpolate {table point} {
 # otherwise be bridged by its neighbours without a word.
 proc ::tables::lengths {dir kind device corner temp_c finger_width_um} {
     set index_path [file join $dir index.txt]
-    if {![file isfile $index_path]} {
-        error "$dir: no index.txt (run make tables)"
-    }
-    set chan [open $index_path r]
-    set names [lrange [split [string trim [read $chan]] \n] 1 end]
-    close $chan
+    set names [index_names $dir]
     set pattern "${device}_${corner}_[temp_token $temp_c]_l*_fw[number_token $finger_width_um].$kind.csv"
     set lengths {}
     foreach name $names {
@@ -307,6 +331,18 @@ proc ::tables::lengths {dir kind device corner temp_c finger_width_um} {
         lappend lengths $l_um
     }
     return [lsort -real -unique $lengths]
+}
+
+# The table names of a folder's index.txt, whose first line is a comment
+proc ::tables::index_names {dir} {
+    set index_path [file join $dir index.txt]
+    if {![file isfile $index_path]} {
+        error "$dir: no index.txt (run make tables)"
+    }
+    set chan [open $index_path r]
+    set names [lrange [split [string trim [read $chan]] \n] 1 end]
+    close $chan
+    return $names
 }
 
 # Every figure at a point, interpolated linearly in L between the two
@@ -359,6 +395,71 @@ proc ::tables::check_and_interpolate {dir kind device corner temp_c l_um finger_
         }
     }
     return [interpolate $table $point]
+}
+
+# R in Ohm of one rppd resistor of width w_um, length l_um and b bends at a
+# res corner (typ, bcs or wcs) and temperature. The width must be one of the
+# table, the length is interpolated linearly between its lengths, which is
+# exact for the kit's model at b = 0 (R is the sheet part, linear in l, plus
+# the heads).
+proc ::tables::rppd_ohm {dir res_corner temp_c w_um l_um b} {
+    variable tolerance
+    foreach {name value} [list temp_c $temp_c w_um $w_um l_um $l_um b $b] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "rppd: $name = '$value' is not a number"
+        }
+    }
+    if {$b != 0} {
+        error "rppd: b = $b, but only b = 0 is tabled"
+    }
+    if {![file isdirectory $dir]} {
+        error "$dir: no table folder (run make tables)"
+    }
+
+    # the table of this res corner and temperature, from the index
+    set name [resistor_file_name rppd $res_corner $temp_c]
+    set listed_names [index_names $dir]
+    set there {}
+    foreach listed $listed_names {
+        if {[regexp {^rppd_([^_]+)_(m?)([0-9.]+)c\.rppd\.csv$} $listed -> corner sign temp]} {
+            lappend there "$corner [expr {$sign eq "m" ? "-" : ""}]$temp C"
+        }
+    }
+    if {$name ni $listed_names} {
+        if {$there eq {}} {
+            error "$dir: no rppd table of res corner $res_corner at $temp_c C, and no rppd table at all"
+        }
+        error "$dir: no rppd table of res corner $res_corner at $temp_c C (the folder has [join $there {, }])"
+    }
+    set path [file join $dir $name]
+    if {![file isfile $path]} {
+        error "$dir: $name is listed in index.txt but missing (run make tables)"
+    }
+    set table [read_table $path]
+
+    # header against the name
+    set header [dict get $table header]
+    foreach {key want} [list kind rppd device rppd corner $res_corner] {
+        if {[dict get $header $key] ne $want} {
+            error "$path: header says $key = [dict get $header $key], its name says $want"
+        }
+    }
+    set got [dict get $header temp_c]
+    if {![string is double -strict $got] || abs($got - $temp_c) > $tolerance} {
+        error "$path: header says temp_c = $got, its name says $temp_c"
+    }
+
+    set widths [dict get $table axis_values w_um]
+    set width ""
+    foreach table_w $widths {
+        if {abs($table_w - $w_um) <= $tolerance} {
+            set width $table_w
+        }
+    }
+    if {$width eq ""} {
+        error "$path: w_um = $w_um is not a width of the table ([join $widths {, }])"
+    }
+    return [dict get [interpolate $table [list l_um $l_um w_um $width]] r_ohm]
 }
 
 # Least and greatest grid value of an axis, from the table of the greatest

@@ -14,4 +14,13 @@ set grid {
     vsb_v {0.3}
     triode_vds_v 0.01
     triode_vsb_range_v {0.3 0.3 0.1}
+    resistors {
+        rppd {
+            template ../../../char/rppd.sp
+            res_corners {wcs}
+            widths_um {1.0 2.0}
+            lengths_um {1.665}
+            force_v 0.01
+        }
+    }
 }

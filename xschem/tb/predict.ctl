@@ -1,0 +1,23 @@
+* predict bench, the control script of xschem/tb/predict.sch
+.control
+* ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+set num_threads=1
+op
+let ss_vdd = v(vdd)
+set ss_vdd_v = "$&ss_vdd"
+
+* high-gain setting
+set target_dbohm = 62.5
+.include setting_search.ctl
+echo "vc_high_v = $vc_found_v"
+ac dec 100 1meg 20g
+* wrdata of the complex v(out) writes frequency, real and imaginary part
+wrdata predict_high.txt v(out)
+
+* low-gain setting
+set target_dbohm = 53.5
+.include setting_search.ctl
+echo "vc_low_v = $vc_found_v"
+ac dec 100 1meg 20g
+wrdata predict_low.txt v(out)
+.endc

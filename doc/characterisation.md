@@ -7,7 +7,8 @@ and never committed. One table holds one device at one corner, temperature,
 length and finger width, swept over V_GS, V_DS and V_SB, and gives the
 figures a gm/ID designer reads. A second, smaller table of the same device
 gives the triode on-resistance that the feedback devices M_GF and M_LF work
-with.
+with. A third kind holds the rppd resistors of R_G0 and R_L0 (section "The
+rppd table").
 
 ## The grid
 
@@ -32,8 +33,9 @@ devices. V_SB reaches 0.9 V because the feedback devices' sources sit at
 V_M, which is 0.49 to 0.60 V at the locked corners (below) and higher at a
 slow corner on a high supply.
 
-That is 315 runs of ngspice and 630 tables. On two cores `make tables`
-takes 2.7 minutes (section "Time and memory").
+That is 315 runs of ngspice and 630 tables, and the rppd entry adds nine
+runs and nine tables. On two cores `make tables` takes 2.7 minutes (section
+"Time and memory").
 
 ## How a table is built
 
@@ -145,12 +147,77 @@ against separate simulations and hand physics:
   device (within 1 %), and R_on about halves (within 25 %) when V_GS - V_t
   doubles from 0.25 to 0.5 V.
 
-tests/characterise.test runs `woosize characterise` on a small grid:
-`-j 1` and `-j 3` write the same files byte for byte, a bad grid, template,
-kit or ngspice run fails and keeps the earlier tables, and the figures of a
-made-up raw sweep match numbers worked by hand. tests/tables.test holds the
-reader to small hand-written tables. tests/tia.test holds the self-biased
-inverter solve below against two separate .op decks.
+tests/characterise.test runs `woosize characterise` on a small grid with
+rppd runs: `-j 1` and `-j 3` write the same files byte for byte, a bad
+grid, template, kit or ngspice run fails and keeps the earlier tables, and
+the figures of a made-up raw sweep and a made-up rppd operating point match
+numbers worked by hand. tests/tables.test holds the reader to small
+hand-written tables. tests/tia.test holds the self-biased inverter solve
+below against two separate .op decks.
+
+## The rppd table
+
+R_G0 and R_L0 are chains of rppd units (w 1 um, l 1.665 um, b 0 in
+design/tia.sizes.tcl, four units for R_G0 and five for R_L0). `woosize
+predict` needs their resistance at every res corner of the sign-off and
+must not run ngspice for it, so `make tables` also writes one small rppd
+table for each section of the kit's cornerRES.lib (res_typ, res_bcs and
+res_wcs) and each temperature of the grid, for example
+rppd_wcs_m40c.rppd.csv. These runs share the pool, the staging folder and
+index.txt with the MOS runs, so a failed rppd run also leaves the earlier
+tables in place.
+
+The `resistors` entry of char/grid.tcl sets their grid, and the
+temperatures are those of the MOS tables:
+
+| axis | values |
+|---|---|
+| res corner | typ, bcs, wcs |
+| temperature | the grid's -40, 27 and 125 C |
+| w | 1.0 um |
+| l | 1.0, 1.665 and 2.5 um |
+| b | 0 |
+
+The deck of char/rppd.sp holds one resistor of each width and length. Each
+has its own source of 10 mV, with its far end and body at ground, and the
+post step takes R = V / I from the .op. The header names the kit, the kind
+and device (both rppd), the res corner as `corner`, the temperature and the
+row count, and the columns are w_um, l_um and r_ohm. tests/device.test
+fails when the sizes file uses an rppd width that the grid lacks, a length
+outside its lengths or a b other than 0.
+
+`::tables::rppd_ohm dir res_corner temp_c w_um l_um b` reads R of one
+unit, and `woosize table --kind rppd` does the same from the shell:
+
+    $ tclsh woosize/woosize.tcl table --kind rppd --corner wcs --temp -40 --w 1 --l 1.665
+    r_ohm = 540.484
+
+The width must be one of the table. The length is interpolated linearly
+between the table's lengths and never extrapolated. At b = 0 the kit's
+model is a sheet part proportional to l plus two heads that do not depend
+on it, so the interpolation adds no error of its own. A resistor with bends
+is refused, because the table holds none.
+
+The unit of the sizes file reads as below, in Ohm, from the tables of
+`make tables TABLE_DIR=/tmp/rppd_tables` of 2026-12-22 and
+`woosize table --kind rppd --w 1 --l 1.665` at each corner and temperature:
+
+| res corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| typ | 498.118 | 497.767 | 500.020 |
+| bcs | 455.752 | 454.990 | 456.366 |
+| wcs | 540.484 | 540.544 | 543.673 |
+
+The res corner moves R by 8.5 to 8.7 % either way from typ, while the
+temperature moves it by less than 0.6 % within a corner. tests/device.test
+holds the tables against two separate .op decks of tests/cases/device that
+force 20 uA through one resistor. Run alone with `ngspice -b` on
+2026-12-22, rppd_wcs_m40c.sp gives 540.484 Ohm at wcs, -40 C,
+l = 1.665 um, where the table reads 540.484. With both ends lifted to
+0.55 V, near V_M, it gives 540.485 Ohm, so the body bias of the circuit
+does not matter. rppd_typ_27c_l2.sp gives 583.834 Ohm at typ, 27 C,
+l = 2 um, between the grid's lengths, where the table reads 583.834. The
+tests allow 0.1 %.
 
 ## What the design takes from the tables
 
@@ -265,6 +332,10 @@ for byte. Its run of 2026-12-22 on this machine (8 cores, x86_64):
 | `-j 8` | 8 | 40 s | 7.43 | 30 MB |
 
 The three runs wrote the same 630 tables (one checksum for all three).
+They were made before the rppd tables were added. With the nine rppd runs
+the whole grid took 38.1 s with 8 workers (`make tables
+TABLE_DIR=/tmp/rppd_tables` of 2026-12-22), and the 630 MOS tables were the
+same byte for byte as those of build/tables.
 On two cores the build takes 2.7 minutes, inside the 4 minutes that the
 architecture's budget gives the tables. The tables fill about 360 MB of
 build/tables. Peak memory is that of the largest single process, a Tcl

@@ -1,9 +1,10 @@
-# Hand sizes of the adaptive TIA
+# Sizes and prediction of the adaptive TIA
 
-design/tia.sizes.tcl is written by hand until `woosize size` exists (order
-of work, step 4). This page gives the project's reading of the letter's
-Fig. 1, the small-signal derivation behind equation (1), each sizing choice
-with its reason, and a hand calculation of Z_T, w0 and Q at tt.
+design/tia.sizes.tcl is written by hand until `woosize size` exists. This
+page gives the project's reading of the letter's Fig. 1, the small-signal
+derivation behind equation (1), each sizing choice with its reason, a hand
+calculation at tt, and the model by which `woosize predict` gives Z_T, w0,
+Q, bandwidth, peaking and noise from the device tables.
 
 ## The reading of Fig. 1
 
@@ -51,9 +52,9 @@ keeps w0 = sqrt((1 + A0) / (R_GF C_PD tau)) and
 Q = sqrt((1 + A0) R_GF C_PD tau) / (R_GF C_PD + tau), tau = C_O / g_m',
 as long as A0 >> 1. The hand sizes sit between the two limits (below), with
 A0 about 4 at the high-gain setting: the "1 +" in 1 + A0 is why the
-bandwidth still rises a little as the gain falls. The predict bench (order
-of work, step 4) is what will prove or correct this reading against an
-independent .ac run.
+bandwidth still rises a little as the gain falls. The predict bench holds
+the model built on this reading against an independent .ac run (section
+"The prediction of woosize predict").
 
 ## Choices and reasons
 
@@ -175,8 +176,8 @@ response gives at Q of about 1.2 (from M_p = Q / sqrt(1 - 1/(4 Q^2)), worked by 
 one at OUT; the simulated loop also has the poles at N1 and N2, and a loop
 gain of 4 with three or four poles of similar size peaks. The hand
 equations are good for the gain (the servo finds V_C within the range
-at every corner) and not yet for Q: the prediction rows (w0_prediction,
-q_prediction, stretch) come with `woosize size` and its fuller model.
+at every corner) and not for Q. The four-node model of the next section
+holds the N1 and N2 poles.
 
 What the sizes need next, and what the headroom study (pending
 woosize:headroom_study) will settle: more g_m per microamp at the slow-cold
@@ -185,3 +186,164 @@ same current), and a dominant pole that stays dominant at the fast corners
 (a larger ratio of the IN pole to the N1 and N2 poles, or less loop gain).
 These pull against each other, which is why the study sweeps them over all
 seven corners at once and not at tt.
+
+## The prediction of woosize predict
+
+`woosize predict` gives the figures of the TIA of a sizes file at one
+corner, supply and temperature, from the device tables alone:
+
+    $ tclsh woosize/woosize.tcl predict --corner tt --res typ --vdd 1.2 --temp 27 --setting 62.5
+    woosize predict: corner tt, res typ, VDD 1.2 V, 27 C, setting 62.5 dBOhm
+    v_m_v = 0.544188
+    v_c_v = 0.795068
+    figure              letter      model
+    tz_dbohm            64.4679     62.5039
+    bw_3db_ghz          4.69475     1.08226
+    peaking_db          0.711503    1.26512
+    w0_grad_per_s       24.3997     4.42122
+    q                   0.904468    1.13873
+    noise_500m_parthz   -           6.17345
+
+It first finds V_M of the unit inverter (`::tia::self_bias`), then the V_C
+of the setting as the benches find it, by 12 halvings of [0.1 V,
+VDD - 0.1 V] on the model's |Z_T| at 1 MHz. A setting that this range does
+not reach is an error, and so is a sizes file whose inverters differ in L
+or finger width, because their nodes would then not share one V_M. `--vc`
+takes a V_C instead of a setting, and `--res` the rppd corner (typ, bcs,
+wcs) of R_G0 and R_L0. Both columns are taken at the same V_C.
+
+**The letter column** is equations (1)-(3) of "Constant-bandwidth adaptive
+transimpedance amplifier", section "Transimpedance amplifier", in the
+reading above: g_m is g_mn + g_mp of inv1, g_m' that of inv2, r_o is
+1/g_m of load1, R_GF and R_LF are the feedback pairs (R_0 in parallel with
+R_on), and C_PD and C_O are the capacitances of IN and OUT (photodiode, or
+load, with every device end on the node). Its bandwidth and peaking are
+those of equation (2). tests/model.test holds the three equations to
+numbers worked by hand with g_m unequal to g_m'.
+
+**The model column** solves the loop on four nodes, IN, N1, N2 and OUT
+(woosize/lib/tia.tcl, `loop_network`, on the nodal solver of
+woosize/lib/network.tcl):
+
+| element | from |
+|---|---|
+| g_m and g_ds of each inverter at V_M | gm/ID tables, nmos and pmos summed |
+| cgg at the input node, cdd at the output node, cgd between them | gm/ID tables, per um and per device |
+| diode loads: g_m + g_ds and cgg + cdd - 2 cgd to ground | gm/ID tables |
+| feedback pair: R_on in parallel with R_0 | triode table at V_GS = V_C - V_M, V_SB = V_M; rppd table |
+| each end of M_GF and M_LF: its cdd to ground | gm/ID table at its least V_DS (50 mV) |
+| photodiode 0.5 pF on IN, load 100 fF on OUT | the benches |
+| noise: 4kT g_m of each inverter device on its output, 4kT/R of each feedback pair | gamma = 1 for the short-channel devices |
+
+w0 and Q of both the model and the simulation are measured by
+woosize/lib/response.tcl: w0 is where the phase of Z_T has turned by 90
+degrees from its DC value, and Q is |Z_T| there over |Z_T| at 1 MHz. Both
+are exact for a second-order response.
+
+The model departs from the letter in two places. The letter takes N1 as
+held by the diode load alone, while in the hand sizes the Miller
+conductance of R_LF, (1 + a)/R_LF of about 5 mS, is larger than load1's
+2.9 mS. Its loop gain then reads 23 at tt where the model's is about 4. The
+letter also has no pole at N1 and N2. With a loop gain of 4 and four poles
+of similar size, those two are what make the response peak. So the letter's
+column is about 5.5 times high in w0 at tt and no guide to Q.
+
+The checks are in tests/model.test and tests/prediction.test:
+
+- The same linear circuit, written as R, C and VCCS elements in
+  tests/cases/model/linear_tt.sp, gives in ngspice 1328.0 Ohm,
+  1.07844 GHz and 1.2734 dB, and the model 1328.0 Ohm, 1.07843 GHz and
+  1.2734 dB (tolerance 1 %).
+- With no capacitance at N1 and N2, and values for which the letter's
+  assumptions hold, the model's w0 and Q lie 0.08 % and 0.2 % from
+  equations (2) and (3) (tolerance 1 %).
+- The response measurement gives back w0 and Q of second-order responses
+  with Q = 0.5 and 1.5, and the turn of three equal poles, within 0.1 %.
+- The input noise of the feedback resistor alone is 4kT/R within 1 %.
+- Q of `woosize predict` at tt lies within 20 % of an independent .ac of
+  the schematic netlist at both ends of the range. The planted fault
+  q_swap, which swaps g_m and g_m' in the loop, fails that test (Q of
+  3.75 against 1.21 at high gain), and `signoff run` holds it caught.
+
+### Predicted against simulated
+
+The extracted column is the signoff run of 2026-12-22 on this commit's
+sizes (its predict and noise benches, build/signoff/tia/spec), the
+schematic column the same benches on the schematic netlist (`sh
+doc/runs/prediction.sh`, which prints the table). w0 is in Grad/s, the
+noise in pA/rtHz at 500 MHz.
+
+| corner | setting | figure | letter | model | schematic | extracted |
+|---|---|---|---|---|---|---|
+| tt | high | bw_3db_ghz | 4.695 | 1.082 | 1.107 | 1.062 |
+| tt | high | peaking_db | 0.71 | 1.27 | 1.71 | 2.29 |
+| tt | high | w0_grad_per_s | 24.400 | 4.421 | 4.368 | 4.081 |
+| tt | high | q | 0.904 | 1.139 | 1.212 | 1.301 |
+| tt | high | noise_500m_parthz | - | 6.17 | 6.46 | 6.84 |
+| tt | low | bw_3db_ghz | 4.588 | 1.301 | 1.361 | 1.332 |
+| tt | low | peaking_db | 0.76 | 0.08 | 0.50 | 1.16 |
+| tt | low | w0_grad_per_s | 23.717 | 5.454 | 5.237 | 4.861 |
+| tt | low | q | 0.913 | 0.951 | 1.044 | 1.143 |
+| tt | low | noise_500m_parthz | - | 8.82 | 9.36 | 9.96 |
+| ss_1v08_m40 | high | bw_3db_ghz | 2.250 | 0.626 | 0.646 | 0.614 |
+| ss_1v08_m40 | high | peaking_db | 0.64 | 0.23 | 0.40 | 0.69 |
+| ss_1v08_m40 | high | w0_grad_per_s | 11.794 | 2.628 | 2.585 | 2.376 |
+| ss_1v08_m40 | high | q | 0.891 | 0.979 | 1.019 | 1.070 |
+| ss_1v08_m40 | high | noise_500m_parthz | - | 7.92 | 8.14 | 8.54 |
+| ss_1v08_m40 | low | bw_3db_ghz | 2.226 | 0.666 | 0.699 | 0.700 |
+| ss_1v08_m40 | low | peaking_db | 0.66 | 0.00 | 0.00 | 0.03 |
+| ss_1v08_m40 | low | w0_grad_per_s | 11.640 | 2.924 | 2.775 | 2.542 |
+| ss_1v08_m40 | low | q | 0.895 | 0.862 | 0.910 | 0.965 |
+| ss_1v08_m40 | low | noise_500m_parthz | - | 11.89 | 12.45 | 12.90 |
+| ff_1v32_m40 | high | bw_3db_ghz | 7.957 | 1.525 | 1.549 | 1.522 |
+| ff_1v32_m40 | high | peaking_db | 0.76 | 2.32 | 2.94 | 3.98 |
+| ff_1v32_m40 | high | w0_grad_per_s | 41.136 | 6.181 | 6.116 | 5.852 |
+| ff_1v32_m40 | high | q | 0.913 | 1.297 | 1.402 | 1.578 |
+| ff_1v32_m40 | high | noise_500m_parthz | - | 4.51 | 4.71 | 5.04 |
+| ff_1v32_m40 | low | bw_3db_ghz | 7.803 | 2.038 | 2.087 | 2.034 |
+| ff_1v32_m40 | low | peaking_db | 0.80 | 0.79 | 2.00 | 3.57 |
+| ff_1v32_m40 | low | w0_grad_per_s | 40.168 | 8.243 | 7.899 | 7.459 |
+| ff_1v32_m40 | low | q | 0.920 | 1.076 | 1.259 | 1.489 |
+| ff_1v32_m40 | low | noise_500m_parthz | - | 6.49 | 6.86 | 7.35 |
+
+The same run's stretch rows: w0_prediction reads at worst 15.0 % (at
+ss_1v08_m40) and is met at every corner, q_prediction reads 27.8 % at
+ff_1v32_m40 and 20.1 % at ff_1v32_125, over its 20 %, and 10.7 to 16.8 %
+elsewhere. Both compare the model with the extracted layout.
+
+Where the prediction misses:
+
+- Q reads low. Against the schematic it is 4 to 8 % low at high gain and
+  5 to 15 % low at low gain, worst at ff_1v32_m40. Peaking follows Q
+  steeply, so it reads much lower than simulated there: 0.79 dB against
+  2.00 dB on the schematic. A size chosen by the model for 2 dB of peaking
+  will peak more. The ends of the feedback devices are the least sure
+  part of the model, because the table's 50 mV row gives the drain less of
+  the channel charge than V_DS = 0 does.
+- The model knows no wiring. Against the extracted layout w0 reads 6 to
+  15 % high and Q 9 to 28 % low. The extraction of the tt run puts
+  10.6 fF between IN and OUT and 10.8 fF between N1 and N2, summed over
+  the net pieces of build/signoff/tia/spec/predict/tt/cells.spice, and
+  its V_C net has wire resistance of up to about 1.2 kOhm between pieces.
+  No run has yet split which of these raises Q.
+- The noise reads 3 to 6 % below the schematic. gamma = 1 stands in for
+  the kit's noise model, which no table holds.
+- The bandwidth lies within 5 % of the schematic at all three corners.
+
+## The triode relation
+
+woosize/lib/triode.tcl fits the letter's R_on = (L/W) / (mu C_ox
+(V_GS - V_t)) to the triode table only where V_GS - V_t is at least
+0.15 V, roughly where strong inversion starts, up to V_GS = 1.32 V, and
+refuses below that window. For M_GF and M_LF at V_SB = 0.55 V it gives
+mu C_ox = 327 uA/V^2 and V_t = 0.320 V at tt, 27 C, and 473 uA/V^2 and
+0.419 V at ss, -40 C (`tclsh woosize/woosize.tcl triode --device
+sg13_lv_nmos --corner tt --temp 27 --l 0.5 --fw 5 --vsb 0.55`, and the
+same with `--corner ss --temp -40`, on the tables of `make tables` of
+2026-12-22). The worst error over the window is 18.4 % at tt and 16.5 % at
+ss, both at the window's lower end, because the conductance bends away from
+a straight line at high V_GS. Every setting of the hand sizes lies below
+the window (V_GS of 0.25 to 0.33 V at tt, from the V_C of 0.795 and
+0.873 V that `woosize predict` finds), so prediction reads R_on from
+the triode table itself. Below the table's least V_GS (0 V) the device
+counts as off and R_0 stands alone.
