@@ -1,8 +1,6 @@
-# Characterisation grid of `make tables`
-# Every length and finger width of design/tia.sizes.tcl must be here, and
-# so must every rppd width, with each rppd length between the least and the
-# greatest of lengths_um (tests/device.test holds the two together). The device has two fingers, which share one drain
-# as in the many-finger devices of the TIA.
+# Characterisation grid of `make tables`. tests/device.test holds every size
+# of design/tia.sizes.tcl to it. The two fingers share one drain, as in the
+# many-finger devices of the TIA.
 set grid {
     kit ihp-sg13g2
     template mos.sp

@@ -1,8 +1,7 @@
-# Sizes of the adaptive TIA, the one input of the schematic and the layout
-# Written by hand until `woosize size` exists, each choice explained in
-# "Sizes and prediction of the adaptive TIA". Units are um, w is a MOS
-# device's total width over its ng fingers, and R_G0 and R_L0 are chains of
-# rppd units.
+# Sizes of the adaptive TIA, the one input of the schematic and the layout,
+# written by hand until `woosize size` exists ("Sizes and prediction of the
+# adaptive TIA" gives each choice). Units are um, w is a device's total width
+# over its ng fingers, and R_G0 and R_L0 are chains of rppd units.
 set tia_sizes {
     inv1_n  {w 16.0 l 0.25 ng 8}
     inv1_p  {w 32.0 l 0.25 ng 8}

@@ -1,8 +1,6 @@
 # Predicted against simulated figures of the high- and low-gain settings
 #   usage: tclsh doc/runs/prediction_table.tcl EXTRACTED_SPEC_DIR SCHEMATIC_SPEC_DIR
-#   e.g.   tclsh doc/runs/prediction_table.tcl build/signoff/tia/spec build/prediction/schematic
-# Each folder holds predict/CORNER and noise/CORNER as signoff leaves them;
-# doc/runs/prediction.sh fills the schematic one.
+# Each folder holds predict/CORNER and noise/CORNER as signoff leaves them.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 foreach library {tables triode response network tia measure} {

@@ -1,8 +1,7 @@
-# `woosize characterise`: one ngspice deck for each device, corner,
-# temperature, length and finger width, and one for the rppd resistor at each
-# res corner and temperature, each in its own folder, into the tables of
-# tables.tcl. The tables are staged and moved into place only when every run
-# is good, so a failed run leaves the earlier tables as they were.
+# `woosize characterise` runs one ngspice deck a device, corner, temperature,
+# length and finger width, and one a rppd res corner and temperature, each in
+# its own folder. The tables are staged and moved into place only when every
+# run is good, so a failed run leaves the earlier tables as they were.
 
 package require Tcl 8.6
 

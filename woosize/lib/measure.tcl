@@ -1,11 +1,7 @@
-# measure.tcl: bench figures from the vectors that the ac, noise and predict
-# benches write with ngspice wrdata; prints `name = value` lines on stdout.
-#
-#   tclsh woosize/lib/measure.tcl BENCH [DIR]     BENCH: ac | noise | predict
-#
-# DIR defaults to $env(SIGNOFF_DIR), else the current folder. Any bad or
-# missing input is an error on stderr with a non-zero exit; figures are
-# printed only once every one of them is computed.
+# Bench figures from the vectors of the ac, noise and predict benches, as
+# `name = value` lines: tclsh woosize/lib/measure.tcl BENCH [DIR], where DIR
+# defaults to $SIGNOFF_DIR. Any bad or missing input is an error with a
+# non-zero exit, and nothing is printed until every figure is computed.
 
 package require Tcl 8.6
 
@@ -34,8 +30,11 @@ proc ::measure::is_decimal {word} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
 }
 
-# Reads one wrdata file of two columns into a flat list {f v f v ...}.
-proc ::measure::read_vector {path} {
+# Reads one wrdata file into a flat list {f x ... f x ...}, one number for
+# each of columns (frequency first), every number finite and the frequency
+# positive and rising. With positive_value, the second column must be above
+# zero too.
+proc ::measure::read_rows {path columns {positive_value 0}} {
     if {![file isfile $path]} {
         error "$path: missing vector file"
     }
@@ -46,18 +45,21 @@ proc ::measure::read_vector {path} {
     if {[string index $text end] eq "\n"} {
         set text [string range $text 0 end-1]
     }
-    set rows {}
-    set line_no 0
-    set f_prev ""
     if {$text eq ""} {
         error "$path: empty file, no rows"
     }
+    set count [llength $columns]
+    set count_word [lindex {zero one two three four} $count]
+    set rows {}
+    set line_no 0
+    set f_prev ""
     foreach line [split $text \n] {
         incr line_no
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            error "$path:$line_no: expected two numbers (frequency, value), got [llength $words] field(s): '[string trim $line]'"
+        if {[llength $words] != $count} {
+            error "$path:$line_no: expected $count_word numbers ([join $columns {, }]), got [llength $words] field(s): '[string trim $line]'"
         }
+        set numbers {}
         foreach word $words {
             if {![is_decimal $word]} {
                 if {[regexp -nocase {^[-+]?(nan|inf)} $word]} {
@@ -65,26 +67,33 @@ proc ::measure::read_vector {path} {
                 }
                 error "$path:$line_no: not a number '$word'"
             }
+            set number [expr {double($word)}]
+            # a decimal beyond double range reads as inf: not finite either
+            if {abs($number) > 1.7976931348623157e308} {
+                error "$path:$line_no: non-finite number"
+            }
+            lappend numbers $number
         }
-        lassign $words f v
-        set f [expr {double($f)}]
-        set v [expr {double($v)}]
-        # a decimal beyond double range reads as inf: not finite either
-        if {abs($f) > 1.7976931348623157e308 || abs($v) > 1.7976931348623157e308} {
-            error "$path:$line_no: non-finite number"
-        }
+        set f [lindex $numbers 0]
         if {$f <= 0.0} {
             error "$path:$line_no: frequency $f Hz is not positive"
         }
-        if {$v <= 0.0} {
+        set v [lindex $numbers 1]
+        if {$positive_value && $v <= 0.0} {
             error "$path:$line_no: value $v is not positive (no dB or log of it)"
         }
         if {$f_prev ne "" && $f <= $f_prev} {
             error "$path:$line_no: frequency $f Hz does not increase (previous $f_prev Hz)"
         }
         set f_prev $f
-        lappend rows $f $v
+        lappend rows {*}$numbers
     }
+    return $rows
+}
+
+# Reads one wrdata file of a positive value into a flat list {f v f v ...}.
+proc ::measure::read_vector {path} {
+    set rows [read_rows $path {frequency value} 1]
     if {[llength $rows] < 4} {
         error "$path: [expr {[llength $rows] / 2}] row(s), at least 2 needed"
     }
@@ -229,51 +238,7 @@ proc ::measure::noise_figures {dir} {
 # Reads one wrdata file of a complex vector (frequency, real, imaginary)
 # into a flat list {f re im ...}, rising in frequency from 1 MHz.
 proc ::measure::read_response {path} {
-    if {![file isfile $path]} {
-        error "$path: missing vector file"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    if {[string index $text end] eq "\n"} {
-        set text [string range $text 0 end-1]
-    }
-    if {$text eq ""} {
-        error "$path: empty file, no rows"
-    }
-    set rows {}
-    set line_no 0
-    set f_prev ""
-    foreach line [split $text \n] {
-        incr line_no
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "$path:$line_no: expected three numbers (frequency, real, imaginary), got [llength $words] field(s): '[string trim $line]'"
-        }
-        foreach word $words {
-            if {![is_decimal $word]} {
-                if {[regexp -nocase {^[-+]?(nan|inf)} $word]} {
-                    error "$path:$line_no: non-finite number '$word'"
-                }
-                error "$path:$line_no: not a number '$word'"
-            }
-        }
-        lassign $words f re im
-        set f [expr {double($f)}]
-        set re [expr {double($re)}]
-        set im [expr {double($im)}]
-        if {max(abs($f), abs($re), abs($im)) > 1.7976931348623157e308} {
-            error "$path:$line_no: non-finite number"
-        }
-        if {$f <= 0.0} {
-            error "$path:$line_no: frequency $f Hz is not positive"
-        }
-        if {$f_prev ne "" && $f <= $f_prev} {
-            error "$path:$line_no: frequency $f Hz does not increase (previous $f_prev Hz)"
-        }
-        set f_prev $f
-        lappend rows $f $re $im
-    }
+    set rows [read_rows $path {frequency real imaginary}]
     check_start_1meg $path $rows
     ::response::check $rows $path
     return $rows

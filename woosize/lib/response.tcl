@@ -1,12 +1,7 @@
-# Figures of a complex frequency response, given as a flat list
-# {f_hz re im f_hz re im ...} with rising frequency. The predict bench reads
-# the simulated response this way, and woosize predict its own model's, so
-# both sides of the comparison are measured by the same code.
-#
-# w0 is where the phase of H(f) has turned by 90 degrees from its value at
-# DC, and Q is |H| there over |H(f_first)|. Both are exact for a second-order
-# low-pass response, and for a response with more poles they describe the
-# dominant pair as the loop sees it near the band edge.
+# Figures of a complex response {f_hz re im ...}, the same code for the
+# simulated response and for woosize's model. w0 is where the phase has
+# turned by 90 degrees from its DC value, and Q is |H| there over |H| at the
+# first frequency, both exact for a second-order low-pass response.
 
 package require Tcl 8.6
 

@@ -1,8 +1,7 @@
-# Device tables of woosize, one CSV file for each device, corner,
-# temperature, length and finger width, and one for the rppd resistor at each
-# res corner and temperature. A query interpolates linearly in V_GS, V_DS,
-# V_SB and L and never extrapolates. A damaged table, or one of another kit,
-# stops the caller with a clear message.
+# Device tables of woosize, one CSV file a device, corner, temperature,
+# length and finger width, and one a rppd res corner and temperature. A query
+# interpolates linearly and never extrapolates. A damaged table, or one of
+# another kit, stops the caller with a clear message.
 
 package require Tcl 8.6
 

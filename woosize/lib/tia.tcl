@@ -1,8 +1,7 @@
-# The TIA from the device tables: the level V_M at which its self-biased
-# inverters settle, the small-signal figures of every device there, the
-# letter's equations (1)-(3), and a four-node model of the loop from which
-# woosize predict takes its figures. Every search is a bisection of fixed
-# count on table lookups, so it inherits the tables' refusal to extrapolate.
+# The TIA from the device tables: V_M of its self-biased inverters, every
+# device's small-signal figures there, the letter's equations (1)-(3), and a
+# four-node model of the loop from which woosize predict takes its figures.
+# Every search is a bisection of fixed count on table lookups.
 
 package require Tcl 8.6
 
