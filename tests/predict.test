@@ -8,6 +8,24 @@ set root [file dirname $here]
 set tables_dir [expr {[info exists ::env(WOOSIZE_TABLES)] ? $::env(WOOSIZE_TABLES) : [file join $root build tables]}]
 set cases [file join $here cases model]
 set tt_options {--corner tt --res typ --vdd 1.2 --temp 27}
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    woosize_predict_cases_[pid]_[clock microseconds]]
+file mkdir $scratch
+
+# A copy of design/tia.sizes.tcl with one exact change, in the scratch folder.
+proc sizes_variant {name old new} {
+    set chan [open [file join $::root design tia.sizes.tcl] r]
+    set text [read $chan]
+    close $chan
+    if {[string first $old $text] < 0} {
+        error "design/tia.sizes.tcl holds no '$old' for the case $name"
+    }
+    set path [file join $::scratch $name]
+    set chan [open $path w]
+    puts -nonewline $chan [string map [list $old $new] $text]
+    close $chan
+    return $path
+}
 
 # Runs woosize predict; returns {exit_code stdout stderr}.
 proc predict {args} {
@@ -70,12 +88,14 @@ test predict-bad-1.1 {a garbled sizes file fails with its message} -body {
 } -result {1 {} 1}
 
 test predict-bad-1.2 {a sizes file without M_LF fails with its message} -body {
-    lassign [predict {*}$tt_options --setting 62.5 --sizes [file join $cases no_mlf_sizes.tcl]] code stdout stderr
+    set path [sizes_variant no_mlf_sizes.tcl "    mlf     " "    mlf_unused "]
+    lassign [predict {*}$tt_options --setting 62.5 --sizes $path] code stdout stderr
     list $code $stdout [string match "woosize predict: *no_mlf_sizes.tcl: no entry mlf" $stderr]
 } -result {1 {} 1}
 
 test predict-bad-1.3 {inverters of two lengths fail: the nodes would not share one V_M} -body {
-    lassign [predict {*}$tt_options --setting 62.5 --sizes [file join $cases mixed_length_sizes.tcl]] code stdout stderr
+    set path [sizes_variant mixed_length_sizes.tcl "inv2_n  {w 24.0 l 0.25 ng 12}" "inv2_n  {w 24.0 l 0.5 ng 12}"]
+    lassign [predict {*}$tt_options --setting 62.5 --sizes $path] code stdout stderr
     list $code $stdout [string match "*inv2_n has L 0.5 um*one V_M" $stderr]
 } -result {1 {} 1}
 
@@ -115,4 +135,5 @@ test predict-bad-2.0 {both or neither of --setting and --vc, and a non-number, f
     {1 {} {woosize predict: predict needs one of --setting (dBOhm) and --vc (V)}} \
     {1 {} {woosize predict: --setting must be a number, got 'high'}}]
 
+file delete -force $scratch
 cleanupTests

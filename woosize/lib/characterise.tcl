@@ -102,16 +102,7 @@ proc ::characterise::load_grid {path} {
     if {[catch {dict size $grid}] || [dict size $grid] == 0} {
         error "$path: `grid` is not a dict"
     }
-    foreach key [dict keys $grid] {
-        if {$key ni $grid_keys} {
-            error "$path: unknown key '$key'"
-        }
-    }
-    foreach key $grid_keys {
-        if {![dict exists $grid $key]} {
-            error "$path: no '$key'"
-        }
-    }
+    require_keys $grid $grid_keys "$path: unknown key" "$path: no"
 
     set kit [dict get $grid kit]
     if {$kit ni $known_kits} {
@@ -167,6 +158,20 @@ proc ::characterise::load_grid {path} {
     return $grid
 }
 
+# Errors unless the dict holds exactly the keys, unknown ones first.
+proc ::characterise::require_keys {values keys unknown_message missing_message} {
+    foreach key [dict keys $values] {
+        if {$key ni $keys} {
+            error "$unknown_message '$key'"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "$missing_message '$key'"
+        }
+    }
+}
+
 # Checks the grid's resistors and adds each one's template_path.
 proc ::characterise::load_resistors {path resistors} {
     variable resistor_keys
@@ -182,16 +187,7 @@ proc ::characterise::load_resistors {path resistors} {
         if {[catch {dict size $spec}]} {
             error "$path: $device is not a dict"
         }
-        foreach key [dict keys $spec] {
-            if {$key ni $resistor_keys} {
-                error "$path: $device has an unknown key '$key'"
-            }
-        }
-        foreach key $resistor_keys {
-            if {![dict exists $spec $key]} {
-                error "$path: $device has no '$key'"
-            }
-        }
+        require_keys $spec $resistor_keys "$path: $device has an unknown key" "$path: $device has no"
         set corners [dict get $spec res_corners]
         if {[llength $corners] == 0} {
             error "$path: $device needs at least one res corner"
