@@ -11,8 +11,8 @@ SIZES    := design/tia.sizes.tcl
 BENCHES  := ac noise op predict
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
-.PHONY: all tables plots netlist benches layout report test signoff clean
-all: netlist layout report
+.PHONY: all tables plots size netlist benches layout report test signoff clean
+all: size netlist layout report
 
 # ---- device tables (woosize characterise) ----------------------------------
 # TABLE_JOBS sets the number of parallel ngspice runs (default: every core).
@@ -26,6 +26,17 @@ $(TABLE_DIR)/index.txt: $(TABLE_SOURCES)
 
 plots: $(TABLE_DIR)/index.txt tools/plots.sh
 	sh tools/plots.sh $(TABLE_DIR) build/plots
+
+# ---- sizes (woosize size) ----------------------------------------------------
+# design/tia.sizes.tcl is the committed copy of build/size/tia.sizes.tcl;
+# signoff's [[rebuilt]] holds the two equal.
+SIZE_SOURCES := design/tia.targets.tcl woosize/woosize.tcl woosize/lib/size.tcl \
+	woosize/lib/tia.tcl woosize/lib/emit.tcl woosize/lib/network.tcl \
+	woosize/lib/response.tcl woosize/lib/triode.tcl woosize/lib/tables.tcl
+size: build/size/tia.sizes.tcl
+
+build/size/tia.sizes.tcl: $(SIZE_SOURCES) $(TABLE_DIR)/index.txt
+	$(TCLSH) woosize/woosize.tcl size --targets design/tia.targets.tcl --out build/size --dir $(TABLE_DIR)
 
 # ---- schematic netlists (xschem) ------------------------------------------
 # xschem's exit code is no verdict (design review R1): the rule checks the

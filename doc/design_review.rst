@@ -44,8 +44,11 @@ work was filed.
        (read at netlist time) and of ``layout/*.tcl``. The [[rebuilt]]
        entry comes with ``woosize size``.
      - ``tests/netlist.test`` changes a copy of the sizes file and sees the
-       netlist change. [[rebuilt]] is not built yet, it comes with
-       ``woosize size`` (pending ``woosize:sizing``).
+       netlist change. ``make size`` writes ``build/size/tia.sizes.tcl``
+       with `woosize size`, and the [[rebuilt]] entry of
+       ``signoff/tia.toml`` holds the committed copy equal to it in every
+       ``signoff run``. ``tests/size.test`` checks the header of the
+       committed copy.
    * - R3
      - 50 mV V_C steps miss the range's ends.
      - high
@@ -206,12 +209,12 @@ findings stand either way.
        50-90 fF would add 8-14 % to the noise-setting capacitance on IN.
        Strong inversion at every corner would need a V_C rail above VDD,
        which is the lead's decision.
-     - Not built yet. The corner study's report will give the V_C margin
-       per corner from the tables and the ac bench (pending
-       ``woosize:headroom_study``, ``woosize:sizing``). The tables' part
-       for today's M_GF stands in "Device tables", section
-       "What the design takes from the tables": 32 mV of margin at
-       ss_1v08_m40 for 620 Ohm of M_GF alone.
+     - `woosize size` takes the least M_GF that reaches the low-gain
+       setting at every corner with 50 mV of V_C margin (the targets'
+       ``vc_margin_v``). "The corner study of the adaptive TIA", section
+       "Remedy 2", gives the margin at ss_1v08_m40 from the model and
+       from the ac bench, with and without the p-well tied to the
+       device, and what a V_C rail above VDD would change.
    * - T2
      - A regulated core rail with 100 mV dropout at the slow corners takes
        about 50 mV from each inverter's V_GS where the inverters already
@@ -222,9 +225,12 @@ findings stand either way.
      - At most 10 mV falls across the pass device at ss, 1.08 V, both
        temperatures, at full core current, and the rail's loop is stable
        with the pass device in triode.
-     - Not built yet. The corner study's rail bench will answer it at the
-       slow corners and at ff, 1.08 V, -40 C (pending
-       ``woosize:headroom_study``).
+     - The rail of "The corner study of the adaptive TIA", section
+       "Remedy 3", drawn in transistors at schematic level
+       (``doc/runs/rail/``): 3.1 and 8.2 mV across a 400 um pass device at
+       ss_1v08_m40 and ss_1v08_125, and 100 degrees of phase margin with
+       the pass device in triode at ff, 1.08 V, -40 C. The rail is not in
+       the signed-off cell yet (pending rows of the tia rows).
    * - T3
      - A rail inside the cell moves the TIA's V_M (about 0.50 V on a 1.0 V
        core at ff_1v32_m40) away from a replica on VDD (about 0.66 V).
@@ -235,8 +241,11 @@ findings stand either way.
      - The replica runs from the same rail, so the rail becomes a port or
        the regulator a block that feeds both. The system bench holds the
        two V_M within 3 mV at every corner.
-     - Not built yet. The system bench of the V_C generator will answer it
-       (pending ``vcgen:*``).
+     - The same rail study measured it: a replica on VDD sits up to
+       126 mV above V_M of the TIA on the rail, while the rail's own
+       replica inverter follows it within 0.03 mV, so a regulator block
+       can hand V_M to the V_C generator. The system bench of the V_C
+       generator will hold it (pending ``vcgen:*``).
    * - T4
      - A replica at 30 mV of V_DS with its source at V_M reads
        x/(1 - exp(-x)) times the small-signal resistance in weak inversion

@@ -9,9 +9,9 @@ proc diode_load::draw {name n p} {
     load $name -silent
     set ymid [dict get $g y_mid]
     # via1 from drain bar down to gate bus over every strip past the first
-    # drain: several cuts in parallel
+    # drain, two cuts each
     foreach x [dict get $g drops] {
-        lay::via1_column $x [expr {$ymid - 0.1}] [expr {$ymid + 0.1}]
+        lay::via1_column $x [expr {$ymid - 0.31}] [expr {$ymid + 0.31}]
     }
     return $g
 }

@@ -1,28 +1,31 @@
-# Cell: one CMOS inverter stage, nmos below and pmos above, finger counts,
-# widths and lengths from the sizes. Gate on a metal1 bus between the two
-# devices, entered by a metal2 pad at the cell's left edge; drain on a
-# metal2 bar over the same band, leaving at the right edge, so stages abut
-# left to right. VSS rail with p-taps at the bottom, VDD rail with n-taps
-# in the n-well at the top; rails run edge to edge so abutted stages share them.
+# Cell: one CMOS inverter stage, nmos below and pmos above. The gate bus
+# between them is entered by a metal2 pad at the left edge, and the drain
+# bar leaves at the right edge, so stages abut left to right. VSS and VDD
+# rails with their taps run edge to edge, so abutted stages share them.
 
 namespace eval inverter {
     variable rail_h 1.0       ;# metal1 rail height; carries the stage current
     variable rail_gap 0.4     ;# rail to diffusion: clears the poly end and the tap implant
     variable band 1.0         ;# nmos top to pmos bottom: both gate contact rows and the n-well edge
-    variable x0 0.5           ;# strip 0 of both devices: room for the input pad
+    variable x0 0.6           ;# strip 0 of both devices: room for the input pad
+    variable pad_w 0.71       ;# input pad width: two via1 cuts across
+    variable bar_half 0.4     ;# half height of the drain bar and the input pad
     variable right 0.35       ;# last strip to right edge: metal1 space to the next pad
 }
 
 # Draw cell `name`; n and p are size entries {w l ng}. Returns a dict of
 # cell coordinates: w h y_mid (gate/drain band centre), pad_x (input pad
-# centre), pad_via2_y (where a metal3 drop may land on the pad), drops
-# (x positions where a metal3 drop may land on the drain bar, at y_mid).
+# centre), pad_w, pad_via2_y (where a metal3 drop may land on the pad),
+# bar_half, drops (x positions where a metal3 drop may land on the drain bar,
+# at y_mid).
 proc inverter::draw {name n p} {
     variable rail_h
     variable rail_gap
     variable band
     variable x0
     variable right
+    variable pad_w
+    variable bar_half
     set gn [lay::mos ${name}_n nmos $n top]
     set gp [lay::mos ${name}_p pmos $p bottom]
     load $name -silent
@@ -70,7 +73,7 @@ proc inverter::draw {name n p} {
             lay::rect m1 [expr {$x - 0.13}] [expr {$rail_h / 2}] [expr {$x + 0.13}] [expr {$yn0 + 0.3}]
         } else {
             lay::via1_column $x [expr {$yn0 + 0.13}] [expr {$ynt - 0.13}]
-            lay::rect m2 [expr {$x - 0.13}] [expr {$yn0 + 0.07}] [expr {$x + 0.13}] [expr {$ymid + 0.15}]
+            lay::rect m2 [expr {$x - 0.13}] [expr {$yn0 + 0.07}] [expr {$x + 0.13}] $ymid
             lappend xdrain $x
         }
     }
@@ -79,7 +82,7 @@ proc inverter::draw {name n p} {
             lay::rect m1 [expr {$x - 0.13}] [expr {$ypt - 0.3}] [expr {$x + 0.13}] [expr {$yvdd + $rail_h / 2}]
         } else {
             lay::via1_column $x [expr {$yp0 + 0.13}] [expr {$ypt - 0.13}]
-            lay::rect m2 [expr {$x - 0.13}] [expr {$ymid - 0.15}] [expr {$x + 0.13}] [expr {$ypt - 0.07}]
+            lay::rect m2 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$ypt - 0.07}]
             lappend xdrain $x
         }
     }
@@ -87,18 +90,22 @@ proc inverter::draw {name n p} {
 
     # gate bus: both rows of gate contacts and the space between, out to the pad
     lay::rect m1 0 [expr {$ynt + 0.14}] [expr {$xend + 0.13}] [expr {$yp0 - 0.14}]
-    # input pad at the left edge: via1 onto the gate bus, metal2 that the
-    # previous stage's drain bar meets, and room below for a via2
-    lay::rect m2 0 [expr {$ymid - 0.55}] 0.36 [expr {$ymid + 0.15}]
-    lay::via1_column 0.18 [expr {$ymid - 0.1}] [expr {$ymid + 0.1}]
+    # input pad at the left edge, which the previous stage's drain bar meets:
+    # a 2 x 2 via1 array onto the gate bus, since one cut alone puts 9 Ohm
+    # in series with every gate of the stage
+    if {$xd0 - 0.13 - $pad_w < 0.21 - 1e-6} {
+        error "inverter $name: first drain strip at $xd0 um leaves no room for the input pad"
+    }
+    lay::rect m2 0 [expr {$ymid - $bar_half}] $pad_w [expr {$ymid + $bar_half}]
+    lay::rect via1 0.05 [expr {$ymid - 0.31}] [expr {$pad_w - 0.05}] [expr {$ymid + 0.31}]
     # drain bar to the right edge
-    lay::rect m2 [expr {$xd0 - 0.13}] [expr {$ymid - 0.15}] $w [expr {$ymid + 0.15}]
+    lay::rect m2 [expr {$xd0 - 0.13}] [expr {$ymid - $bar_half}] $w [expr {$ymid + $bar_half}]
 
     # where a metal3 drop may land on the drain bar: over every strip
     set drops {}
     foreach x [lsort -real -unique [concat $strips(n) $strips(p)]] {
         if {$x >= $xd0 - 1e-6} { lappend drops $x }
     }
-    return [dict create w $w h $h y_mid $ymid pad_x 0.18 pad_via2_y [expr {$ymid - 0.38}] \
-        drops $drops strips_n $strips(n) strips_p $strips(p)]
+    return [dict create w $w h $h y_mid $ymid pad_x [expr {$pad_w / 2.0}] pad_w $pad_w \
+        pad_via2_y $ymid bar_half $bar_half drops $drops strips_n $strips(n) strips_p $strips(p)]
 }

@@ -1,18 +1,20 @@
-# Cell: the top `tia` (ports IN OUT VC VDD VSS; N1 and N2 labelled too).
-# Stage row on top, left to right inv1 load1 inv2 inv3 load3, abutted so
-# that each drain bar meets the next gate pad. Below its VSS rail, the
-# feedback row: the pair M_GF / M_LF, and under it the rppd units. The four nodes
-# that the two rows share (IN N1 N2 OUT) each run on one metal4 track over
-# the VSS rail; metal3 drops join the track to each piece of the node
-# (drain bar or pad above, device bar or resistor head below).
+# Cell: the top `tia`. The stage row (inv1 load1 inv2 inv3 load3, abutted)
+# sits over the feedback row (M_GF / M_LF, then the rppd units). IN, N1, N2
+# and OUT each run on a metal4 track, joined to every piece by metal3 drops;
+# IN and OUT are ports on the stage row's metal2, so the bench sits on the devices.
 
 namespace eval tia {
-    variable track_pitch 0.6  ;# metal4 tracks and metal3 drops: 0.3 um wide, 0.3 um apart
-    variable drop_space 0.6
+    variable track_w 0.3      ;# metal4 tracks
+    variable track_pitch 0.9
+    variable drop_space 0.6   ;# metal3 drops: 0.3 um wide, 0.3 um apart
+    variable apart_space 1.2
 }
 
 proc tia::draw {sizes} {
+    variable track_w
     variable track_pitch
+    variable drop_space
+    variable apart_space
     # ---- cells ------------------------------------------------------------
     set st(inv1)  [inverter::draw   tia_inv1  [dict get $sizes inv1_n]  [dict get $sizes inv1_p]]
     set st(load1) [diode_load::draw tia_load1 [dict get $sizes load1_n] [dict get $sizes load1_p]]
@@ -41,8 +43,14 @@ proc tia::draw {sizes} {
     lay::place tia_rppd $xr $yr
     puts "layout: stage row $row_w um, pair [dict get $fb w] um, rppd [dict get $rp w] um"
 
-    # ---- drops: fixed ones first, then one per piece from its candidates ----
-    # a drop is {net x y}; y is where it meets its piece
+    # ---- drops: fixed ones first, then the pieces' in turns ----------------
+    # Each drop's via2 and via3 are single 9 Ohm cuts, so every piece takes
+    # as many drops as fit.
+    # a drop is {net x y via}; y is where it meets its piece
+    set order {OUT N2 N1 IN}
+    foreach net $order k {0 1 2 3} {
+        set ytrack($net) [expr {$yinv + 0.15 + $track_w / 2.0 + $k * $track_pitch}]
+    }
     set fixed {}
     foreach t [dict get $rp terminals] {
         lassign $t net xt yt
@@ -67,22 +75,40 @@ proc tia::draw {sizes} {
         lassign $f net xd yd via
         lappend drops [list $net $xd $yd $via]
     }
-    foreach p $pieces {
-        lassign $p net yd xl
-        lappend drops [list $net [pick_x $net $xl $drops] $yd need_via2]
+    # one drop per piece and turn, until no piece has a free position left;
+    # past the first turn, drops of different nets keep apart_space, because
+    # neighbouring drops couple the nodes over their whole length
+    set open $pieces
+    set turn 0
+    while {[llength $open]} {
+        set next {}
+        foreach p $open {
+            lassign $p net yd xl
+            set space [expr {$turn == 0 ? $drop_space : $apart_space}]
+            set xd [pick_x $net $xl $yd $ytrack($net) $drops [array get ytrack] $space]
+            if {$xd eq ""} {
+                if {$turn == 0} {
+                    error "no free metal3 drop position for $net among {$xl}"
+                }
+                continue
+            }
+            lappend drops [list $net $xd $yd need_via2]
+            lappend next $p
+        }
+        set open $next
+        incr turn
     }
 
     # ---- metal4 tracks over the VSS rail, metal3 drops, vias ---------------
-    set order {OUT N2 N1 IN}
-    foreach net $order k {0 1 2 3} {
-        set ytrack($net) [expr {$yinv + 0.3 + $k * $track_pitch}]
-    }
     foreach net $order {
         set xl {}
         foreach d $drops {
             lassign $d dn xd yd via
             if {$dn ne $net} continue
             lappend xl $xd
+            # a drop to a track just beside its piece still needs the metal3 minimum area
+            set ym [expr {($yd + $ytrack($net)) / 2.0}]
+            lay::rect m3 [expr {$xd - 0.15}] [expr {$ym - 0.25}] [expr {$xd + 0.15}] [expr {$ym + 0.25}]
             set yt $ytrack($net)
             lay::rect m3 [expr {$xd - 0.15}] [expr {min($yd, $yt) - 0.15}] [expr {$xd + 0.15}] [expr {max($yd, $yt) + 0.15}]
             if {$via eq "need_via2"} { lay::via via2 $xd $yd }
@@ -90,13 +116,17 @@ proc tia::draw {sizes} {
         }
         set x1($net) [expr {[tcl::mathfunc::min {*}$xl] - 0.15}]
         set x2($net) [expr {[tcl::mathfunc::max {*}$xl] + 0.15}]
-        lay::rect m4 $x1($net) [expr {$ytrack($net) - 0.15}] $x2($net) [expr {$ytrack($net) + 0.15}]
+        lay::rect m4 $x1($net) [expr {$ytrack($net) - $track_w / 2.0}] $x2($net) [expr {$ytrack($net) + $track_w / 2.0}]
     }
 
     # ---- labels on metal in this cell ---------------------------------------
-    foreach net {IN OUT} idx {1 2} {
-        lay::pin $net m4 $x1($net) [expr {$ytrack($net) - 0.15}] [expr {$x1($net) + 0.3}] [expr {$ytrack($net) + 0.15}] $idx
-    }
+    # IN on the stage-1 input pad, OUT on the drain bar where stage 3 meets
+    # its load: the bench's source and load then see no drop or track
+    set half [dict get $st(inv1) bar_half]
+    set ymid [expr {$yinv + [dict get $st(inv1) y_mid]}]
+    lay::pin IN m2 $xs(inv1) [expr {$ymid - $half}] [expr {$xs(inv1) + [dict get $st(inv1) pad_w]}] [expr {$ymid + $half}] 1
+    set ymid [expr {$yinv + [dict get $st(load3) y_mid]}]
+    lay::pin OUT m2 [expr {$xs(load3) - 0.3}] [expr {$ymid - $half}] [expr {$xs(load3) + 0.3}] [expr {$ymid + $half}] 2
     foreach net {N1 N2} {
         lay::node_label $net m4 $x1($net) [expr {$ytrack($net) - 0.15}] [expr {$x1($net) + 0.3}] [expr {$ytrack($net) + 0.15}]
     }
@@ -108,10 +138,15 @@ proc tia::draw {sizes} {
     return [dict create w $row_w yinv $yinv drops $drops]
 }
 
-# Choose a drop position for `net` among candidates xl: at least drop_space
-# from every drop already taken, nearest the drops of the same net.
-proc tia::pick_x {net xl drops} {
+# Choose a drop position for `net` from its piece at y to its track at yt,
+# among candidates xl, nearest the drops of the same net. A drop must keep
+# drop_space from every drop of its net and space from every drop of another
+# net whose span in y comes within 0.7 um of its own; tracks gives the track
+# y of each net. Returns "" when none is free.
+proc tia::pick_x {net xl y yt drops tracks space} {
     variable drop_space
+    set y1 [expr {min($y, $yt)}]
+    set y2 [expr {max($y, $yt)}]
     set mine {}
     foreach d $drops {
         if {[lindex $d 0] eq $net} { lappend mine [lindex $d 1] }
@@ -125,12 +160,12 @@ proc tia::pick_x {net xl drops} {
     foreach x $xl {
         set ok 1
         foreach d $drops {
-            if {abs([lindex $d 1] - $x) < $drop_space - 1e-6} { set ok 0; break }
+            lassign $d dn xd yd
+            set yk [dict get $tracks $dn]
+            if {max($yd, $yk) < $y1 - 0.7 || min($yd, $yk) > $y2 + 0.7} continue
+            if {abs($xd - $x) < ($dn eq $net ? $drop_space : $space) - 1e-6} { set ok 0; break }
         }
         if {$ok && ($best eq "" || abs($x - $target) < abs($best - $target))} { set best $x }
-    }
-    if {$best eq ""} {
-        error "no free metal3 drop position for $net among {$xl}"
     }
     return $best
 }

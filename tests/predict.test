@@ -5,6 +5,9 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+foreach library {spice tables triode response network tia size} {
+    source [file join $root woosize lib $library.tcl]
+}
 set tables_dir [expr {[info exists ::env(WOOSIZE_TABLES)] ? $::env(WOOSIZE_TABLES) : [file join $root build tables]}]
 set cases [file join $here cases model]
 set tt_options {--corner tt --res typ --vdd 1.2 --temp 27}
@@ -94,9 +97,14 @@ test predict-bad-1.2 {a sizes file without M_LF fails with its message} -body {
 } -result {1 {} 1}
 
 test predict-bad-1.3 {inverters of two lengths fail: the nodes would not share one V_M} -body {
-    set path [sizes_variant mixed_length_sizes.tcl "inv2_n  {w 24.0 l 0.25 ng 12}" "inv2_n  {w 24.0 l 0.5 ng 12}"]
+    set entry [dict get [::tia::read_sizes [file join $root design tia.sizes.tcl]] inv2_n]
+    set old [format "inv2_n  {w %s l %s ng %d}" [::size::number [dict get $entry w]] \
+        [::size::number [dict get $entry l]] [dict get $entry ng]]
+    set other_l [expr {[dict get $entry l] == 0.5 ? "0.25" : "0.5"}]
+    set new [format "inv2_n  {w %s l %s ng %d}" [::size::number [dict get $entry w]] $other_l [dict get $entry ng]]
+    set path [sizes_variant mixed_length_sizes.tcl $old $new]
     lassign [predict {*}$tt_options --setting 62.5 --sizes $path] code stdout stderr
-    list $code $stdout [string match "*inv2_n has L 0.5 um*one V_M" $stderr]
+    list $code $stdout [string match "*inv2_n has L $other_l um*one V_M" $stderr]
 } -result {1 {} 1}
 
 test predict-bad-1.4 {a temperature without tables fails with its message} -body {

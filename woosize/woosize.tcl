@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set woosize_root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {spice tables characterise triode response network tia} {
+foreach library {spice tables characterise triode response network tia size emit} {
     source [file join $woosize_root woosize lib $library.tcl]
 }
 
@@ -15,7 +15,8 @@ namespace eval ::woosize {
   woosize table --kind rppd --corner RES --temp T --w W --l L [--b 0] [--dir DIR]
   woosize triode --device D --corner C --temp T --l L --fw W --vsb V [--dir DIR]
   woosize predict --corner C --vdd V --temp T (--setting DBOHM | --vc V)
-                [--res typ|bcs|wcs] [--sizes FILE] [--dir DIR] [--kit KIT]}
+                [--res typ|bcs|wcs] [--sizes FILE] [--dir DIR] [--kit KIT]
+  woosize size [--targets FILE] [--out DIR] [--dir DIR] [--kit KIT]}
 }
 
 # Options as a dict. Each takes a value and must be one of `known`.
@@ -190,10 +191,62 @@ proc ::woosize::predict {arguments} {
     }
 }
 
+# Sizes for every corner at once from a targets file: the sizes file, a
+# plain netlist and the model's figures of every setting at every corner.
+proc ::woosize::size {arguments} {
+    global woosize_root
+    set given [options $arguments {--targets --out --dir --kit}]
+    set kit [option_or $given --kit $::tables::kit]
+    if {$kit ne $::tables::kit} {
+        error "kit '$kit' has no tables here (woosize knows $::tables::kit)"
+    }
+    set targets_path [option_or $given --targets design/tia.targets.tcl]
+    set out [option_or $given --out [file join build size]]
+    set dir [option_or $given --dir [file join $woosize_root build tables]]
+    set targets [::size::read_targets $targets_path]
+
+    set outcome [::size::run $dir $targets [list ::woosize::say]]
+    set chosen [dict get $outcome chosen]
+    set sizes [dict get $chosen sizes]
+    puts "chosen: [::size::describe $chosen]"
+    report_rows $targets $chosen
+
+    ::size::write_outputs $out [dict create \
+        tia.sizes.tcl [::size::sizes_text $sizes $targets_path] \
+        tia.spice [::emit::netlist $sizes] \
+        predict.csv [::size::predict_csv $chosen [dict get $targets settings_dbohm] [dict get $targets corners]]]
+    puts "woosize size: wrote tia.sizes.tcl, tia.spice and predict.csv in $out"
+}
+
+proc ::woosize::say {line} {
+    puts "candidate: $line"
+}
+
+# Each row at each corner as the model reads it, with the allowance, and a
+# line for every row that the chosen sizes miss.
+proc ::woosize::report_rows {targets chosen} {
+    set corners [dict keys [dict get $targets corners]]
+    puts [format "%-18s%s" row [join [lmap corner $corners {format %-13s $corner}] ""]]
+    set by_row {}
+    foreach entry [dict get $chosen entries] {
+        dict lappend by_row [lindex $entry 0] $entry
+    }
+    dict for {row entries} $by_row {
+        puts [format "%-18s%s" $row [join [lmap entry $entries {format %-13.4g [lindex $entry 2]}] ""]]
+    }
+    foreach entry [dict get $chosen entries] {
+        lassign $entry row corner value judged margin
+        if {$margin < 0} {
+            puts [format "missed: %s at %s, %.4g predicted, %.4g with the allowance, limit %s" \
+                $row $corner $value $judged [dict get $targets rows $row]]
+        }
+    }
+}
+
 proc ::woosize::main {argv} {
     variable usage
     set command [lindex $argv 0]
-    if {$command ni {characterise table triode predict}} {
+    if {$command ni {characterise table triode predict size}} {
         puts stderr $usage
         return 2
     }

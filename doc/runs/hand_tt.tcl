@@ -1,7 +1,7 @@
 # Z_T, w0 and Q of the high-gain setting at tt, by hand
 # Run: tclsh doc/runs/hand_tt.tcl
 # The unit inverter's figures are those of doc/runs/unit_inverter_tt.sp (tt,
-# 27 C, 1.2 V), the finger counts those of design/tia.sizes.tcl.
+# 27 C, 1.2 V), the finger counts those of the hand design.
 set g_unit_s    0.727064e-3 ;# gm_n + gm_p of one finger pair at V_M
 set go_unit_s   28.8702e-6  ;# gds_n + gds_p
 set c_in_unit_f 15.1455e-15 ;# gate node, drain held

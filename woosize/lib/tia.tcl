@@ -97,6 +97,11 @@ namespace eval ::tia {
     # settings are found as the benches find them: 12 halvings of V_C's range
     variable vc_margin_v 0.1
     variable vc_halvings 12
+    # the V_C generator's own rail above VDD; 0 is the letter's circuit
+    variable vc_rail_above_vdd_v 0.0
+    # bulk of M_GF and M_LF: vss, or source for an isolated p-well tied to
+    # the node at V_M (no body effect)
+    variable feedback_bulk vss
     # white channel noise 4kT gamma g_m of each inverter device
     variable channel_noise_gamma 1.0
     variable sweep_hz {1e6 20e9 100}
@@ -239,13 +244,15 @@ proc ::tia::operating_point {dir sizes corner temp_c vdd_v} {
 # in F of each of its two ends to AC ground. Below V_GS = 0 the device is
 # off (R_0 alone) and the capacitances of V_GS = 0 are taken.
 proc ::tia::feedback_figures {dir sizes corner res_corner temp_c name resistor v_m_v v_c_v} {
+    variable feedback_bulk
     set device [dict get $sizes $name]
+    set vsb_v [expr {$feedback_bulk eq "source" ? 0.0 : $v_m_v}]
     set chain [dict get $sizes $resistor]
     set r_0_ohm [expr {[dict get $chain units] * [::tables::rppd_ohm $dir $res_corner $temp_c \
         [dict get $chain w] [dict get $chain l] [dict get $chain b]]}]
     set vgs_v [expr {$v_c_v - $v_m_v}]
     set r_on_ohm [::triode::r_on_ohm $dir sg13_lv_nmos $corner $temp_c [dict get $device l] \
-        [finger_width_um $device] [dict get $device w] $vgs_v $v_m_v]
+        [finger_width_um $device] [dict get $device w] $vgs_v $vsb_v]
     set g_s [expr {1.0 / $r_0_ohm}]
     if {$r_on_ohm ne ""} {
         set g_s [expr {$g_s + 1.0 / $r_on_ohm}]
@@ -254,7 +261,7 @@ proc ::tia::feedback_figures {dir sizes corner res_corner temp_c name resistor v
     lassign [::tables::axis_range $dir mos sg13_lv_nmos $corner $temp_c [dict get $device l] \
         [finger_width_um $device] vds_v] vds_low_v
     set figures [device_figures $dir sg13_lv_nmos $corner $temp_c $device [expr {max($vgs_v, 0.0)}] \
-        $vds_low_v $v_m_v]
+        $vds_low_v $vsb_v]
     return [dict create g $g_s r_on_ohm $r_on_ohm r_0_ohm $r_0_ohm c [dict get $figures cdd]]
 }
 
@@ -362,12 +369,13 @@ proc ::tia::tz_dbohm_at {context v_c_v} {
 
 # The V_C of a target transimpedance, by the benches' search: 12 halvings
 # of [0.1 V, VDD - 0.1 V] in steps of 1/4096 of the range. A target that
-# the range does not reach is an error here, where the bench would stop at
-# the bound.
-proc ::tia::vc_for_target {context target_dbohm} {
+# the range does not reach stops at the bound, as in the benches. Returns
+# a dict v_c_v, reached (0 at a bound).
+proc ::tia::vc_search {context target_dbohm} {
     variable vc_margin_v
     variable vc_halvings
-    set vdd_v [dict get $context vdd_v]
+    variable vc_rail_above_vdd_v
+    set vdd_v [expr {[dict get $context vdd_v] + $vc_rail_above_vdd_v}]
     set low_v $vc_margin_v
     set span_v [expr {$vdd_v - 2.0 * $vc_margin_v}]
     set steps [expr {1 << $vc_halvings}]
@@ -382,14 +390,29 @@ proc ::tia::vc_for_target {context target_dbohm} {
             set high_step $middle
         }
     }
-    if {$low_step == 0 || $high_step == $steps} {
-        set top [tz_dbohm_at $context $low_v]
-        set bottom [tz_dbohm_at $context [expr {$low_v + $span_v}]]
+    if {$low_step == 0} {
+        return [dict create v_c_v $low_v reached 0]
+    }
+    if {$high_step == $steps} {
+        return [dict create v_c_v [expr {$low_v + $span_v}] reached 0]
+    }
+    return [dict create v_c_v [expr {$low_v + (($low_step + $high_step) / 2) * $span_v / $steps}] reached 1]
+}
+
+# The V_C of a target, which must lie inside the range.
+proc ::tia::vc_for_target {context target_dbohm} {
+    variable vc_margin_v
+    variable vc_rail_above_vdd_v
+    set search [vc_search $context $target_dbohm]
+    if {![dict get $search reached]} {
+        set vdd_v [expr {[dict get $context vdd_v] + $vc_rail_above_vdd_v}]
+        set low_v $vc_margin_v
+        set high_v [expr {$vdd_v - $vc_margin_v}]
         error [format "setting %s dBOhm is out of the tuning range at %s, %s C, %s V: |Z_T| spans %.2f to %.2f dBOhm over V_C %.2f to %.2f V" \
             $target_dbohm [dict get $context corner] [dict get $context temp_c] $vdd_v \
-            $top $bottom $low_v [expr {$low_v + $span_v}]]
+            [tz_dbohm_at $context $low_v] [tz_dbohm_at $context $high_v] $low_v $high_v]
     }
-    return [expr {$low_v + (($low_step + $high_step) / 2) * $span_v / $steps}]
+    return [dict get $search v_c_v]
 }
 
 # Figures of a response as a dict: tz_dbohm, bw_3db_ghz, peaking_db,
@@ -405,24 +428,41 @@ proc ::tia::response_figures {rows what} {
         q $q]
 }
 
-# The prediction at a corner: V_M, V_C, and the figures of the letter's
-# equations and of the four-node model. Give target_dbohm or v_c_v.
-proc ::tia::predict {dir sizes corner res_corner temp_c vdd_v target_dbohm {v_c_v ""}} {
-    variable noise_hz
+# The operating point and the conditions of one corner, for loop_at.
+proc ::tia::context {dir sizes corner res_corner temp_c vdd_v} {
     set op [operating_point $dir $sizes $corner $temp_c $vdd_v]
-    set context [dict create dir $dir sizes $sizes corner $corner res_corner $res_corner \
+    return [dict create dir $dir sizes $sizes corner $corner res_corner $res_corner \
         temp_c $temp_c vdd_v $vdd_v op $op]
-    if {$v_c_v eq ""} {
-        set v_c_v [vc_for_target $context $target_dbohm]
+}
+
+# Figures of the four-node model at one V_C, noise included, over the
+# given frequencies (default: the full sweep).
+proc ::tia::model_at {context v_c_v {frequencies ""}} {
+    variable noise_hz
+    if {$frequencies eq ""} {
+        set frequencies [sweep_frequencies]
     }
     set loop [loop_at $context $v_c_v]
     set net [dict get $loop net]
-
-    # four-node model
-    set what "the model at $corner, $temp_c C, $vdd_v V, V_C $v_c_v V"
-    set model [response_figures [::network::response $net [sweep_frequencies] IN OUT] $what]
+    set what "the model at [dict get $context corner], [dict get $context temp_c] C, [dict get $context vdd_v] V, V_C $v_c_v V"
+    set model [response_figures [::network::response $net $frequencies IN OUT] $what]
     set noise [::network::input_noise $net $noise_hz IN OUT]
     dict set model noise_500m_parthz [expr {[dict get $noise total] * 1e12}]
+    return [dict create model $model loop $loop noise_sources [dict get $noise sources]]
+}
+
+# The prediction at a corner: V_M, V_C, and the figures of the letter's
+# equations and of the four-node model. Give target_dbohm or v_c_v.
+proc ::tia::predict {dir sizes corner res_corner temp_c vdd_v target_dbohm {v_c_v ""}} {
+    set context [context $dir $sizes $corner $res_corner $temp_c $vdd_v]
+    set op [dict get $context op]
+    if {$v_c_v eq ""} {
+        set v_c_v [vc_for_target $context $target_dbohm]
+    }
+    set at [model_at $context $v_c_v]
+    set model [dict get $at model]
+    set loop [dict get $at loop]
+    set net [dict get $loop net]
 
     # letter, equations (1)-(3)
     set c [dict get $net c]
@@ -441,6 +481,6 @@ proc ::tia::predict {dir sizes corner res_corner temp_c vdd_v target_dbohm {v_c_
     dict set letter a0 [dict get $equations a0]
 
     return [dict create v_m_v [dict get $op v_m_v] v_c_v $v_c_v model $model letter $letter \
-        noise_sources [dict get $noise sources] \
+        noise_sources [dict get $at noise_sources] \
         r_gf_ohm [expr {1.0 / [dict get $loop gf g]}] r_lf_ohm [expr {1.0 / [dict get $loop lf g]}]]
 }

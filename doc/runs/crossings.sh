@@ -1,0 +1,117 @@
+#!/bin/sh
+# The ac and noise benches at the three crossings outside the locked corners.
+#   usage: sh doc/runs/crossings.sh [--schematic]   (from the root, after make)
+set -eu
+
+schematic=
+case "${1-}" in
+    "") ;;
+    --schematic) schematic=--schematic ;;
+    *) echo "crossings: unknown argument '$1' (only --schematic)" >&2; exit 2 ;;
+esac
+[ $# -le 1 ] || { echo "crossings: one argument at most" >&2; exit 2; }
+
+config=signoff/tia.toml
+crossings="ss_1v08_m40_bcs ff_1v08_125_wcs ss_1v32_m40"
+ac_figures="tz_high_dbohm tz_low_dbohm bw_min_ghz bw_ratio peaking_max_db vc_high_v vc_low_v"
+noise_figures="in_500meg_max_parthz"
+export OMP_NUM_THREADS=1
+
+# inputs
+[ -f "$config" ] || { echo "crossings: no $config; run from the project's root" >&2; exit 2; }
+for file in build/benches/ac.spice build/benches/noise.spice; do
+    [ -s "$file" ] || { echo "crossings: no $file; run make first" >&2; exit 2; }
+done
+if [ -n "$schematic" ]; then
+    [ -s build/netlist/tia.spice ] || { echo "crossings: no build/netlist/tia.spice; run make first" >&2; exit 2; }
+else
+    [ -s build/gds/tia.gds ] || { echo "crossings: no build/gds/tia.gds; run make first" >&2; exit 2; }
+fi
+includes=$(grep -c '^include = ' "$config" || true)
+[ "$includes" = 1 ] || { echo "crossings: $config has $includes include lines, not one" >&2; exit 2; }
+limits=$(sed -n 's/^include = "\([^"]*\)"$/\1/p' "$config")
+[ -f "$limits" ] || { echo "crossings: $config includes '$limits', which is no file" >&2; exit 2; }
+! sed '/^\[/,$d' "$config" | grep -q '^name *=' || { echo "crossings: $config sets a name of its own" >&2; exit 2; }
+
+# scratch configuration
+mkdir -p build/crossings
+dir=$(mktemp -d "build/crossings/$(date +%Y%m%d-%H%M%S).XXXX")
+cp "$limits" "$dir/tia.limits.toml"
+cat >> "$dir/tia.limits.toml" <<'EOF'
+
+# ---- crossings outside the locked corners ----------------------------------
+
+[[corner]]
+name = "ss_1v08_m40_bcs"
+process = "ss"
+vdd = 1.08
+temp = -40
+res = "bcs"
+cap = "bcs"
+
+[[corner]]
+name = "ff_1v08_125_wcs"
+process = "ff"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+
+[[corner]]
+name = "ss_1v32_m40"
+process = "ss"
+vdd = 1.32
+temp = -40
+res = "wcs"
+cap = "wcs"
+EOF
+# The name keeps signoff's folders apart from build/signoff/tia*, which the
+# project's own runs use at the same time.
+sed "s#^include = .*#include = \"$dir/tia.limits.toml\"\\
+name = \"crossings\"#" "$config" > "$dir/crossings.toml"
+signoff validate "$dir/crossings.toml" > "$dir/validate.log" 2>&1 \
+    || { cat "$dir/validate.log" >&2; echo "crossings: $dir/crossings.toml is not valid" >&2; exit 2; }
+
+# one run a crossing and bench, one after another
+status=0
+for corner in $crossings; do
+    for bench in ac noise; do
+        log="$dir/$corner.$bench.log"
+        if signoff sim "$dir/crossings.toml" "$bench" --corner "$corner" --samples 0 -j 1 $schematic > "$log" 2>&1; then
+            rc=0
+        else
+            rc=$?
+        fi
+        if [ -d "build/signoff/crossings.sim.$bench/spec/$bench/$corner" ]; then
+            mkdir -p "$dir/runs/$bench"
+            cp -r "build/signoff/crossings.sim.$bench/spec/$bench/$corner" "$dir/runs/$bench/$corner"
+        fi
+        # a missed row exits 1 too, and is a figure here, not a failure
+        if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "^row [a-z_0-9]*, missed[ :]" "$log"; }; then
+            echo "crossings: signoff sim $bench at $corner exited $rc; see $log" >&2
+            sed -n '1,5p' "$log" >&2
+            status=1
+        fi
+    done
+done
+
+# figures, as signoff prints them
+for corner in $crossings; do
+    echo "# $corner${schematic:+, schematic}"
+    for bench in ac noise; do
+        log="$dir/$corner.$bench.log"
+        line=$(grep "^$bench $corner: " "$log" || true)
+        eval "names=\$${bench}_figures"
+        for name in $names; do
+            value=$(printf '%s\n' "$line" | sed -n "s/.*[: ]$name=\\([-+0-9.eE]*\\)\\(,.*\\)\\{0,1\\}\$/\\1/p")
+            if [ -z "$value" ]; then
+                echo "crossings: $bench at $corner printed no $name; see $log" >&2
+                status=1
+                continue
+            fi
+            echo "$name = $value"
+        done
+    done
+done
+echo "# runs in $dir"
+exit $status

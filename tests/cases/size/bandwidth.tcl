@@ -1,0 +1,45 @@
+# Targets where only the bandwidth row binds: every other limit is far
+# from what any candidate reaches, at the one corner tt.
+set tia_targets {
+    settings_dbohm {62.5 55 53.5}
+    photodiode_f 0.5e-12
+    load_f 100e-15
+
+    rows {
+        tz_high_gain     {min 50}
+        tz_low_gain      {max 70}
+        bw_every_setting {min 0.7}
+        bw_ratio         {max 10}
+        peaking          {max 100}
+        noise_500m       {max 1000}
+    }
+
+    corners {
+        tt {process tt vdd_v 1.20 temp_c 27 res typ}
+    }
+
+    choices {
+        inverter_l_um            0.25
+        n_finger_width_um        2
+        p_finger_width_um        4
+        inv1_fingers             {4 6 8 10}
+        load1_over_inv1          {0.5}
+        r_lf_over_r_gf           {1.0}
+        feedback_l_um            0.5
+        feedback_finger_width_um 5
+        rppd_unit                {w_um 1.0 l_um 1.665}
+        vc_margin_v              0.05
+        max_feedback_fingers     40
+        max_resistor_units       16
+        search_settings_dbohm    {55}
+        search_points_per_decade 20
+        allowances {
+            tz_high_dbohm        {1 0}
+            tz_low_dbohm         {1 0}
+            bw_min_ghz           {0.97 0}
+            bw_ratio             {1 0.09}
+            peaking_max_db       {1.85 0.25}
+            in_500meg_max_parthz {1.16 0}
+        }
+    }
+}

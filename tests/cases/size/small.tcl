@@ -1,0 +1,46 @@
+# Targets of a short sizing run: the specification's rows at two corners,
+# one inverter length and two finger counts.
+set tia_targets {
+    settings_dbohm {62.5 58.5 53.5}
+    photodiode_f 0.5e-12
+    load_f 100e-15
+
+    rows {
+        tz_high_gain     {min 62}
+        tz_low_gain      {max 54}
+        bw_every_setting {min 0.8}
+        bw_ratio         {max 1.25}
+        peaking          {max 2}
+        noise_500m       {max 12}
+    }
+
+    corners {
+        tt          {process tt vdd_v 1.20 temp_c 27  res typ}
+        ss_1v08_125 {process ss vdd_v 1.08 temp_c 125 res wcs}
+    }
+
+    choices {
+        inverter_l_um            0.25
+        n_finger_width_um        2
+        p_finger_width_um        4
+        inv1_fingers             {6 8}
+        load1_over_inv1          {0.5}
+        r_lf_over_r_gf           {1.25}
+        feedback_l_um            0.5
+        feedback_finger_width_um 5
+        rppd_unit                {w_um 1.0 l_um 1.665}
+        vc_margin_v              0.05
+        max_feedback_fingers     40
+        max_resistor_units       16
+        search_settings_dbohm    {58.5}
+        search_points_per_decade 20
+        allowances {
+            tz_high_dbohm        {1 0}
+            tz_low_dbohm         {1 0}
+            bw_min_ghz           {0.97 0}
+            bw_ratio             {1 0.09}
+            peaking_max_db       {1.85 0.25}
+            in_500meg_max_parthz {1.16 0}
+        }
+    }
+}

@@ -1,0 +1,138 @@
+# The plain SPICE netlist of the cell tia from a sizes dict.
+
+package require Tcl 8.6
+
+namespace eval ::emit {
+    # device, model, drain gate source bulk, in the order xschem writes them
+    variable transistors {
+        inv1_p  sg13_lv_pmos {N1 IN VDD VDD}
+        inv1_n  sg13_lv_nmos {N1 IN VSS VSS}
+        load1_p sg13_lv_pmos {N1 N1 VDD VDD}
+        load1_n sg13_lv_nmos {N1 N1 VSS VSS}
+        inv2_p  sg13_lv_pmos {N2 N1 VDD VDD}
+        inv2_n  sg13_lv_nmos {N2 N1 VSS VSS}
+        inv3_p  sg13_lv_pmos {OUT N2 VDD VDD}
+        inv3_n  sg13_lv_nmos {OUT N2 VSS VSS}
+        load3_p sg13_lv_pmos {OUT OUT VDD VDD}
+        load3_n sg13_lv_nmos {OUT OUT VSS VSS}
+    }
+    # feedback device and its rppd chain, from the first net to the second
+    variable feedback_pairs {
+        mgf M_GF rg0 R_G0 OUT IN
+        mlf M_LF rl0 R_L0 N2 N1
+    }
+    variable tolerance 1e-9
+}
+
+# A size as its shortest decimal. Rounding to 12 digits first drops the
+# float noise of a computed size (16.000000000000004 prints as 16.0), so
+# the text reads back as exactly the number printed.
+proc ::emit::number {value} {
+    return [expr {double([format %.12g $value])}]
+}
+
+proc ::emit::mos_line {name model nets device} {
+    return [format "X%s %s %s w=%su l=%su ng=%d m=1" $name [join $nets] $model \
+        [number [dict get $device w]] [number [dict get $device l]] [dict get $device ng]]
+}
+
+# Every entry present and well formed, as ::tia::read_sizes checks a file.
+proc ::emit::check_entries {sizes} {
+    if {[catch {dict size $sizes}]} {
+        error "tia_sizes: not a dict"
+    }
+    foreach stem $::tia::inverters {
+        foreach polarity {n p} {
+            ::tia::check_device tia_sizes $sizes ${stem}_$polarity {w l ng}
+        }
+    }
+    foreach name $::tia::feedback_devices {
+        ::tia::check_device tia_sizes $sizes $name {w l ng}
+    }
+    foreach name $::tia::resistors {
+        ::tia::check_device tia_sizes $sizes $name {w l b units}
+        set units [dict get $sizes $name units]
+        if {![string is integer -strict $units] || $units < 1} {
+            error "tia_sizes: $name units is '$units', not a whole number of at least 1"
+        }
+        if {![string is integer -strict [dict get $sizes $name b]]} {
+            error "tia_sizes: $name b is '[dict get $sizes $name b]', not a whole number of bends"
+        }
+    }
+}
+
+# W3 = W1 + W2 of the letter: inv2 and load3 each carry the fingers and the
+# width of inv1 and load1 together, in each polarity.
+proc ::emit::check_w3 {sizes} {
+    variable tolerance
+    foreach stem {inv2 load3} {
+        foreach polarity {n p} {
+            set w1 [dict get $sizes inv1_$polarity]
+            set w2 [dict get $sizes load1_$polarity]
+            set w3 [dict get $sizes ${stem}_$polarity]
+            set ng_sum [expr {[dict get $w1 ng] + [dict get $w2 ng]}]
+            if {[dict get $w3 ng] != $ng_sum} {
+                error "tia_sizes: ${stem}_$polarity has ng [dict get $w3 ng], but W3 = W1 + W2 needs the $ng_sum fingers of inv1_$polarity and load1_$polarity together"
+            }
+            set width_sum_um [expr {[dict get $w1 w] + [dict get $w2 w]}]
+            if {abs([dict get $w3 w] - $width_sum_um) > $tolerance * $width_sum_um} {
+                error "tia_sizes: ${stem}_$polarity has w [dict get $w3 w] um, but W3 = W1 + W2 needs the [number $width_sum_um] um of inv1_$polarity and load1_$polarity together"
+            }
+        }
+    }
+}
+
+# The netlist text of the cell, with a chain of rppd units in series for
+# each of R_G0 and R_L0 (internal nodes N_R_G0_k and N_R_L0_k).
+proc ::emit::netlist {sizes} {
+    variable transistors
+    variable feedback_pairs
+    check_entries $sizes
+    check_w3 $sizes
+
+    set lines [list "* tia: written by `woosize size`" \
+        ".subckt tia IN OUT VC VDD VSS"]
+
+    # inverters and diode loads
+    foreach {key model nets} $transistors {
+        lappend lines [mos_line M_$key $model $nets [dict get $sizes $key]]
+    }
+
+    # feedback pairs
+    foreach {key name chain_key chain_name first last} $feedback_pairs {
+        lappend lines [mos_line $name sg13_lv_nmos [list $first VC $last VSS] [dict get $sizes $key]]
+        set chain [dict get $sizes $chain_key]
+        set units [dict get $chain units]
+        set from $first
+        for {set k 1} {$k <= $units} {incr k} {
+            set to [expr {$k == $units ? $last : "N_${chain_name}_$k"}]
+            lappend lines [format "X%s_%d %s %s VSS rppd w=%se-6 l=%se-6 m=1 b=%d" \
+                $chain_name $k $from $to [number [dict get $chain w]] \
+                [number [dict get $chain l]] [dict get $chain b]]
+            set from $to
+        }
+    }
+
+    lappend lines .ends
+    return "[join $lines \n]\n"
+}
+
+# Writes the netlist to path through a temporary file in the same folder,
+# so that a failure leaves any earlier netlist in place.
+proc ::emit::write_netlist {sizes path} {
+    set text [netlist $sizes]
+    set dir [file dirname $path]
+    file mkdir $dir
+    set temporary [file join $dir .[file tail $path].[pid].tmp]
+    if {[catch {
+        set chan [open $temporary w]
+        puts -nonewline $chan $text
+        close $chan
+        file rename -force $temporary $path
+    } message options]} {
+        catch {close $chan}
+        file delete -force $temporary
+        return -options $options $message
+    }
+    return $path
+}

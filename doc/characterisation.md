@@ -158,7 +158,7 @@ below against two separate .op decks.
 ## The rppd table
 
 R_G0 and R_L0 are chains of rppd units (w 1 um, l 1.665 um, b 0 in
-design/tia.sizes.tcl, four units for R_G0 and five for R_L0). `woosize
+design/tia.sizes.tcl; `woosize size` chooses how many). `woosize
 predict` needs their resistance at every res corner of the sign-off and
 must not run ngspice for it, so `make tables` also writes one small rppd
 table for each section of the kit's cornerRES.lib (res_typ, res_bcs and
@@ -223,8 +223,8 @@ tests allow 0.1 %.
 
 The figures below were printed by `tclsh doc/runs/char_figures.tcl` on the
 tables of `make tables` of 2026-12-22, with this page's grid, at the seven
-locked corners of the specification. They describe the hand sizes of
-design/tia.sizes.tcl.
+locked corners of the specification. They describe the hand sizes, the
+design before `woosize size`.
 
 ### Self-biased inverters
 
@@ -299,7 +299,7 @@ fingers narrow.
 The second plot below shows R_on W of the feedback device against V_GS at
 the three temperatures at V_SB = 0.6 V. The -40 C and 27 C curves cross at
 V_GS = 0.504 V and 10.1 kOhm um, the 27 C and 125 C curves at 0.470 V and
-13.2 kOhm um. Every setting of today's M_GF (R_on W of 46 kOhm um and more)
+13.2 kOhm um. Every setting of the hand design's M_GF (R_on W of 46 kOhm um and more)
 lies below the crossings, where R_on falls as the temperature rises, so the
 gain of a fixed V_C drifts with temperature and only the servo holds it.
 

@@ -1,10 +1,14 @@
 # Sizes and prediction of the adaptive TIA
 
-design/tia.sizes.tcl is written by hand until `woosize size` exists. This
-page gives the project's reading of the letter's Fig. 1, the small-signal
-derivation behind equation (1), each sizing choice with its reason, a hand
-calculation at tt, and the model by which `woosize predict` gives Z_T, w0,
-Q, bandwidth, peaking and noise from the device tables.
+design/tia.sizes.tcl is written by `woosize size` from
+design/tia.targets.tcl, and "The corner study of the adaptive TIA" gives
+how the sizes were chosen and where they stand. This page gives the
+project's reading of the letter's Fig. 1, the small-signal derivation
+behind equation (1), the hand design that came before (its choices, a
+hand calculation at tt and its figures), and the model by which `woosize
+predict` gives Z_T, w0, Q, bandwidth, peaking and noise from the device
+tables. The hand design's figures below are those of its own signoff run,
+on the layout of that time.
 
 ## The reading of Fig. 1
 
@@ -56,7 +60,7 @@ bandwidth still rises a little as the gain falls. The predict bench holds
 the model built on this reading against an independent .ac run (section
 "The prediction of woosize predict").
 
-## Choices and reasons
+## The hand design's choices
 
 - **One finger width for every inverter device** (nmos 2 um, pmos 4 um),
   widths set by finger count. Self-biased inverters of one length but other
@@ -126,9 +130,8 @@ below says by how much.
 
 Figures of the extracted layout (Magic extraction with wire R and C, as
 `signoff run signoff/tia.toml` builds it), from the signoff run of
-2026-12-22 on this commit's sizes. The table is that run's
-build/signoff/tia/spec/values.csv, read row by row; signoff/pending carries
-the rows that are not met.
+2026-12-22 on the hand sizes. The table is that run's
+build/signoff/tia/spec/values.csv, read row by row.
 
 | row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|---|
@@ -179,13 +182,11 @@ equations are good for the gain (the servo finds V_C within the range
 at every corner) and not for Q. The four-node model of the next section
 holds the N1 and N2 poles.
 
-What the sizes need next, and what the headroom study (pending
-woosize:headroom_study) will settle: more g_m per microamp at the slow-cold
-corner (longer inverters do the reverse; shorter L or wider fingers at the
-same current), and a dominant pole that stays dominant at the fast corners
-(a larger ratio of the IN pole to the N1 and N2 poles, or less loop gain).
-These pull against each other, which is why the study sweeps them over all
-seven corners at once and not at tt.
+The hand design needed more g_m at the slow-cold corner and a dominant
+pole that stays dominant at the fast corners. These pull against each
+other, which is why `woosize size` sweeps the sizes over all seven corners
+at once and not at tt. "The corner study of the adaptive TIA" gives what
+came of it.
 
 ## The prediction of woosize predict
 
@@ -267,8 +268,8 @@ The checks are in tests/model.test and tests/prediction.test:
 
 ### Predicted against simulated
 
-The extracted column is the signoff run of 2026-12-22 on this commit's
-sizes (its predict and noise benches, build/signoff/tia/spec), the
+The extracted column is the signoff run of 2026-12-22 on the hand sizes
+and the layout of that time (its predict and noise benches, build/signoff/tia/spec), the
 schematic column the same benches on the schematic netlist (`sh
 doc/runs/prediction.sh`, which prints the table). w0 is in Grad/s, the
 noise in pA/rtHz at 500 MHz.
@@ -325,7 +326,9 @@ Where the prediction misses:
   10.6 fF between IN and OUT and 10.8 fF between N1 and N2, summed over
   the net pieces of build/signoff/tia/spec/predict/tt/cells.spice, and
   its V_C net has wire resistance of up to about 1.2 kOhm between pieces.
-  No run has yet split which of these raises Q.
+  The corner study later split them: the wire resistance of IN, N1, N2
+  and OUT raised Q, not the capacitance nor the V_C net, and the layout
+  was rebuilt for it ("The corner study of the adaptive TIA", attempt 2).
 - The noise reads 3 to 6 % below the schematic. gamma = 1 stands in for
   the kit's noise model, which no table holds.
 - The bandwidth lies within 5 % of the schematic at all three corners.

@@ -1,0 +1,288 @@
+# The corner study of the adaptive TIA
+
+The TIA now carries the sizes that `woosize size` writes from
+design/tia.targets.tcl: inverters of L = 0.25 um with 6, 3, 9, 6 and 9
+fingers (inv1, load1, inv2, inv3, load3; 2 um nmos and 4 um pmos fingers),
+R_LF / R_GF = 1 (R_G0 and R_L0 of five rppd units each), and M_GF and M_LF
+of six 5 um fingers at L = 0.5 um. The layout is the one rebuilt in this
+study, with low-resistance signal nets. On the extracted layout it meets
+both gain rows, bw_ratio, peaking and both Monte Carlo rows at every
+locked corner. It misses bw_every_setting and noise_500m at the two slow
+corners, and the analysis below shows why those two rows are out of reach
+in the letter's topology while the bandwidth ratio is held.
+
+Every figure below names its run. "Predicted" is the four-node model of
+`woosize predict` over all ten settings (`tclsh doc/runs/corner_study.tcl
+SIZES`), "simulated" is the ac and noise benches of `signoff run
+signoff/tia.toml` on the extracted layout. A table cell reads
+predicted / simulated.
+
+## Where the adopted design stands
+
+Signoff run of 2026-12-22 on the adopted sizes (attempt 3 below), read from
+its build/signoff/tia/spec/values.csv by `tclsh doc/runs/rows_table.tcl`:
+
+| row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|---|
+| tz_high_gain | >= 62 | 62.51 | 62.51 | 62.5 | 62.49 | 62.5 | 62.5 | 62.49 |
+| tz_low_gain | <= 54 | 53.49 | 53.49 | 53.5 | 53.5 | 53.51 | 53.49 | 53.52 |
+| bw_every_setting | >= 0.8 | 0.8062 | **0.3935** | **0.4503** | 1.283 | 0.9381 | 0.8089 | 0.8079 |
+| bw_ratio | <= 1.25 | 1.043 | 1.022 | 1.025 | 1.161 | 1.114 | 1.042 | 1.044 |
+| peaking | <= 2 | 0 | 0 | 0 | 0.3483 | 0 | 0 | 0 |
+| noise_500m | <= 12 | 10.84 | **15.98** | **18.46** | 7.417 | 11.07 | 10.85 | 10.77 |
+
+Under the 30-sample mismatch Monte Carlo at tt the same run meets
+bw_ratio_mc and peaking_mc. The stretch rows power (4.58 mW at most, at
+ff_1v32_125), w0_prediction (11.2 % at most) and q_prediction (8.1 % at
+most) are met as well.
+
+## How woosize size chooses
+
+`woosize size` walks the designer's choices of design/tia.targets.tcl:
+inverter lengths of 0.18, 0.25 and 0.35 um, inv1 of 6 to 16 fingers, load1
+at half of inv1, and R_LF / R_GF of 1.0, 1.25 and 1.5. For each candidate
+it takes the least R_G0 that leaves the high-gain setting 50 mV above
+V_C's lower bound at every corner, and the least M_GF that reaches the
+low-gain setting 50 mV below the upper bound, with M_LF tracking it. The
+model then gives every row at every corner, and each figure is judged
+with an allowance, a scale and an offset that cover what the extracted
+layout has read worse than the model. The cheapest candidate that meets
+every row wins. When none does, the one that meets the most rows at every
+corner wins, and of those the one whose worst row is least far out.
+
+The allowances come from `tclsh doc/runs/allowances.tcl VALUES SIZES`,
+which prints the model against a signoff run. Against the extracted layout
+of attempt 2 the model read the bandwidth at least 0.935 times low, the
+bandwidth ratio up to 0.086 low, the peaking up to 0.39 dB low (at
+ff_1v32_m40) and the noise up to 1.10 times low. The targets carry {0.93 0},
+{1 0.09}, {1.2 0.25} and {1.11 0} for these.
+
+## The recorded attempts
+
+Each attempt is a change of sizes or layout that went through a whole
+`signoff run`, on a working copy of the project on 2026-12-22. The hand
+design is the starting point (signoff run of 2026-12-22 before this study,
+"Sizes and prediction of the adaptive TIA"). Its figures, predicted /
+simulated:
+
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 1.082 / 1.062 | 0.626 / 0.614 | 0.697 / 0.685 | 1.525 / 1.522 | 1.206 / 1.209 | 1.083 / 1.062 | 1.086 / 1.066 |
+| bw_ratio | 1.202 / 1.268 | 1.064 / 1.154 | 1.084 / 1.172 | 1.336 / 1.355 | 1.266 / 1.328 | 1.203 / 1.267 | 1.203 / 1.269 |
+| peaking, dB | 1.26 / 2.29 | 0.23 / 0.69 | 0.26 / 0.79 | 2.32 / 4.27 | 1.16 / 2.32 | 1.31 / 2.34 | 1.25 / 2.26 |
+| noise_500m, pA/rtHz | 8.82 / 9.96 | 11.89 / 12.90 | 13.86 / 15.41 | 6.49 / 7.35 | 9.18 / 10.61 | 8.85 / 9.97 | 8.80 / 9.92 |
+
+**Attempt 1: sizes from `woosize size`, the hand layout.** The first
+allowances came from the hand design's extraction (bandwidth {0.97 0},
+ratio {1 0.09}, peaking {1.85 0.25}, noise {1.16 0}), and the search then
+took the candidate of greatest worst margin. It chose L = 0.18 um, 10, 5,
+15, 10 and 15 fingers, R_LF / R_GF = 1 (four units each) and M_GF and M_LF
+of 13 fingers (65 um):
+
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 1.197 / 1.216 | 0.559 / 0.559 | 0.760 / 0.766 | 1.706 / 1.780 | 1.438 / 1.520 | 1.205 / 1.222 | 1.197 / 1.216 |
+| bw_ratio | 1.208 / 1.306 | 1.035 / 1.112 | 1.089 / 1.178 | 1.351 / 1.405 | 1.315 / 1.406 | 1.209 / 1.305 | 1.208 / 1.306 |
+| peaking, dB | 0.57 / 1.62 | 0.00 / 0.09 | 0.01 / 0.38 | 1.32 / 3.66 | 0.52 / 2.17 | 0.61 / 1.68 | 0.55 / 1.60 |
+| noise_500m, pA/rtHz | 7.71 / 8.75 | 11.51 / 12.55 | 11.46 / 12.93 | 5.92 / 6.72 | 7.94 / 9.18 | 7.70 / 8.73 | 7.71 / 8.72 |
+
+The noise improved and the peaking fell at four corners, but the
+extraction still added more than 2 dB of peaking at ff_1v32_m40 to what
+the model predicted. Peaking_mc reached 2.18 dB and bw_ratio_mc 1.333.
+
+**Attempt 2: the same sizes, a layout with low-resistance signal nets.**
+To find the extraction's extra peaking, the extracted netlist of the hand
+design at ff_1v32_m40 was simulated with parts of its parasitics removed
+(the ac bench's deck, ngspice by hand):
+
+| extracted netlist | bw_min_ghz | bw_ratio | peaking_max_db |
+|---|---|---|---|
+| as extracted | 1.522 | 1.355 | 4.27 |
+| every coupling and wire capacitance removed | 1.677 | 1.337 | 4.56 |
+| every wire resistance divided by 1000 | 1.432 | 1.383 | 2.35 |
+| wire resistance of IN, N1, N2 and OUT divided by 1000 | 1.427 | 1.377 | 2.35 |
+| wire resistance of OUT alone divided by 1000 | 1.423 | 1.401 | 3.01 |
+| wire resistance of VDD and VSS divided by 1000 | 1.532 | 1.359 | 4.31 |
+| wire resistance of VC divided by 1000 | 1.522 | 1.355 | 4.27 |
+
+So it is the wire resistance of the signal nets, and most of all of OUT,
+whose port sat at the far end of its metal4 track from the stage-3
+drains. The layout now puts OUT and IN on the stage row's metal2 (the
+stage-3 drain bar and the stage-1 input pad), joins every piece of IN, N1,
+N2 and OUT to its track by as many drops as fit (each drop has single
+9 Ohm via2 and via3 cuts), and has 0.8 um tall drain bars and input pads
+with a 2 x 2 via1 array onto each gate bus. Drops of different nets stay
+1.2 um apart so that the N1 to N2 coupling grows from 10.8 to 12.4 fF
+only. On the hand sizes at ff_1v32_m40 this took the peaking from 4.27 to
+2.59 dB (`signoff sim signoff/tia.toml ac --corner ff_1v32_m40` on a
+working copy). The signed-off run of attempt 2:
+
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 1.197 / 1.120 | 0.559 / 0.532 | 0.760 / 0.718 | 1.706 / 1.603 | 1.438 / 1.359 | 1.205 / 1.126 | 1.197 / 1.120 |
+| bw_ratio | 1.208 / 1.274 | 1.035 / 1.082 | 1.089 / 1.145 | 1.351 / 1.408 | 1.315 / 1.401 | 1.209 / 1.275 | 1.208 / 1.276 |
+| peaking, dB | 0.57 / 0.87 | 0.00 / 0.02 | 0.01 / 0.15 | 1.32 / 1.71 | 0.52 / 0.86 | 0.61 / 0.91 | 0.55 / 0.85 |
+| noise_500m, pA/rtHz | 7.71 / 8.38 | 11.51 / 12.36 | 11.46 / 12.55 | 5.92 / 6.40 | 7.94 / 8.74 | 7.70 / 8.37 | 7.71 / 8.37 |
+
+Peaking and peaking_mc are met at every corner, and the model's Q now lies
+within 13.3 % of the extraction (q_prediction). The bandwidth ratio is not
+met at five corners, and bw_ratio_mc reaches 1.318.
+
+**Attempt 3: sizes from `woosize size` with the allowances of attempt 2
+(adopted).** With the allowances recalibrated on attempt 2 and the rule
+of the most rows met, the search chose L = 0.25 um, 6, 3, 9, 6 and 9
+fingers, R_LF / R_GF = 1 (five units each) and M_GF and M_LF of six
+fingers (30 um). Its run is the table at the top; predicted / simulated:
+
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 0.808 / 0.806 | 0.391 / 0.393 | 0.451 / 0.450 | 1.291 / 1.283 | 0.940 / 0.938 | 0.811 / 0.809 | 0.810 / 0.808 |
+| bw_ratio | 1.015 / 1.043 | 1.010 / 1.022 | 1.010 / 1.025 | 1.102 / 1.161 | 1.077 / 1.114 | 1.015 / 1.042 | 1.015 / 1.044 |
+| peaking, dB | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.09 / 0.35 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
+| noise_500m, pA/rtHz | 10.02 / 10.84 | 15.16 / 15.98 | 17.16 / 18.46 | 6.87 / 7.42 | 10.02 / 11.07 | 10.04 / 10.85 | 9.98 / 10.77 |
+
+The adopted design meets six of the eight binding rows, attempt 2 meets
+four and attempt 1 two, which is why attempt 3 stands. Each of the three
+trades the slow corners against the fast ones, and signoff/pending carries
+the best figure of each missed row.
+
+## Why the bandwidth and noise rows stay out of reach
+
+The self-biased inverters set their own current, and it spreads with the
+corner. By the tables (`::tia::self_bias`, L = 0.25 um, one 2 um / 4 um
+finger pair), a unit inverter draws 11.0 uA at ss, 1.08 V, -40 C, 24.8 uA
+at ss, 1.08 V, 125 C, 47.0 uA at tt and 98.5 uA at ff, 1.32 V, -40 C. The
+loop's w0 and Q both rise with g_m, so the fast corners set how much g_m
+the design may have (the bandwidth ratio and the peaking) and the slow
+corners how much it needs (bandwidth and noise). The attempts show the
+trade: as the inverters shrink from attempt 2 to attempt 3, the ratio at
+ff_1v32_m40 falls from 1.408 to 1.161 and the least bandwidth at
+ss_1v08_m40 from 0.532 to 0.393 GHz.
+
+The slow corners cannot meet the two rows even on their own. With the
+fast corners held back by a core rail (remedy 3 below) and 1.5 times the
+hand design's fingers, the schematic reaches 0.753 GHz at ss_1v08_m40
+while already peaking 2.36 dB there, and 12.22 pA/rtHz at ss_1v08_125
+while peaking 2.29 dB (`sh doc/runs/rail/run.sh ac noise`, case b). More
+g_m at the slow corners raises their own Q past the peaking limit before
+it brings the bandwidth to 0.8 GHz or the noise to 12 pA/rtHz. So both
+rows stand in signoff/pending as out of reach in the letter's topology,
+with attempts 1 to 3 named.
+
+## Remedy 2: the feedback devices, an isolbox and a V_C rail above VDD
+
+`woosize size` takes the least M_GF (with M_LF tracking it) that reaches
+the low-gain setting at every corner with 50 mV of V_C margin. On the
+adopted sizes that is six fingers of 5 um at L = 0.5 um, and the margin at
+ss_1v08_m40, below the 0.98 V bound, is 53.3 mV predicted (`tclsh
+doc/runs/corner_study.tcl design/tia.sizes.tcl`) and 56.2 mV simulated
+(vc_low_v of 0.9238 V in the ac bench of the signoff run above). The
+devices stay in weak inversion across the settings at that corner.
+
+An isolbox with the device's p-well tied to OUT (M_GF) and N2 (M_LF)
+takes the body effect off. On the hand sizes the model (`tclsh
+doc/runs/corner_study.tcl SIZES --bulk source`) lowers every V_C by 60 to
+80 mV, so the margin at ss_1v08_m40 grows from 74 to 132 mV, and leaves
+the rows within 0.05 of their values. On the schematic (`sh
+doc/runs/isolbox/run.sh`) the margin grows from 80 to 137 mV, but the
+bandwidth falls at every corner (0.646 to 0.592 GHz at ss_1v08_m40 with
+the bulk moved alone, 0.563 GHz with the kit's isolbox on VDD) and tt
+then peaks 2.04 dB. The kit's Magic extraction gives the box 0.47 fF
+where its model gives 24.7 fF, and the kit's netgen setup knows no
+isolbox, so the box could not be signed off as drawn. It is not adopted.
+
+A V_C rail above VDD (the lead's decision) would let M_GF work at a
+higher V_GS. `tclsh doc/runs/vc_rail.tcl SIZES 0 0.2 0.4` resizes M_GF
+for each rail and reports the slow-cold corner:
+
+| sizes | rail above VDD | M_GF | V_C span of the settings | slope at low gain | margin | bw_min | bw_ratio | peaking | noise |
+|---|---|---|---|---|---|---|---|---|---|
+| adopted | 0 | 30 um | 52 mV | 0.34 dB/mV | 53 mV | 0.390 GHz | 1.102 | 0.09 dB | 17.16 |
+| adopted | 0.2 V | 5 um | 98 mV | 0.13 dB/mV | 154 mV | 0.393 GHz | 1.091 | 0.03 dB | 16.83 |
+| attempt 1 | 0 | 65 um | 72 mV | 0.25 dB/mV | 53 mV | 0.559 GHz | 1.351 | 1.32 dB | 11.51 |
+| attempt 1 | 0.2 V | 10 um | 105 mV | 0.13 dB/mV | 172 mV | 0.579 GHz | 1.338 | 1.06 dB | 11.15 |
+| attempt 1 | 0.4 V | 5 um | 142 mV | 0.09 dB/mV | 316 mV | 0.581 GHz | 1.345 | 1.04 dB | 11.13 |
+
+The figures of the rows are the model's worst over the seven corners. A
+rail of 0.2 V cuts the gain's slope against V_C at the low-gain end by
+half or more (so the V_C generator's error and the replica's V_t
+mismatch cost that much less), makes M_GF about a sixth as wide and
+triples the V_C margin. It buys little in the rows, because the feedback
+devices' capacitance is small beside the inverters'. At 0.2 V the adopted
+sizes already want less than one 5 um finger, so a rail would come with a
+longer or narrower M_GF.
+
+## Remedy 3: a core rail held by a replica
+
+doc/runs/rail/core_rail.sp is a core rail in kit devices: a replica of
+the unit inverter on VCORE, a constant-g_m reference (rppd, K = 4,
+cascoded) set to the unit's current at ss, 1.08 V, 125 C (24.8 uA), a
+current comparison and gate driver with Miller compensation in cap_cmim,
+a 400 um PMOS pass device (40 fingers of 10 um at L = 0.13 um) and 37.7 pF
+of cap_cmim on VCORE. At the slow corners the replica cannot reach the
+reference, so the loop pulls the pass gate to VSS. It was run on the
+schematic and on the extracted hand design, not drawn (`sh
+doc/runs/rail/run.sh`, 2026-12-22, which takes the netlists of the last
+`make` and `signoff run`, here those of the hand design):
+
+| corner | VCORE | drop | core current on the rail / on VDD |
+|---|---|---|---|
+| tt | 1.088 V | 111.5 mV | 1.27 / 2.07 mA |
+| ss_1v08_m40 | 1.077 V | 3.1 mV | 0.47 / 0.48 mA |
+| ss_1v08_125 | 1.072 V | 8.2 mV | 1.05 / 1.09 mA |
+| ff_1v32_m40 | 1.027 V | 292.5 mV | 1.27 / 4.33 mA |
+| ff_1v32_125 | 1.046 V | 273.9 mV | 2.17 / 4.69 mA |
+| sf_1v20_27 | 1.090 V | 110.0 mV | 1.27 / 2.06 mA |
+| fs_1v20_27 | 1.086 V | 114.4 mV | 1.26 / 2.08 mA |
+
+The drop at the slow corners stays under the 10 mV of design review T2.
+With the TIA as load and the loop broken at the sense gate, the loop has
+42 dB of gain and 100 degrees of phase margin at ff, 1.08 V, -40 C, where
+the pass device is in triode (60 mV across it), and 114 and 115 degrees
+at ff_1v32_m40 and ff_1v32_125. A 200 uA load step settles to 1 mV in 85
+to 176 ns. The hand design's rows on the rail, predicted (`tclsh
+doc/runs/corner_study.tcl SIZES --core CORNER=VCORE ...` with the hand
+sizes, design/tia.sizes.tcl before this study, and the VCOREs above) / simulated on the extracted hand layout:
+
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 0.880 / 0.863 | 0.619 / 0.606 | 0.685 / 0.673 | 0.966 / 0.951 | 0.919 / 0.912 | 0.883 / 0.866 | 0.879 / 0.861 |
+| bw_ratio | 1.141 / 1.220 | 1.062 / 1.155 | 1.081 / 1.172 | 1.179 / 1.244 | 1.174 / 1.254 | 1.142 / 1.220 | 1.140 / 1.221 |
+| peaking, dB | 0.78 / 1.48 | 0.21 / 0.66 | 0.23 / 0.73 | 1.14 / 1.88 | 0.69 / 1.34 | 0.81 / 1.53 | 0.75 / 1.45 |
+| noise_500m, pA/rtHz | 10.16 / 11.34 | 12.02 / 13.06 | 14.02 / 15.62 | 8.35 / 9.40 | 10.90 / 12.50 | 10.13 / 11.34 | 10.12 / 11.36 |
+
+On the old layout, the rail alone brought the hand design's peaking under
+2 dB at every corner and its ratio to 1.254 at worst, at the price of
+noise at the regulated corners (12.50 pA/rtHz at ff_1v32_125) and with the
+slow corners unchanged. The rail's own replica node follows the TIA's V_M
+within 0.03 mV at every corner, while an inverter on VDD sits up to
+126 mV above it (ff_1v32_m40), so the V_C generator's replica must take
+V_M from the rail's block (design review T3). The rail is not adopted in
+this study: the adopted sizes already meet the ratio and peaking without
+it, its 25,000 um2 of decoupling is 48 times the adopted TIA's 520 um2, and it
+changes the cell's ports. It is the way to hold the fast corners if
+larger inverters are wanted for the slow ones.
+
+## The crossings
+
+`sh doc/runs/crossings.sh` runs the ac and noise benches on the extracted
+layout at three crossings that the specification's ranges allow, outside
+the locked corners, from a scratch copy of the configuration. On the hand
+design (2026-12-22) and on the adopted design (2026-12-22):
+
+| crossing | design | tz_high_dbohm | V_C high | bw_min_ghz | bw_ratio | peaking_max_db | in_500meg_max_parthz |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, res and cap bcs | hand | 62.12 | 0.100 V | 0.622 | 1.146 | 0.56 | 12.86 |
+| ss, 1.08 V, -40 C, res and cap bcs | adopted | 62.50 | 0.831 V | **0.391** | 1.030 | 0 | **15.94** |
+| ff, 1.08 V, 125 C, res and cap wcs | hand | 62.50 | 0.604 V | 0.954 | 1.260 | 1.68 | 12.07 |
+| ff, 1.08 V, 125 C, res and cap wcs | adopted | 62.50 | 0.657 V | **0.700** | 1.049 | 0 | **13.28** |
+| ss, 1.32 V, -40 C | hand | 62.51 | 0.987 V | 1.156 | 1.277 | 2.99 | 8.50 |
+| ss, 1.32 V, -40 C | adopted | 62.50 | 1.019 V | 0.911 | 1.046 | 0.01 | 9.10 |
+
+The adopted design's five units of R_G0 mend the first crossing, where
+the hand design's V_C stopped at its 0.1 V bound, and its smaller
+inverters mend the ratio and peaking of the other two. It misses the
+bandwidth and noise rows at the first two crossings, as at the slow
+corners. These are the same two out-of-reach rows, and signoff/pending
+gives their crossing figures, so no crossing is added to the corners of
+signoff/tia.toml.
