@@ -36,25 +36,14 @@ proc ::emit::mos_line {name model nets device} {
         [number [dict get $device w]] [number [dict get $device l]] [dict get $device ng]]
 }
 
-# Every entry present and well formed, as ::tia::read_sizes checks a file.
+# Every entry present and well formed, as ::tia::read_sizes checks a file,
+# and whole bends in the rppd chains.
 proc ::emit::check_entries {sizes} {
     if {[catch {dict size $sizes}]} {
         error "tia_sizes: not a dict"
     }
-    foreach stem $::tia::inverters {
-        foreach polarity {n p} {
-            ::tia::check_device tia_sizes $sizes ${stem}_$polarity {w l ng}
-        }
-    }
-    foreach name $::tia::feedback_devices {
-        ::tia::check_device tia_sizes $sizes $name {w l ng}
-    }
+    ::tia::check_sizes tia_sizes $sizes
     foreach name $::tia::resistors {
-        ::tia::check_device tia_sizes $sizes $name {w l b units}
-        set units [dict get $sizes $name units]
-        if {![string is integer -strict $units] || $units < 1} {
-            error "tia_sizes: $name units is '$units', not a whole number of at least 1"
-        }
         if {![string is integer -strict [dict get $sizes $name b]]} {
             error "tia_sizes: $name b is '[dict get $sizes $name b]', not a whole number of bends"
         }

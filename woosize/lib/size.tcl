@@ -28,28 +28,7 @@ namespace eval ::size {
 # ---- targets -------------------------------------------------------------------
 
 proc ::size::read_targets {path} {
-    if {![file isfile $path]} {
-        error "$path: missing targets file"
-    }
-    set chan [open $path r]
-    set script [read $chan]
-    close $chan
-    set reader [interp create -safe]
-    set failed [catch {$reader eval $script} message]
-    if {!$failed && ![$reader eval {info exists tia_targets}]} {
-        set failed 1
-        set message "it sets no tia_targets"
-    }
-    if {!$failed} {
-        set targets [$reader eval {set tia_targets}]
-    }
-    interp delete $reader
-    if {$failed} {
-        error "$path: garbled targets file: $message"
-    }
-    if {[catch {dict size $targets}]} {
-        error "$path: tia_targets is not a dict"
-    }
+    set targets [::tia::read_dict_file $path tia_targets targets]
     check_targets $path $targets
     return $targets
 }

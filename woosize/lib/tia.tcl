@@ -108,50 +108,61 @@ namespace eval ::tia {
     variable noise_hz 500e6
 }
 
-# The dict tia_sizes of a sizes file, every entry checked.
-proc ::tia::read_sizes {path} {
-    variable inverters
-    variable feedback_devices
-    variable resistors
+# The dict that a Tcl file of the design sets in variable name, run in a
+# safe interpreter; what names the file in messages (sizes, targets).
+proc ::tia::read_dict_file {path name what} {
     if {![file isfile $path]} {
-        error "$path: missing sizes file"
+        error "$path: missing $what file"
     }
     set chan [open $path r]
     set script [read $chan]
     close $chan
     set reader [interp create -safe]
     set failed [catch {$reader eval $script} message]
-    if {!$failed && ![$reader eval {info exists tia_sizes}]} {
+    if {!$failed && ![$reader eval [list info exists $name]]} {
         set failed 1
-        set message "it sets no tia_sizes"
+        set message "it sets no $name"
     }
     if {!$failed} {
-        set sizes [$reader eval {set tia_sizes}]
+        set value [$reader eval [list set $name]]
     }
     interp delete $reader
     if {$failed} {
-        error "$path: garbled sizes file: $message"
+        error "$path: garbled $what file: $message"
     }
-    if {[catch {dict size $sizes}]} {
-        error "$path: tia_sizes is not a dict"
+    if {[catch {dict size $value}]} {
+        error "$path: $name is not a dict"
     }
+    return $value
+}
 
-    # devices
+# The dict tia_sizes of a sizes file, every entry checked.
+proc ::tia::read_sizes {path} {
+    set sizes [read_dict_file $path tia_sizes sizes]
+    check_sizes $path $sizes
+    return $sizes
+}
+
+# Every entry of a sizes dict present and well formed; where names the
+# source in messages.
+proc ::tia::check_sizes {where sizes} {
+    variable inverters
+    variable feedback_devices
+    variable resistors
     foreach stem $inverters {
         foreach polarity {n p} {
-            check_device $path $sizes ${stem}_$polarity {w l ng}
+            check_device $where $sizes ${stem}_$polarity {w l ng}
         }
     }
     foreach name $feedback_devices {
-        check_device $path $sizes $name {w l ng}
+        check_device $where $sizes $name {w l ng}
     }
     foreach name $resistors {
-        check_device $path $sizes $name {w l b units}
+        check_device $where $sizes $name {w l b units}
         if {![string is integer -strict [dict get $sizes $name units]] || [dict get $sizes $name units] < 1} {
-            error "$path: $name units must be a whole number of at least 1"
+            error "$where: $name units must be a whole number of at least 1"
         }
     }
-    return $sizes
 }
 
 proc ::tia::check_device {path sizes name keys} {
