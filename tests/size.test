@@ -152,7 +152,11 @@ test size-bad-missing "a missing targets file is refused and the earlier output 
 } -match glob -result "1 unchanged\nwoosize size: */nosuch.tcl: missing targets file"
 
 test size-bad-syntax "a targets file with a brace left open is refused" -body {
-    refused --targets [file join $cases unclosed.tcl]
+    # small.tcl cut after its first ten lines, inside the dict
+    set lines [lrange [split [read_text [file join $cases small.tcl]] \n] 0 9]
+    set path [file join $scratch unclosed.tcl]
+    write_text $path "[join $lines \n]\n"
+    refused --targets $path
 } -match glob -result "1 unchanged\nwoosize size: */unclosed.tcl: garbled targets file: missing close-brace"
 
 test size-bad-not-dict "a tia_targets that is not a dict is refused" -body {
