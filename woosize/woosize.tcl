@@ -34,6 +34,13 @@ proc ::woosize::options {arguments known} {
     return $result
 }
 
+# The model reads tables of one kit only.
+proc ::woosize::require_kit {kit} {
+    if {$kit ne $::tables::kit} {
+        error "kit '$kit' has no tables here (woosize knows $::tables::kit)"
+    }
+}
+
 proc ::woosize::option_or {given name default} {
     if {[dict exists $given $name]} {
         return [dict get $given $name]
@@ -154,10 +161,7 @@ proc ::woosize::predict {arguments} {
             error "$name must be a number, got '[dict get $given $name]'"
         }
     }
-    set kit [option_or $given --kit $::tables::kit]
-    if {$kit ne $::tables::kit} {
-        error "kit '$kit' has no tables here (woosize knows $::tables::kit)"
-    }
+    require_kit [option_or $given --kit $::tables::kit]
     set res_corner [option_or $given --res typ]
     set sizes_path [option_or $given --sizes [file join $woosize_root design tia.sizes.tcl]]
     set dir [option_or $given --dir [file join $woosize_root build tables]]
@@ -196,10 +200,7 @@ proc ::woosize::predict {arguments} {
 proc ::woosize::size {arguments} {
     global woosize_root
     set given [options $arguments {--targets --out --dir --kit}]
-    set kit [option_or $given --kit $::tables::kit]
-    if {$kit ne $::tables::kit} {
-        error "kit '$kit' has no tables here (woosize knows $::tables::kit)"
-    }
+    require_kit [option_or $given --kit $::tables::kit]
     set targets_path [option_or $given --targets design/tia.targets.tcl]
     set out [option_or $given --out [file join build size]]
     set dir [option_or $given --dir [file join $woosize_root build tables]]

@@ -367,14 +367,6 @@ proc ::size::worst_entry {entries} {
 
 # ---- the search ------------------------------------------------------------------
 
-proc ::size::frequencies {points_per_decade} {
-    set saved $::tia::sweep_hz
-    set ::tia::sweep_hz [list [lindex $saved 0] [lindex $saved 1] $points_per_decade]
-    set frequencies [::tia::sweep_frequencies]
-    set ::tia::sweep_hz $saved
-    return $frequencies
-}
-
 # One candidate: its sizes, its figures over the given settings at every
 # corner, and its judged rows. A candidate whose settings cannot be reached
 # carries the reason instead.
@@ -494,7 +486,7 @@ proc ::size::run {dir targets {log ""}} {
     set choices [dict get $targets choices]
     set ::tia::photodiode_f [dict get $targets photodiode_f]
     set ::tia::load_f [dict get $targets load_f]
-    set search_frequencies [frequencies [dict get $choices search_points_per_decade]]
+    set search_frequencies [::tia::sweep_frequencies [dict get $choices search_points_per_decade]]
     set search_settings [dict get $choices search_settings_dbohm]
     set all_settings [dict get $targets settings_dbohm]
     # the search's settings run from high gain to low, as the corner figures need

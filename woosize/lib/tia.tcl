@@ -350,9 +350,13 @@ proc ::tia::letter_transimpedance {g_m g_m_prime r_o_ohm r_lf_ohm r_gf_ohm c_o_f
 
 # ---- prediction -------------------------------------------------------------------
 
-proc ::tia::sweep_frequencies {} {
+# The model's sweep; per_decade other than "" thins or thickens it.
+proc ::tia::sweep_frequencies {{per_decade ""}} {
     variable sweep_hz
-    lassign $sweep_hz f_start f_stop per_decade
+    lassign $sweep_hz f_start f_stop default_per_decade
+    if {$per_decade eq ""} {
+        set per_decade $default_per_decade
+    }
     set decades [expr {log10($f_stop / $f_start)}]
     set count [expr {int(round($decades * $per_decade))}]
     set frequencies {}
