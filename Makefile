@@ -29,14 +29,15 @@ plots: $(TABLE_DIR)/index.txt tools/plots.sh
 
 # ---- sizes (woosize size) ----------------------------------------------------
 # design/tia.sizes.tcl is the committed copy of build/size/tia.sizes.tcl;
-# signoff's [[rebuilt]] holds the two equal.
-SIZE_SOURCES := design/tia.targets.tcl woosize/woosize.tcl woosize/lib/size.tcl \
+# signoff's [[rebuilt]] holds the two equal. SIZE_JOBS sets the number of
+# search workers (default: every core); the sizes do not depend on it.
+SIZE_SOURCES := design/tia.targets.tcl woosize/woosize.tcl woosize/lib/size.tcl woosize/lib/size_worker.tcl \
 	woosize/lib/rail.tcl woosize/lib/tia.tcl woosize/lib/emit.tcl woosize/lib/network.tcl \
 	woosize/lib/response.tcl woosize/lib/triode.tcl woosize/lib/tables.tcl
 size: build/size/tia.sizes.tcl
 
 build/size/tia.sizes.tcl: $(SIZE_SOURCES) $(TABLE_DIR)/index.txt
-	$(TCLSH) woosize/woosize.tcl size --targets design/tia.targets.tcl --out build/size --dir $(TABLE_DIR)
+	$(TCLSH) woosize/woosize.tcl size --targets design/tia.targets.tcl --out build/size --dir $(TABLE_DIR) $(if $(SIZE_JOBS),-j $(SIZE_JOBS))
 
 # ---- schematic netlists (xschem) ------------------------------------------
 # xschem's exit code is no verdict (design review R1): the rule checks the

@@ -6,7 +6,7 @@ set grid {
     template mos.sp
     corners {tt ss ff sf fs}
     temps_c {-40 27 125}
-    lengths_um {0.13 0.18 0.25 0.35 0.5 0.75 1.0}
+    lengths_um {0.13 0.18 0.2 0.25 0.35 0.5 0.75 1.0}
     devices {
         sg13_lv_nmos {finger_widths_um {2 5}}
         sg13_lv_pmos {finger_widths_um {4}}

@@ -3,20 +3,20 @@
 # is a device's total width over its ng fingers, and R_G0 and R_L0 are
 # chains of rppd units.
 set tia_sizes {
-    inv1_n  {w 12.0 l 0.25 ng 6}
-    inv1_p  {w 24.0 l 0.25 ng 6}
-    load1_n {w 6.0 l 0.25 ng 3}
-    load1_p {w 12.0 l 0.25 ng 3}
-    inv2_n  {w 18.0 l 0.25 ng 9}
-    inv2_p  {w 36.0 l 0.25 ng 9}
-    inv3_n  {w 12.0 l 0.25 ng 6}
-    inv3_p  {w 24.0 l 0.25 ng 6}
-    load3_n {w 18.0 l 0.25 ng 9}
-    load3_p {w 36.0 l 0.25 ng 9}
-    mgf     {w 30.0 l 0.5 ng 6}
-    mlf     {w 30.0 l 0.5 ng 6}
-    rg0     {w 1.0 l 1.665 b 0 units 5}
-    rl0     {w 1.0 l 1.665 b 0 units 5}
+    inv1_n  {w 40.0 l 0.25 ng 20}
+    inv1_p  {w 80.0 l 0.25 ng 20}
+    load1_n {w 10.0 l 0.25 ng 5}
+    load1_p {w 20.0 l 0.25 ng 5}
+    inv2_n  {w 50.0 l 0.25 ng 25}
+    inv2_p  {w 100.0 l 0.25 ng 25}
+    inv3_n  {w 40.0 l 0.25 ng 20}
+    inv3_p  {w 80.0 l 0.25 ng 20}
+    load3_n {w 50.0 l 0.25 ng 25}
+    load3_p {w 100.0 l 0.25 ng 25}
+    mgf     {w 45.0 l 0.5 ng 9}
+    mlf     {w 90.0 l 0.5 ng 18}
+    rg0     {w 1.0 l 1.665 b 0 units 4}
+    rl0     {w 1.0 l 1.665 b 0 units 2}
     rail_rep_n  {w 20.0 l 0.25 ng 10}
     rail_rep_p  {w 40.0 l 0.25 ng 10}
     rail_sense  {w 20.0 l 0.25 ng 10}
@@ -28,7 +28,7 @@ set tia_sizes {
     rail_su1    {w 1.0 l 0.5 ng 1}
     rail_su2    {w 10.0 l 0.25 ng 5}
     rail_su3    {w 0.3 l 20.0 ng 1}
-    rail_pass   {w 390.0 l 0.13 ng 39}
+    rail_pass   {w 950.0 l 0.13 ng 95}
     rail_rref   {w 17.0 l 9.58 b 0}
     rail_rz     {w 1.0 l 8.0 b 0}
     rail_cc     {w 25.0 l 25.0 m 12}

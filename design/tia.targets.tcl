@@ -25,12 +25,14 @@ set tia_targets {
     }
 
     choices {
-        inverter_l_um            {0.25}
+        inverter_l_um            {0.18 0.2 0.25}
         n_finger_width_um        2
         p_finger_width_um        4
-        inv1_fingers             {6}
-        load1_over_inv1          {0.5}
-        r_lf_over_r_gf           {1.0}
+        inv1_fingers             {8 12 16 20 24 32}
+        load1_over_inv1          {0.25 0.5 0.75 1.0}
+        stage3_over_stage1       {1.0 0.5 0.75 1.25 1.5}
+        r_lf_over_r_gf           {0.5 0.625 0.75 0.875 1.0 1.125 1.25 1.375 1.5}
+        refine_count             6
         feedback_l_um            0.5
         feedback_finger_width_um 5
         rppd_unit                {w_um 1.0 l_um 1.665}
@@ -38,7 +40,7 @@ set tia_targets {
         max_feedback_fingers     40
         max_resistor_units       16
         search_settings_dbohm    {62.5 58.5 53.5}
-        search_points_per_decade 50
+        search_points_per_decade 20
         rail {
             replica_fingers          10
             sense_fingers            10
@@ -58,12 +60,12 @@ set tia_targets {
             }
             pass_l_um                0.13
             pass_finger_width_um     10
-            max_pass_fingers         80
+            max_pass_fingers         250
             drop_limit_mv            10
             drop_fraction            0.3
             rref_w_um                17.0
             slow_cold_corner         {process ss vdd_v 1.08 temp_c -40 res wcs}
-            reference_gm_margin      1.06
+            reference_gm_margin      {1.06 1.12 1.2 1.3}
             zero_resistor            {w_um 1.0 l_um 8.0}
             cmim_unit                {w_um 25.0 l_um 25.0}
             compensation_units       12

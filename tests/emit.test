@@ -169,7 +169,19 @@ test emit-w3-width "inv2_n 1 um wider than inv1_n and load1_n together is refuse
 test emit-w3-fingers "load3_p with one finger short is refused" -body {
     set sizes [dict merge [design_sizes] [eight_four_sizes] {load3_p {w 48.0 l 0.25 ng 11}}]
     ::emit::netlist $sizes
-} -returnCodes error -result "tia_sizes: load3_p has ng 11, but W3 = W1 + W2 needs the 12 fingers of inv1_p and load1_p together"
+} -returnCodes error -result "tia_sizes: load3_p has ng 11, but stage 3 as the pair of inv1 and inv2 scaled to inv3's 8 fingers needs load3 / inv3 = 12 / 8"
+
+test emit-w3-stage3-scaled "stage 3 at three quarters of stage 1, 6 and 9 fingers, is taken" -body {
+    set sizes [dict merge [design_sizes] [eight_four_sizes] \
+        {inv3_n {w 12.0 l 0.25 ng 6} inv3_p {w 24.0 l 0.25 ng 6} load3_n {w 18.0 l 0.25 ng 9} load3_p {w 36.0 l 0.25 ng 9}}]
+    regexp -all -line {^XM_load3_n .* w=18.0u } [::emit::netlist $sizes]
+} -result 1
+
+test emit-w3-stage3-width "load3_n 2 um narrower than stage 3's scale is refused" -body {
+    set sizes [dict merge [design_sizes] [eight_four_sizes] \
+        {inv3_n {w 12.0 l 0.25 ng 6} inv3_p {w 24.0 l 0.25 ng 6} load3_n {w 16.0 l 0.25 ng 9} load3_p {w 36.0 l 0.25 ng 9}}]
+    ::emit::netlist $sizes
+} -returnCodes error -result "tia_sizes: load3_n has w 16.0 um, but stage 3 as the pair of inv1 and inv2 scaled to inv3's 12.0 um needs 18.0 um"
 
 test emit-missing-entry "a sizes dict without mlf is refused" -body {
     set sizes [design_sizes]
@@ -181,6 +193,7 @@ test emit-computed-width "a width computed as 1.1 + 2.2 um prints as 3.3u" -body
     set sizes [design_sizes]
     dict set sizes inv1_n w 1.1
     dict set sizes load1_n w 2.2
+    dict set sizes inv3_n w 1.1
     foreach stem {inv2 load3} {
         dict set sizes ${stem}_n w [expr {1.1 + 2.2}]
     }

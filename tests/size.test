@@ -188,6 +188,84 @@ test size-bad-row "a row without min or max is refused" -body {
         "peaking          {max 2}" "peaking          {2}"]
 } -match glob -result "1 unchanged\nwoosize size: */bare_row.tcl: row peaking must be {min LIMIT} or {max LIMIT}"
 
+test size-bad-row-two-limits "a row with both min and max is refused" -body {
+    refused --targets [targets_variant two_limits.tcl small.tcl \
+        "bw_every_setting {min 0.8}" "bw_every_setting {min 0.8 max 2}"]
+} -match glob -result "1 unchanged\nwoosize size: */two_limits.tcl: row bw_every_setting must be {min LIMIT} or {max LIMIT}"
+
+test size-bad-row-extra-key "a row with a second, unknown key is refused" -body {
+    refused --targets [targets_variant typo_row.tcl small.tcl \
+        "bw_every_setting {min 0.8}" "bw_every_setting {min 0.8 typo 1}"]
+} -match glob -result "1 unchanged\nwoosize size: */typo_row.tcl: row bw_every_setting must be {min LIMIT} or {max LIMIT}"
+
+test size-bad-ratio-range "a bw_ratio limit of one leaves no range and is refused" -body {
+    refused --targets [targets_variant ratio_one.tcl small.tcl \
+        "bw_ratio         {max 1.25}" "bw_ratio         {max 1.0}"]
+} -match glob -result "1 unchanged\nwoosize size: */ratio_one.tcl: row bw_ratio leaves no range to weigh a shortfall against"
+
+# ---- stage 3 and the reference's choices -------------------------------------------
+
+test size-bad-stage3-missing "targets without a stage-3 choice are refused" -body {
+    set targets [::size::read_targets [file join $cases small.tcl]]
+    dict unset targets choices stage3_over_stage1
+    refused --targets [targets_file no_stage3.tcl $targets]
+} -match glob -result "1 unchanged\nwoosize size: */no_stage3.tcl: choices gives no stage3_over_stage1"
+
+test size-bad-stage3-negative "a negative stage-3 ratio is refused" -body {
+    refused --targets [targets_variant stage3_negative.tcl small.tcl \
+        "stage3_over_stage1       {1.0}" "stage3_over_stage1       {1.0 -0.5}"]
+} -match glob -result "1 unchanged\nwoosize size: */stage3_negative.tcl: stage3_over_stage1 holds '-0.5', not a positive number"
+
+test size-bad-stage3-garbled "a stage-3 ratio that is no number is refused" -body {
+    refused --targets [targets_variant stage3_garbled.tcl small.tcl \
+        "stage3_over_stage1       {1.0}" "stage3_over_stage1       {1.0 x0.75}"]
+} -match glob -result "1 unchanged\nwoosize size: */stage3_garbled.tcl: stage3_over_stage1 holds 'x0.75', not a positive number"
+
+test size-bad-reference-missing "rail choices without the reference margin are refused" -body {
+    set targets [::size::read_targets [file join $cases small.tcl]]
+    dict unset targets choices rail reference_gm_margin
+    refused --targets [targets_file no_reference.tcl $targets]
+} -match glob -result "1 unchanged\nwoosize size: */no_reference.tcl: rail choices gives no reference_gm_margin"
+
+test size-bad-reference-negative "a negative reference margin is refused" -body {
+    refused --targets [targets_variant reference_negative.tcl small.tcl \
+        "reference_gm_margin      1.1" "reference_gm_margin      {1.1 -1.2}"]
+} -match glob -result "1 unchanged\nwoosize size: */reference_negative.tcl: rail reference_gm_margin (the reference current as a multiple of the slow-cold unit's) holds '-1.2', not a positive number"
+
+test size-bad-reference-garbled "a reference margin that is no number is refused" -body {
+    refused --targets [targets_variant reference_garbled.tcl small.tcl \
+        "reference_gm_margin      1.1" "reference_gm_margin      1.1uA"]
+} -match glob -result "1 unchanged\nwoosize size: */reference_garbled.tcl: rail reference_gm_margin (the reference current as a multiple of the slow-cold unit's) holds '1.1uA', not a positive number"
+
+test size-reference-too-low "a reference margin under which the rail regulates at the slow-cold corner is never chosen" -body {
+    set targets [::size::read_targets [file join $cases small.tcl]]
+    dict set targets choices rail reference_gm_margin {1.1 0.8}
+    lassign [fresh_run [targets_file low_reference.tcl $targets]] out stdout
+    list [regexp -line {^candidate: .*reference 0\.8: the rail regulates at the slow-cold corner} $stdout] \
+        [regexp -line {^chosen: .*reference 1\.1,} $stdout]
+} -result {1 1}
+
+# ---- parallel workers -------------------------------------------------------------
+
+test size-jobs "-j 1 and -j 3 write the same files and print the same lines" -body {
+    set targets [::size::read_targets [file join $cases small.tcl]]
+    dict set targets choices stage3_over_stage1 {1.0 0.5}
+    dict set targets choices rail reference_gm_margin {1.1 1.2}
+    set path [targets_file jobs.tcl $targets]
+    set results {}
+    foreach jobs {1 3} {
+        set out [file join $scratch jobs-$jobs]
+        lassign [size_run --targets $path --out $out -j $jobs] code stdout stderr
+        lappend results [list $code [string map [list $out OUT] $stdout] [folder_state $out]]
+    }
+    list [lindex $results 0 0] [expr {[lindex $results 0] eq [lindex $results 1]}] \
+        [regexp -all -line {^candidate: } [lindex $results 0 1]]
+} -result {0 1 6}
+
+test size-bad-jobs "-j 0 is refused" -body {
+    refused --targets [file join $cases small.tcl] -j 0
+} -result "1 unchanged\nwoosize size: -j takes a whole number of at least 1, got '0'"
+
 # ---- the rail's choices --------------------------------------------------------------
 
 test size-bad-rail-missing "targets whose choices hold no rail are refused" -body {
@@ -261,6 +339,32 @@ test size-direction-high-gain "a lower high-gain setting gives R_G0 fewer units,
     both_orders $high $low {apply {{sizes} {dict get $sizes rg0 units}}}
 } -result {fewer fewer}
 
+# VCORE at tt of a run's rail report.
+proc tt_core_v {stdout} {
+    if {![regexp -line {^tt +([0-9.]+) } $stdout -> core_v]} {
+        error "the run printed no VCORE at tt"
+    }
+    return $core_v
+}
+
+test size-direction-reference "a lower reference current gives a lower VCORE at tt, in either order of the runs" -body {
+    set targets [::size::read_targets [file join $cases small.tcl]]
+    set paths {}
+    foreach margin {1.2 1.06} {
+        dict set targets choices rail reference_gm_margin $margin
+        lappend paths [targets_file reference_$margin.tcl $targets]
+    }
+    set relations {}
+    foreach order [list $paths [lreverse $paths]] {
+        set values {}
+        foreach path $order {
+            dict set values $path [tt_core_v [lindex [fresh_run $path] 1]]
+        }
+        lappend relations [relation [dict get $values [lindex $paths 0]] [dict get $values [lindex $paths 1]]]
+    }
+    set relations
+} -result {fewer fewer}
+
 # ---- a target just out of reach ---------------------------------------------------
 
 # The small run's least bandwidth over its corners, as judged, and a
@@ -281,7 +385,7 @@ proc bandwidth_case {name factor} {
             set least_ghz $value
         }
     }
-    if {![regexp -line {^chosen: L (\S+) um, inv1 (\d+), load1 \d+, R_LF/R_GF ([^,]+),} $stdout \
+    if {![regexp -line {^chosen: L (\S+) um, inv1 (\d+), load1 \d+, inv3 \d+, load3 \d+, R_LF/R_GF ([^,]+),} $stdout \
             -> l_um inv1_fingers ratio]} {
         error "the small run printed no chosen line"
     }
@@ -344,60 +448,95 @@ test size-worst-entry "the worst entry is the one of least margin" -body {
         [lindex [::size::worst_entry [lreverse [lrange $entries 1 end]]] 0]
 } -result {peaking peaking peaking peaking}
 
-# The name of the best of candidates given as {name margin cost_a
-# ?more_missed?}, in both orders: four rows, the first at margin, the next
-# more_missed just missed, the rest met.
-proc best_of {args} {
-    set candidates [lmap spec $args {
-        lassign $spec name margin cost_a more_missed
-        if {$more_missed eq ""} {
-            set more_missed 0
-        }
-        set entries [list [list bw_every_setting tt 1.0 1.0 $margin]]
-        foreach row {bw_ratio peaking noise_500m} {
-            lappend entries [list $row tt 1.0 1.0 [expr {[incr more_missed -1] >= 0 ? -0.01 : 0.5}]]
-        }
-        dict create name $name entries $entries worst [::size::worst_entry $entries] cost $cost_a
-    }]
-    return [lmap order [list $candidates [lreverse $candidates]] {dict get [::size::best $order] name}]
+# ---- the objective ------------------------------------------------------------
+
+# A candidate named name whose corner tt reads the given row figures
+# (tz_high_dbohm, tz_low_dbohm, bw_min_ghz, bw_ratio, peaking_max_db,
+# in_500meg_max_parthz) with no allowance, and draws cost_ma.
+proc judged_candidate {name figures cost_ma} {
+    set targets [::size::read_targets [file join $::cases small.tcl]]
+    dict for {figure allowance} [dict get $targets choices allowances] {
+        dict set targets choices allowances $figure {1 0}
+    }
+    set full [dict create tz_high_dbohm 62.5 tz_low_dbohm 53.5 bw_min_ghz 0.9 bw_ratio 1.1 \
+        peaking_max_db 1.0 in_500meg_max_parthz 10.0]
+    set entries [::size::judge $targets [dict create tt [dict merge $full $figures]]]
+    return [dict create name $name entries $entries worst [::size::worst_entry $entries] cost [expr {$cost_ma / 1e3}]]
 }
 
-test size-best-meets "a candidate that meets every row beats a cheaper one that misses" -body {
-    best_of {meets 0.1 3e-3} {misses -0.05 1e-3}
-} -result {meets meets}
+# The name of the best of two candidates, in both orders.
+proc best_both {a b} {
+    return [list [dict get [::size::best [list $a $b]] name] [dict get [::size::best [list $b $a]] name]]
+}
 
-test size-best-cheaper "of two candidates that meet every row, the cheaper wins" -body {
-    best_of {wide 0.3 3e-3} {cheap 0.1 2e-3}
+test size-objective-rows-met "a candidate that meets peaking beats one that meets more rows but peaks 2.1 dB" -body {
+    best_both [judged_candidate five_rows {peaking_max_db 2.1} 2.0] \
+        [judged_candidate four_rows {bw_min_ghz 0.7 in_500meg_max_parthz 12.5} 2.0]
+} -result {four_rows four_rows}
+
+test size-objective-spread "a bandwidth miss spread over peaking loses to a larger miss with peaking met" -body {
+    best_both [judged_candidate spread {bw_min_ghz 0.76 peaking_max_db 2.1} 2.0] \
+        [judged_candidate flat {bw_min_ghz 0.74 peaking_max_db 2.0} 2.0]
+} -result {flat flat}
+
+test size-objective-peaking "0.82 GHz with 2.5 dB of peaking loses to 0.78 GHz with peaking met" -body {
+    best_both [judged_candidate peaked {bw_min_ghz 0.82 peaking_max_db 2.5} 2.0] \
+        [judged_candidate met {bw_min_ghz 0.78 peaking_max_db 1.9} 2.0]
+} -result {met met}
+
+test size-objective-ratio-range "bw_ratio 1.30 weighs 20 % of its range, more than a bandwidth 15 % short" -body {
+    set ratio [judged_candidate ratio {bw_ratio 1.30 bw_min_ghz 0.72} 2.0]
+    set bandwidth [judged_candidate bandwidth {bw_ratio 1.26 bw_min_ghz 0.68} 2.0]
+    list [format %.3f [::size::shortfall $ratio {}]] [format %.3f [::size::shortfall $bandwidth {}]] \
+        {*}[best_both $ratio $bandwidth]
+} -result {0.200 0.150 bandwidth bandwidth}
+
+test size-objective-current "of two candidates that meet every row, the one of less current wins" -body {
+    best_both [judged_candidate wide {bw_min_ghz 1.2} 3.0] [judged_candidate cheap {} 2.0]
 } -result {cheap cheap}
 
-test size-best-nearer "of two candidates that miss, the one of greater worst margin wins" -body {
-    best_of {far -0.2 1e-3} {near -0.05 2e-3}
+test size-objective-nearer "of two candidates that miss the bandwidth alone, the nearer wins" -body {
+    best_both [judged_candidate far {bw_min_ghz 0.6} 1.0] [judged_candidate near {bw_min_ghz 0.76} 2.0]
 } -result {near near}
 
-test size-best-more-rows "of two candidates that miss, the one that meets more rows wins, though further out" -body {
-    best_of {two_missed -0.05 1e-3 1} {one_missed -0.3 2e-3}
-} -result {one_missed one_missed}
+test size-objective-constraints "rows become constraints in order, each where some candidate meets it with those before: noise is met only where bw_ratio is not" -body {
+    set candidates [list [judged_candidate a {peaking_max_db 2.1 bw_min_ghz 0.7} 1.0] \
+        [judged_candidate b {bw_ratio 1.3 in_500meg_max_parthz 11} 1.0] \
+        [judged_candidate c {in_500meg_max_parthz 13 bw_min_ghz 0.85} 1.0]]
+    list [::size::constraints $candidates] [::size::constraints [lreverse $candidates]]
+} -result {{tz_high_gain tz_low_gain peaking bw_ratio bw_every_setting} {tz_high_gain tz_low_gain peaking bw_ratio bw_every_setting}}
 
-test size-rows-met "rows met counts the rows met at every corner" -body {
-    set entries {{peaking tt 1 1 0.1} {peaking ss 1 1 -0.1} {bw_ratio tt 1 1 0.2} {bw_ratio ss 1 1 0.0}}
-    list [::size::rows_met $entries] [::size::rows_met [lreverse $entries]]
-} -result {1 1}
-
-test size-best-unreachable "a candidate that reaches no setting is never chosen" -body {
-    set reached [dict create name reached entries {{peaking tt 3.0 5.8 -1.9}} worst {peaking tt 3.0 5.8 -1.9} cost 3e-3]
+test size-objective-unreachable "a candidate that reaches no setting is never chosen" -body {
+    set reached [judged_candidate reached {peaking_max_db 5.8} 3.0]
     set unreachable [dict create name unreachable unreachable "no R_G0 up to 16 units"]
     list [dict get [::size::best [list $unreachable $reached]] name] \
         [dict get [::size::best [list $reached $unreachable]] name] [::size::best [list $unreachable]]
 } -result {reached reached {}}
 
+test size-describe "a candidate's line gives its worst row, room in percent and current in mA" -body {
+    set candidate [dict merge [judged_candidate line {bw_min_ghz 0.7} 2.13] \
+        [dict create l_um 0.18 inv1_fingers 16 load1_fingers 4 stage3_over_stage1 1.0 inv3_fingers 16 \
+            load3_fingers 20 r_lf_over_r_gf 0.75 reference_gm_margin 1.06 \
+            sizes {rg0 {units 4} mgf {ng 12}}]]
+    ::size::describe $candidate
+} -result {L 0.18 um, inv1 16, load1 4, inv3 16, load3 20, R_LF/R_GF 0.75, reference 1.06, R_G0 4 units, M_GF 12 fingers: worst bw_every_setting at tt, 0.7 (judged 0.7), room -12.5 %, 2.13 mA}
+
 test size-judged "a judged figure is the reading times the scale plus the offset" -body {
     list [::size::judged 3.0 {2.0 0.5}] [::size::judged 3.0 {0.5 2.0}] [::size::judged 0.5 {1.0 0.25}]
 } -result {6.5 3.5 0.75}
 
-test size-margin "a min row's margin grows with the figure and a max row's falls" -body {
-    list [::size::margin {min 4.0} 5.0] [::size::margin {min 4.0} 3.0] \
-        [::size::margin {max 4.0} 3.0] [::size::margin {max 4.0} 5.0] [::size::margin {min 0} 0.5]
-} -result {0.25 -0.25 0.25 -0.25 0.5}
+test size-room "a min row's room grows with the figure and a max row's falls, each over its range" -body {
+    list [::size::room {min 4.0} 4.0 5.0] [::size::room {min 4.0} 4.0 3.0] \
+        [::size::room {max 4.0} 4.0 3.0] [::size::room {max 4.0} 4.0 5.0] \
+        [format %.6f [::size::room {max 1.25} 0.25 1.30]]
+} -result {0.25 -0.25 0.25 -0.25 -0.200000}
+
+test size-row-range "each row's range: its limit, bw_ratio's excess over one, the gain rows' span" -body {
+    set rows [dict get [::size::read_targets [file join $cases small.tcl]] rows]
+    lmap row {tz_high_gain tz_low_gain bw_every_setting bw_ratio peaking noise_500m} {
+        format %.4g [::size::row_range $rows $row]
+    }
+} -result {8 8 0.8 0.25 2 12}
 
 # ---- outputs ----------------------------------------------------------------------
 
@@ -412,21 +551,26 @@ test size-netlist "every netlist written is the emitted netlist of the sizes fil
     list [expr {[llength $written] > 0}] $differ
 } -result {1 {}}
 
-# The W3 = W1 + W2 faults of a sizes dict: inv2 and load3 each as wide and
-# with as many fingers as inv1 and load1 together.
+# The W3 = W1 + W2 faults of a sizes dict: inv2 as wide and with as many
+# fingers as inv1 and load1 together, and stage 3 the pair of inv1 and inv2
+# scaled by one ratio (load3 over inv3 as inv2 over inv1).
 proc w3_faults {sizes} {
     set faults {}
-    foreach stem {inv2 load3} {
-        foreach polarity {n p} {
-            set w1 [dict get $sizes inv1_$polarity]
-            set w2 [dict get $sizes load1_$polarity]
-            set w3 [dict get $sizes ${stem}_$polarity]
-            if {[dict get $w3 ng] != [dict get $w1 ng] + [dict get $w2 ng]} {
-                lappend faults "${stem}_$polarity ng"
-            }
-            if {abs([dict get $w3 w] - [dict get $w1 w] - [dict get $w2 w]) > 1e-9} {
-                lappend faults "${stem}_$polarity w"
-            }
+    foreach polarity {n p} {
+        foreach stem {inv1 load1 inv2 inv3 load3} {
+            set $stem [dict get $sizes ${stem}_$polarity]
+        }
+        if {[dict get $inv2 ng] != [dict get $inv1 ng] + [dict get $load1 ng]} {
+            lappend faults "inv2_$polarity ng"
+        }
+        if {abs([dict get $inv2 w] - [dict get $inv1 w] - [dict get $load1 w]) > 1e-9} {
+            lappend faults "inv2_$polarity w"
+        }
+        if {[dict get $load3 ng] * [dict get $inv1 ng] != [dict get $inv3 ng] * [dict get $inv2 ng]} {
+            lappend faults "load3_$polarity ng"
+        }
+        if {abs([dict get $load3 w] * [dict get $inv1 w] - [dict get $inv3 w] * [dict get $inv2 w]) > 1e-6} {
+            lappend faults "load3_$polarity w"
         }
     }
     return $faults
@@ -568,7 +712,7 @@ test size-spec-figures "each row is judged on the figure that the specification 
 proc least_case {} {
     set targets [::size::read_targets [file join $::cases small.tcl]]
     set choices [dict get $targets choices]
-    set sizes [dict merge [::size::inverter_sizes $choices 0.25 8 4] [::size::feedback_sizes $choices 1 1 1 1]]
+    set sizes [dict merge [::size::inverter_sizes $choices 0.25 8 4 8 12] [::size::feedback_sizes $choices 1 1 1 1]]
     set contexts [::size::contexts $::tables_dir $sizes [dict get $targets corners]]
     return [list $targets $choices $contexts]
 }

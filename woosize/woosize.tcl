@@ -16,7 +16,7 @@ namespace eval ::woosize {
   woosize triode --device D --corner C --temp T --l L --fw W --vsb V [--dir DIR]
   woosize predict --corner C --vdd V --temp T (--setting DBOHM | --vc V)
                 [--res typ|bcs|wcs] [--sizes FILE] [--dir DIR] [--kit KIT]
-  woosize size [--targets FILE] [--out DIR] [--dir DIR] [--kit KIT]}
+  woosize size [--targets FILE] [--out DIR] [--dir DIR] [--kit KIT] [-j N]}
 }
 
 # Options as a dict. Each takes a value and must be one of `known`.
@@ -204,17 +204,27 @@ proc ::woosize::predict {arguments} {
 # plain netlist and the model's figures of every setting at every corner.
 proc ::woosize::size {arguments} {
     global woosize_root
-    set given [options $arguments {--targets --out --dir --kit}]
+    set given [options $arguments {--targets --out --dir --kit -j}]
     require_kit [option_or $given --kit $::tables::kit]
+    set jobs [option_or $given -j [::characterise::core_count]]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-j takes a whole number of at least 1, got '$jobs'"
+    }
     set targets_path [option_or $given --targets design/tia.targets.tcl]
     set out [option_or $given --out [file join build size]]
     set dir [option_or $given --dir [file join $woosize_root build tables]]
     set targets [::size::read_targets $targets_path]
 
-    set outcome [::size::run $dir $targets [list ::woosize::say]]
+    set outcome [::size::run $dir $targets [list ::woosize::say] $jobs]
     set chosen [dict get $outcome chosen]
+    if {[dict exists $chosen unreachable]} {
+        error "the chosen sizes fail over every setting: [dict get $chosen unreachable]"
+    }
     set sizes [dict get $chosen sizes]
-    puts "chosen: [::size::describe $chosen]"
+    set kept [dict get $outcome constraints]
+    puts "constraints: [expr {[llength $kept] ? [join $kept {, }] : {none}}]"
+    puts [format "chosen: %s; worst shortfall of the other rows %.1f %%" [::size::describe $chosen] \
+        [expr {100.0 * [::size::shortfall $chosen $kept]}]]
     report_rail $chosen
     report_rows $targets $chosen
 
@@ -259,8 +269,8 @@ proc ::woosize::report_rows {targets chosen} {
         puts [format "%-18s%s" $row [join [lmap entry $entries {format %-13.4g [lindex $entry 2]}] ""]]
     }
     foreach entry [dict get $chosen entries] {
-        lassign $entry row corner value judged margin
-        if {$margin < 0} {
+        lassign $entry row corner value judged room
+        if {$room < 0} {
             puts [format "missed: %s at %s, %.4g predicted, %.4g with the allowance, limit %s" \
                 $row $corner $value $judged [dict get $targets rows $row]]
         }

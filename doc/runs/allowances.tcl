@@ -1,7 +1,7 @@
 # Rows of the model against a signoff run's values.csv, at every corner.
 # Usage: tclsh doc/runs/allowances.tcl VALUES_CSV [SIZES] [TARGETS]
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach library {spice tables characterise triode response network tia size emit} {
+foreach library {spice tables characterise triode response network tia rail size emit} {
     source [file join $root woosize lib $library.tcl]
 }
 lassign $argv values_path sizes_path targets_path
@@ -35,7 +35,8 @@ while {[gets $chan line] >= 0} {
 close $chan
 
 # model
-set contexts [::size::contexts $dir $sizes [dict get $targets corners]]
+set corners [dict get $targets corners]
+set contexts [::size::contexts $dir $sizes $corners [::size::rail_points $dir $sizes $corners]]
 set figures [::size::evaluate $targets $contexts [dict get $targets settings_dbohm] [::tia::sweep_frequencies]]
 puts [format "%-18s%-13s%10s%10s%10s%8s" row corner model simulated difference ratio]
 foreach entry [dict get $figures entries] {
@@ -44,6 +45,7 @@ foreach entry [dict get $figures entries] {
         error "$values_path: no $row at $corner"
     }
     set value [dict get $simulated $row $corner]
-    puts [format "%-18s%-13s%10.4g%10.4g%+10.3g%8.3f" $row $corner $model $value \
-        [expr {$value - $model}] [expr {$value / $model}]]
+    set ratio [expr {$model != 0 ? [format %.3f [expr {$value / $model}]] : "-"}]
+    puts [format "%-18s%-13s%10.4g%10.4g%+10.3g%8s" $row $corner $model $value \
+        [expr {$value - $model}] $ratio]
 }

@@ -78,23 +78,29 @@ proc ::emit::check_entries {sizes} {
     }
 }
 
-# W3 = W1 + W2 of the letter: inv2 and load3 each carry the fingers and the
-# width of inv1 and load1 together, in each polarity.
+# W3 = W1 + W2 of the letter: inv2 carries the fingers and the width of
+# inv1 and load1 together, in each polarity. Stage 3 is the pair of inv1
+# and inv2 at its own scale, so load3 stands to inv3 as inv2 to inv1.
 proc ::emit::check_w3 {sizes} {
     variable tolerance
-    foreach stem {inv2 load3} {
-        foreach polarity {n p} {
-            set w1 [dict get $sizes inv1_$polarity]
-            set w2 [dict get $sizes load1_$polarity]
-            set w3 [dict get $sizes ${stem}_$polarity]
-            set ng_sum [expr {[dict get $w1 ng] + [dict get $w2 ng]}]
-            if {[dict get $w3 ng] != $ng_sum} {
-                error "tia_sizes: ${stem}_$polarity has ng [dict get $w3 ng], but W3 = W1 + W2 needs the $ng_sum fingers of inv1_$polarity and load1_$polarity together"
-            }
-            set width_sum_um [expr {[dict get $w1 w] + [dict get $w2 w]}]
-            if {abs([dict get $w3 w] - $width_sum_um) > $tolerance * $width_sum_um} {
-                error "tia_sizes: ${stem}_$polarity has w [dict get $w3 w] um, but W3 = W1 + W2 needs the [number $width_sum_um] um of inv1_$polarity and load1_$polarity together"
-            }
+    foreach polarity {n p} {
+        foreach stem {inv1 load1 inv2 inv3 load3} {
+            set $stem [dict get $sizes ${stem}_$polarity]
+        }
+        set ng_sum [expr {[dict get $inv1 ng] + [dict get $load1 ng]}]
+        if {[dict get $inv2 ng] != $ng_sum} {
+            error "tia_sizes: inv2_$polarity has ng [dict get $inv2 ng], but W3 = W1 + W2 needs the $ng_sum fingers of inv1_$polarity and load1_$polarity together"
+        }
+        set width_sum_um [expr {[dict get $inv1 w] + [dict get $load1 w]}]
+        if {abs([dict get $inv2 w] - $width_sum_um) > $tolerance * $width_sum_um} {
+            error "tia_sizes: inv2_$polarity has w [dict get $inv2 w] um, but W3 = W1 + W2 needs the [number $width_sum_um] um of inv1_$polarity and load1_$polarity together"
+        }
+        if {[dict get $load3 ng] * [dict get $inv1 ng] != [dict get $inv3 ng] * [dict get $inv2 ng]} {
+            error "tia_sizes: load3_$polarity has ng [dict get $load3 ng], but stage 3 as the pair of inv1 and inv2 scaled to inv3's [dict get $inv3 ng] fingers needs load3 / inv3 = [dict get $inv2 ng] / [dict get $inv1 ng]"
+        }
+        set width_um [expr {[dict get $inv3 w] * [dict get $inv2 w] / [dict get $inv1 w]}]
+        if {abs([dict get $load3 w] - $width_um) > $tolerance * $width_um} {
+            error "tia_sizes: load3_$polarity has w [dict get $load3 w] um, but stage 3 as the pair of inv1 and inv2 scaled to inv3's [dict get $inv3 w] um needs [number $width_um] um"
         }
     }
 }

@@ -23,6 +23,9 @@ namespace eval ::rail {
     # The tables hold the pmos in 4 um fingers only, so the pass device's
     # R_on is scaled per um from them.
     variable pass_table_finger_width_um 4
+    # reference currents already found, by the loop's devices and corner
+    variable reference_cache
+    array set reference_cache {}
 }
 
 # Every rail entry of a sizes dict present and well formed.
@@ -151,6 +154,16 @@ proc ::rail::mirror_ratio {dir corner temp_c device v_sg_v v_sd_v} {
 # V_GS below the tables' are stepped over. The zero-current state is not a
 # solution of the loop's error and is left out.
 proc ::rail::reference {dir sizes corner res_corner temp_c vdd_v} {
+    variable reference_cache
+    set key [list $dir [dict get $sizes rail_b1] [dict get $sizes rail_b2] [dict get $sizes rail_mirror] \
+        [dict get $sizes rail_rref] $corner $res_corner $temp_c $vdd_v]
+    if {![info exists reference_cache($key)]} {
+        set reference_cache($key) [find_reference $dir $sizes $corner $res_corner $temp_c $vdd_v]
+    }
+    return $reference_cache($key)
+}
+
+proc ::rail::find_reference {dir sizes corner res_corner temp_c vdd_v} {
     variable halvings
     variable scan_steps
     variable headroom_error_v
@@ -330,16 +343,20 @@ proc ::rail::operating_point {dir sizes corner res_corner temp_c vdd_v} {
     set sense_a [expr {$ratio * $i_ref_a * [mirror_ratio $dir $corner $temp_c [dict get $sizes rail_mirror] \
         [dict get $reference v_sg_v] [expr {$vdd_v - $v_a_v}]]}]
 
-    set saturated_v [saturated_core_v $dir $sizes $corner $temp_c $vdd_v]
-    set core_v $saturated_v
+    # The rail regulates where the pass device, fully on, could lift VCORE
+    # above the replica's level: VDD - I_core R_on rises above it there.
     set regulated 0
     set v_m_v [regulated_v_m $dir $sizes $corner $temp_c $vdd_v $sense_a $v_a_v]
     if {$v_m_v ne ""} {
         set regulated_v [core_for_v_m $dir $sizes $corner $temp_c $vdd_v $v_m_v]
-        if {$regulated_v ne "" && $regulated_v < $saturated_v} {
+        if {$regulated_v ne "" && $regulated_v < $vdd_v - [pass_on_ohm $dir $sizes $corner $temp_c $vdd_v] \
+                * [core_current_a $dir $sizes $corner $temp_c $regulated_v]} {
             set core_v $regulated_v
             set regulated 1
         }
+    }
+    if {!$regulated} {
+        set core_v [saturated_core_v $dir $sizes $corner $temp_c $vdd_v]
     }
     return [dict create core_v $core_v i_ref_a $i_ref_a regulated $regulated \
         unit_gm_s [unit_gm_s $dir $sizes $corner $temp_c $core_v] \

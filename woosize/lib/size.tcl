@@ -1,7 +1,8 @@
 # Sizing of the adaptive TIA against every corner at once. Each candidate
 # gets the least R_G0 and M_GF (M_LF tracking) that keep both ends of the
-# settings inside V_C's range. The model then judges every row at every corner:
-# the cheapest candidate that meets all wins, else the one that meets most.
+# settings inside V_C's range, and the model judges every row at every
+# corner. The rows are taken in order as constraints where some candidate
+# meets them, and the least worst shortfall of the rest decides.
 
 package require Tcl 8.6
 
@@ -17,9 +18,21 @@ namespace eval ::size {
         peaking peaking_max_db
         noise_500m in_500meg_max_parthz
     }
+    # the order in which rows become constraints, and how each row's
+    # shortfall is scaled: by its limit, by the limit's excess over one, or
+    # by the span between the two gain rows
+    variable row_order {tz_high_gain tz_low_gain peaking bw_ratio noise_500m bw_every_setting}
+    variable row_ranges {
+        tz_high_gain gain_span
+        tz_low_gain gain_span
+        peaking limit
+        bw_ratio excess_over_one
+        noise_500m limit
+        bw_every_setting limit
+    }
     variable choice_keys {
         inverter_l_um n_finger_width_um p_finger_width_um inv1_fingers
-        load1_over_inv1 r_lf_over_r_gf feedback_l_um feedback_finger_width_um
+        load1_over_inv1 stage3_over_stage1 r_lf_over_r_gf refine_count feedback_l_um feedback_finger_width_um
         rppd_unit vc_margin_v max_feedback_fingers max_resistor_units
         search_settings_dbohm search_points_per_decade allowances rail
     }
@@ -40,6 +53,7 @@ namespace eval ::size {
     # rail figures of a run, by their conditions
     variable cache
     array set cache {}
+    variable worker_script [file join [file dirname [file normalize [info script]]] size_worker.tcl]
 }
 
 # ---- targets -------------------------------------------------------------------
@@ -110,6 +124,11 @@ proc ::size::check_targets {path targets} {
         }
         require_numbers $path [list [lindex $row 1]] "row $name's limit" 0
     }
+    dict for {name row} $rows {
+        if {[row_range $rows $name] <= 0} {
+            error "$path: row $name leaves no range to weigh a shortfall against"
+        }
+    }
 
     # corners
     set corners [dict get $targets corners]
@@ -144,7 +163,7 @@ proc ::size::check_targets {path targets} {
         check_grid $path length $l_um
     }
     require_whole $path [dict get $choices inv1_fingers] inv1_fingers
-    foreach key {load1_over_inv1 r_lf_over_r_gf search_settings_dbohm} {
+    foreach key {load1_over_inv1 stage3_over_stage1 r_lf_over_r_gf search_settings_dbohm} {
         require_numbers $path [dict get $choices $key] $key
     }
     foreach setting [dict get $choices search_settings_dbohm] {
@@ -152,7 +171,7 @@ proc ::size::check_targets {path targets} {
             error "$path: search setting $setting is not one of settings_dbohm"
         }
     }
-    foreach key {max_feedback_fingers max_resistor_units search_points_per_decade} {
+    foreach key {max_feedback_fingers max_resistor_units search_points_per_decade refine_count} {
         require_whole $path [list [dict get $choices $key]] $key
     }
     require_numbers $path [list [dict get $choices vc_margin_v]] vc_margin_v 0
@@ -190,9 +209,11 @@ proc ::size::check_rail {path rail} {
             error "$path: rail $key: length [dict get $rail $key] um is below the kit's $kit_min_length_um um"
         }
     }
-    foreach key {drop_limit_mv drop_fraction reference_gm_margin} {
+    foreach key {drop_limit_mv drop_fraction} {
         require_numbers $path [list [dict get $rail $key]] "rail $key"
     }
+    require_numbers $path [dict get $rail reference_gm_margin] \
+        "rail reference_gm_margin (the reference current as a multiple of the slow-cold unit's)"
     if {[dict get $rail drop_fraction] > 1} {
         error "$path: rail drop_fraction is [dict get $rail drop_fraction], more than the whole drop limit"
     }
@@ -231,12 +252,12 @@ proc ::size::check_grid {path what value_um} {
 
 # ---- sizes of a candidate ------------------------------------------------------------
 
-# The inverters of a candidate. inv2 and load3 have as many fingers as inv1
-# and load1 together (W3 = W1 + W2), and inv3 is the size of inv1.
-proc ::size::inverter_sizes {choices l_um inv1_fingers load1_fingers} {
+# The inverters of a candidate. inv2 has as many fingers as inv1 and load1
+# together (W3 = W1 + W2), and stage 3 is the pair of inv1 and inv2 scaled
+# by stage3_fingers / inv1_fingers.
+proc ::size::inverter_sizes {choices l_um inv1_fingers load1_fingers inv3_fingers load3_fingers} {
     set fingers [dict create inv1 $inv1_fingers load1 $load1_fingers \
-        inv2 [expr {$inv1_fingers + $load1_fingers}] inv3 $inv1_fingers \
-        load3 [expr {$inv1_fingers + $load1_fingers}]]
+        inv2 [expr {$inv1_fingers + $load1_fingers}] inv3 $inv3_fingers load3 $load3_fingers]
     set sizes {}
     dict for {stem count} $fingers {
         foreach polarity {n p} {
@@ -380,23 +401,34 @@ proc ::size::least_pass_fingers {dir choices sizes} {
             return $fingers
         }
     }
-    error [format "rail: no pass device up to %d fingers keeps the drop within %.2f mV at %s, %s C, %s V" \
-        $most [expr {1e3 * $limit_v}] $process $temp_c $vdd_v]
+    return ""
 }
 
-# The rail of a candidate: its sizes with the resistor's length and the
-# pass fingers that the search gives, and VCORE at every corner.
-proc ::size::candidate_rail {dir targets inverters l_um} {
+# The rail of a candidate: its sizes with the resistor's length for the
+# reference margin and the pass fingers that the search gives, and VCORE
+# at every corner. A rail that cannot hold rail_drop at the slow-cold
+# corner carries the reason instead.
+proc ::size::candidate_rail {dir targets inverters l_um margin} {
     set choices [dict get $targets choices]
+    dict set choices rail reference_gm_margin $margin
     set placeholder [dict merge $inverters [rail_sizes $choices $l_um 10.0 1]]
     set reference [rref_length_um $dir $choices $placeholder]
     set rail [rail_sizes $choices $l_um [dict get $reference l_um] 1]
     set fingers [least_pass_fingers $dir $choices [dict merge $inverters $rail]]
+    lassign [slow_cold $choices] process res temp_c vdd_v
+    if {$fingers eq ""} {
+        return [dict create unreachable [format "no pass device up to %d fingers keeps the drop within its share at %s, %s C, %s V" \
+            [dict get $choices rail max_pass_fingers] $process $temp_c $vdd_v]]
+    }
     set rail [rail_sizes $choices $l_um [dict get $reference l_um] $fingers]
     set sizes [dict merge $inverters $rail]
-    lassign [slow_cold $choices] process res temp_c vdd_v
-    set drop_v [expr {$vdd_v - [::rail::saturated_core_v $dir $sizes $process $temp_c $vdd_v]}]
-    return [dict create sizes $rail reference $reference pass_fingers $fingers drop_mv [expr {1e3 * $drop_v}] \
+    set slow_cold_point [dict get [rail_points $dir $sizes [dict create slow_cold [dict get $choices rail slow_cold_corner]]] slow_cold]
+    set drop_mv [expr {1e3 * ($vdd_v - [dict get $slow_cold_point core_v])}]
+    if {$drop_mv > [dict get $choices rail drop_limit_mv]} {
+        return [dict create unreachable [format "the rail regulates at the slow-cold corner, %.1f mV below VDD, past rail_drop's %s mV" \
+            $drop_mv [dict get $choices rail drop_limit_mv]]]
+    }
+    return [dict create sizes $rail reference $reference pass_fingers $fingers drop_mv $drop_mv \
         cores [rail_points $dir $sizes [dict get $targets corners]]]
 }
 
@@ -540,19 +572,36 @@ proc ::size::judged {value allowance} {
     return [expr {$value * $scale + $offset}]
 }
 
-# The margin of a judged figure over its limit, as a fraction of the limit:
-# negative when the row is missed.
-proc ::size::margin {row_limit value} {
-    lassign $row_limit sense limit
-    set scale [expr {abs($limit) > 0 ? abs($limit) : 1.0}]
-    if {$sense eq "min"} {
-        return [expr {($value - $limit) / $scale}]
+# The range against which a row's shortfall is weighed: its limit, the
+# limit's excess over one, or the span between the two gain rows.
+proc ::size::row_range {rows name} {
+    variable row_ranges
+    set limit [lindex [dict get $rows $name] 1]
+    switch -- [dict get $row_ranges $name] {
+        limit {
+            return [expr {abs($limit)}]
+        }
+        excess_over_one {
+            return [expr {$limit - 1.0}]
+        }
+        gain_span {
+            return [expr {abs([lindex [dict get $rows tz_high_gain] 1] - [lindex [dict get $rows tz_low_gain] 1])}]
+        }
     }
-    return [expr {($limit - $value) / $scale}]
+    error "row $name has no range"
 }
 
-# Every row at every corner: a list of {row corner figure judged margin},
-# and the worst entry (least margin).
+# The room of a judged figure inside its limit, as a fraction of the
+# row's range: negative, the shortfall, when the row is missed.
+proc ::size::room {row_limit range value} {
+    lassign $row_limit sense limit
+    if {$sense eq "min"} {
+        return [expr {($value - $limit) / $range}]
+    }
+    return [expr {($limit - $value) / $range}]
+}
+
+# Every row at every corner: a list of {row corner figure judged room}.
 proc ::size::judge {targets corner_figures} {
     variable row_figures
     set rows [dict get $targets rows]
@@ -562,13 +611,14 @@ proc ::size::judge {targets corner_figures} {
         dict for {row figure} $row_figures {
             set value [dict get $figures $figure]
             set judged [judged $value [dict get $allowances $figure]]
-            lappend entries [list $row $corner $value $judged [margin [dict get $rows $row] $judged]]
+            lappend entries [list $row $corner $value $judged \
+                [room [dict get $rows $row] [row_range $rows $row] $judged]]
         }
     }
     return $entries
 }
 
-# The entry of least margin; the first of equal ones.
+# The entry of least room; the first of equal ones.
 proc ::size::worst_entry {entries} {
     set worst [lindex $entries 0]
     foreach entry [lrange $entries 1 end] {
@@ -579,27 +629,151 @@ proc ::size::worst_entry {entries} {
     return $worst
 }
 
+# ---- the objective ----------------------------------------------------------------
+
+# Whether a candidate meets each of the rows at every corner.
+proc ::size::meets {candidate rows} {
+    foreach entry [dict get $candidate entries] {
+        if {[lindex $entry 0] in $rows && [lindex $entry 4] < 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The worst shortfall over the rows not kept, as a fraction of each
+# row's range; 0 when every row is met.
+proc ::size::shortfall {candidate kept} {
+    set worst 0.0
+    foreach entry [dict get $candidate entries] {
+        if {[lindex $entry 0] ni $kept} {
+            set worst [expr {max($worst, -[lindex $entry 4])}]
+        }
+    }
+    return $worst
+}
+
+# The rows that become constraints: in the order of row_order, each row
+# that some candidate meets together with the rows kept before it. A
+# candidate that reaches no setting counts for none.
+proc ::size::constraints {candidates} {
+    variable row_order
+    set kept {}
+    foreach row $row_order {
+        set trial [concat $kept [list $row]]
+        foreach candidate $candidates {
+            if {[dict exists $candidate entries] && [meets $candidate $trial]} {
+                set kept $trial
+                break
+            }
+        }
+    }
+    return $kept
+}
+
+# The candidates that reach their settings in the objective's order:
+# those that meet every constraint first, by least worst shortfall over
+# the other rows, then by least supply current; then the rest, by least
+# worst shortfall over every row. Equals keep their order.
+proc ::size::ranked {candidates} {
+    set pool {}
+    foreach candidate $candidates {
+        if {[dict exists $candidate entries]} {
+            lappend pool $candidate
+        }
+    }
+    set kept [constraints $pool]
+    set feasible {}
+    set rest {}
+    foreach candidate $pool {
+        if {[meets $candidate $kept]} {
+            lappend feasible $candidate
+        } else {
+            lappend rest $candidate
+        }
+    }
+    return [concat [lsort -command [list ::size::compare $kept] $feasible] \
+        [lsort -command [list ::size::compare {}] $rest]]
+}
+
+proc ::size::compare {kept a b} {
+    set a_shortfall [shortfall $a $kept]
+    set b_shortfall [shortfall $b $kept]
+    if {$a_shortfall != $b_shortfall} {
+        return [expr {$a_shortfall < $b_shortfall ? -1 : 1}]
+    }
+    set a_cost [dict get $a cost]
+    set b_cost [dict get $b cost]
+    if {$a_cost != $b_cost} {
+        return [expr {$a_cost < $b_cost ? -1 : 1}]
+    }
+    return 0
+}
+
+# The first candidate of the objective's order, "" when none reaches its
+# settings.
+proc ::size::best {candidates} {
+    return [lindex [ranked $candidates] 0]
+}
+
 # ---- the search ------------------------------------------------------------------
 
-# One candidate: its sizes, its figures over the given settings at every
-# corner, and its judged rows. A candidate whose settings cannot be reached
-# carries the reason instead.
-proc ::size::candidate {dir targets l_um inv1_fingers load1_fingers ratio settings frequencies} {
+# The candidates of the choices in the search's order, each a dict of
+# l_um, inv1_fingers, load1_fingers, stage3_over_stage1, inv3_fingers,
+# load3_fingers, r_lf_over_r_gf and reference_gm_margin. Ratios that give
+# no whole finger count are left out.
+proc ::size::candidate_list {choices} {
+    set specs {}
+    foreach l_um [dict get $choices inverter_l_um] {
+        foreach inv1_fingers [dict get $choices inv1_fingers] {
+            foreach load1_ratio [dict get $choices load1_over_inv1] {
+                set load1_fingers [whole_times $inv1_fingers $load1_ratio]
+                if {$load1_fingers eq "" || $load1_fingers < 1} {
+                    continue
+                }
+                foreach stage3_ratio [dict get $choices stage3_over_stage1] {
+                    set inv3_fingers [whole_times $inv1_fingers $stage3_ratio]
+                    set load3_fingers [whole_times [expr {$inv1_fingers + $load1_fingers}] $stage3_ratio]
+                    if {$inv3_fingers eq "" || $load3_fingers eq "" || $inv3_fingers < 1} {
+                        continue
+                    }
+                    foreach margin [dict get $choices rail reference_gm_margin] {
+                        foreach ratio [dict get $choices r_lf_over_r_gf] {
+                            lappend specs [dict create l_um $l_um inv1_fingers $inv1_fingers \
+                                load1_fingers $load1_fingers stage3_over_stage1 $stage3_ratio \
+                                inv3_fingers $inv3_fingers load3_fingers $load3_fingers \
+                                r_lf_over_r_gf $ratio reference_gm_margin $margin]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $specs
+}
+
+# One candidate of a spec of candidate_list: its sizes, its figures over
+# the given settings at every corner, and its judged rows. A candidate
+# whose rail or settings cannot be reached carries the reason instead.
+proc ::size::candidate {dir targets spec settings frequencies} {
     set choices [dict get $targets choices]
     set all_settings [dict get $targets settings_dbohm]
-    set inverters [inverter_sizes $choices $l_um $inv1_fingers $load1_fingers]
-    set result [dict create l_um $l_um inv1_fingers $inv1_fingers load1_fingers $load1_fingers \
-        r_lf_over_r_gf $ratio]
+    dict with spec {}
+    set inverters [inverter_sizes $choices $l_um $inv1_fingers $load1_fingers $inv3_fingers $load3_fingers]
+    set result $spec
 
     # the rail, then the operating point on its VCORE; placeholder
     # feedback sizes, which the operating point does not use
-    set rail [candidate_rail $dir $targets $inverters $l_um]
+    set rail [candidate_rail $dir $targets $inverters $l_um $reference_gm_margin]
+    if {[dict exists $rail unreachable]} {
+        return [dict set result unreachable [dict get $rail unreachable]]
+    }
     set inverters [dict merge $inverters [dict get $rail sizes]]
     dict set result rail $rail
     set sizes [dict merge $inverters [feedback_sizes $choices 1 1 1 1]]
     set contexts [contexts $dir $sizes [dict get $targets corners] [dict get $rail cores]]
 
-    set resistors [least_r_g0_units $contexts $choices $ratio [lindex $all_settings 0]]
+    set resistors [least_r_g0_units $contexts $choices $r_lf_over_r_gf [lindex $all_settings 0]]
     if {$resistors eq ""} {
         return [dict set result unreachable "no R_G0 up to [dict get $choices max_resistor_units] units keeps the high-gain setting inside V_C's range"]
     }
@@ -649,85 +823,69 @@ proc ::size::supply_current_a {contexts sizes} {
     return [expr {$fingers * [dict get $bias i_d_a]}]
 }
 
-# Of candidates that meet every row, the cheapest; else the one that meets
-# the most rows at every corner, and of those the one whose worst margin is
-# greatest. The first of equals wins.
-proc ::size::best {candidates} {
-    set best ""
-    foreach candidate $candidates {
-        if {![dict exists $candidate worst]} {
-            continue
-        }
-        if {$best eq "" || [better $candidate $best]} {
-            set best $candidate
-        }
-    }
-    return $best
+# The search's settings, from high gain to low as the corner figures need:
+# those of the choices with both ends of the settings.
+proc ::size::search_settings {targets} {
+    set all_settings [dict get $targets settings_dbohm]
+    return [lsort -real -decreasing [lsort -unique [concat [lindex $all_settings 0] \
+        [dict get $targets choices search_settings_dbohm] [lindex $all_settings end]]]]
 }
 
-proc ::size::better {a b} {
-    set a_margin [lindex [dict get $a worst] 4]
-    set b_margin [lindex [dict get $b worst] 4]
-    set a_meets [expr {$a_margin >= 0}]
-    set b_meets [expr {$b_margin >= 0}]
-    if {$a_meets != $b_meets} {
-        return $a_meets
+# Candidates of the specs at the search's settings and sweep, without
+# their figures by setting, which only the chosen one keeps.
+proc ::size::search {dir targets specs} {
+    set settings [search_settings $targets]
+    set frequencies [::tia::sweep_frequencies [dict get $targets choices search_points_per_decade]]
+    set candidates {}
+    foreach spec $specs {
+        lappend candidates [dict remove [candidate $dir $targets $spec $settings $frequencies] per_corner]
     }
-    if {$a_meets} {
-        return [expr {[dict get $a cost] < [dict get $b cost]}]
-    }
-    set a_rows [rows_met [dict get $a entries]]
-    set b_rows [rows_met [dict get $b entries]]
-    if {$a_rows != $b_rows} {
-        return [expr {$a_rows > $b_rows}]
-    }
-    return [expr {$a_margin > $b_margin}]
+    return $candidates
 }
 
-# How many rows are met at every corner.
-proc ::size::rows_met {entries} {
-    set missed {}
-    set rows {}
-    foreach entry $entries {
-        lassign $entry row corner value judged margin
-        dict set rows $row 1
-        if {$margin < 0} {
-            dict set missed $row 1
-        }
-    }
-    return [expr {[dict size $rows] - [dict size $missed]}]
-}
-
-# Every candidate of the choices, the best of them, and its figures over
-# every setting at the full sweep.
-proc ::size::run {dir targets {log ""}} {
-    set choices [dict get $targets choices]
+# The best candidate of the choices and its figures over every setting at
+# the full sweep. The search walks two passes. The first takes every L,
+# inv1, load1 and R_LF / R_GF at the first stage-3 ratio and reference
+# margin; the second gives the refine_count best of the first every other
+# stage-3 ratio and reference margin. With jobs above one, each pass is
+# shared among as many worker processes, with the same outcome.
+proc ::size::run {dir targets {log ""} {jobs 1}} {
     set ::tia::photodiode_f [dict get $targets photodiode_f]
     set ::tia::load_f [dict get $targets load_f]
-    set search_frequencies [::tia::sweep_frequencies [dict get $choices search_points_per_decade]]
-    set search_settings [dict get $choices search_settings_dbohm]
-    set all_settings [dict get $targets settings_dbohm]
-    # the search's settings run from high gain to low, as the corner figures need
-    set search_settings [lsort -real -decreasing [lsort -unique \
-        [concat [lindex $all_settings 0] $search_settings [lindex $all_settings end]]]]
+    set choices [dict get $targets choices]
+    set specs [candidate_list $choices]
+    set stage3_first [lindex [dict get $choices stage3_over_stage1] 0]
+    set margin_first [lindex [dict get $choices rail reference_gm_margin] 0]
 
-    set candidates {}
-    foreach l_um [dict get $choices inverter_l_um] {
-        foreach inv1_fingers [dict get $choices inv1_fingers] {
-            foreach load1_ratio [dict get $choices load1_over_inv1] {
-                set load1_fingers [whole_times $inv1_fingers $load1_ratio]
-                if {$load1_fingers eq "" || $load1_fingers < 1} {
-                    continue
-                }
-                foreach ratio [dict get $choices r_lf_over_r_gf] {
-                    set candidate [candidate $dir $targets $l_um $inv1_fingers $load1_fingers \
-                        $ratio $search_settings $search_frequencies]
-                    lappend candidates $candidate
-                    if {$log ne ""} {
-                        {*}$log [describe $candidate]
-                    }
-                }
-            }
+    # first pass
+    set first {}
+    set later {}
+    foreach spec $specs {
+        if {[dict get $spec stage3_over_stage1] == $stage3_first
+                && [dict get $spec reference_gm_margin] == $margin_first} {
+            lappend first $spec
+        } else {
+            lappend later $spec
+        }
+    }
+    set candidates [search_specs $dir $targets $first $jobs]
+
+    # second pass, on the leaders of the first
+    set leaders {}
+    foreach leader [lrange [ranked $candidates] 0 [expr {[dict get $choices refine_count] - 1}]] {
+        lappend leaders [base_of $leader]
+    }
+    set second {}
+    foreach spec $later {
+        if {[base_of $spec] in $leaders} {
+            lappend second $spec
+        }
+    }
+    lappend candidates {*}[search_specs $dir $targets $second $jobs]
+
+    if {$log ne ""} {
+        foreach candidate $candidates {
+            {*}$log [describe $candidate]
         }
     }
     set chosen [best $candidates]
@@ -736,24 +894,112 @@ proc ::size::run {dir targets {log ""}} {
     }
 
     # the chosen sizes over every setting
-    set final [candidate $dir $targets [dict get $chosen l_um] [dict get $chosen inv1_fingers] \
-        [dict get $chosen load1_fingers] [dict get $chosen r_lf_over_r_gf] $all_settings \
-        [::tia::sweep_frequencies]]
-    return [dict create chosen $final candidates $candidates]
+    set spec [dict filter $chosen key l_um inv1_fingers load1_fingers stage3_over_stage1 inv3_fingers \
+        load3_fingers r_lf_over_r_gf reference_gm_margin]
+    set final [candidate $dir $targets $spec [dict get $targets settings_dbohm] [::tia::sweep_frequencies]]
+    return [dict create chosen $final candidates $candidates constraints [constraints $candidates]]
+}
+
+# What the second pass keeps of a candidate: L, inv1, load1, R_LF / R_GF.
+proc ::size::base_of {spec} {
+    return [list [dict get $spec l_um] [dict get $spec inv1_fingers] [dict get $spec load1_fingers] \
+        [dict get $spec r_lf_over_r_gf]]
+}
+
+proc ::size::search_specs {dir targets specs jobs} {
+    if {$jobs > 1 && [llength $specs] > 1} {
+        return [search_in_workers $dir $targets $specs $jobs]
+    }
+    return [search $dir $targets $specs]
+}
+
+# The specs dealt in turn to jobs workers, each a tclsh of size_worker.tcl
+# that reads its share on stdin and writes one line a candidate; the
+# candidates come back in the order of the specs.
+proc ::size::search_in_workers {dir targets specs jobs} {
+    variable worker_script
+    set jobs [expr {min($jobs, [llength $specs])}]
+    set shares [lrepeat $jobs {}]
+    set indices [lrepeat $jobs {}]
+    for {set i 0} {$i < [llength $specs]} {incr i} {
+        set k [expr {$i % $jobs}]
+        lset shares $k [concat [lindex $shares $k] [list [lindex $specs $i]]]
+        lset indices $k [concat [lindex $indices $k] $i]
+    }
+    variable worker_lines
+    variable worker_open
+    array unset worker_lines
+    set worker_open 0
+    set channels {}
+    for {set k 0} {$k < $jobs} {incr k} {
+        set chan [open |[list [info nameofexecutable] $worker_script 2>@ stderr] r+]
+        fconfigure $chan -translation lf -encoding utf-8
+        puts $chan [list $dir $targets [lindex $shares $k]]
+        chan close $chan write
+        set worker_lines($k) {}
+        incr worker_open
+        fileevent $chan readable [list ::size::worker_readable $chan $k]
+        lappend channels $chan
+    }
+    while {$worker_open > 0} {
+        vwait ::size::worker_open
+    }
+    set failures {}
+    foreach chan $channels k [lsort -integer [array names worker_lines]] {
+        fconfigure $chan -blocking 1
+        if {[catch {close $chan} message]} {
+            lappend failures "worker $k: $message"
+        }
+    }
+    if {[llength $failures]} {
+        error "the search's workers failed: [join $failures {; }]"
+    }
+
+    set candidates [lrepeat [llength $specs] ""]
+    for {set k 0} {$k < $jobs} {incr k} {
+        set results $worker_lines($k)
+        if {[llength $results] != [llength [lindex $indices $k]]} {
+            error "worker $k returned [llength $results] candidates of [llength [lindex $indices $k]]"
+        }
+        foreach i [lindex $indices $k] candidate $results {
+            if {![dict exists $candidate l_um]} {
+                error "worker $k returned a garbled line for candidate $i"
+            }
+            lset candidates $i $candidate
+        }
+    }
+    return $candidates
+}
+
+proc ::size::worker_readable {chan k} {
+    variable worker_lines
+    variable worker_open
+    if {[gets $chan line] >= 0} {
+        if {[catch {dict size $line}]} {
+            set line [list garbled $line]
+        }
+        lappend worker_lines($k) $line
+        return
+    }
+    if {[eof $chan]} {
+        fileevent $chan readable {}
+        incr worker_open -1
+    }
 }
 
 proc ::size::describe {candidate} {
-    set text [format "L %s um, inv1 %d, load1 %d, R_LF/R_GF %s" [dict get $candidate l_um] \
-        [dict get $candidate inv1_fingers] [dict get $candidate load1_fingers] \
-        [dict get $candidate r_lf_over_r_gf]]
+    set text [format "L %s um, inv1 %d, load1 %d, inv3 %d, load3 %d, R_LF/R_GF %s, reference %s" \
+        [dict get $candidate l_um] [dict get $candidate inv1_fingers] [dict get $candidate load1_fingers] \
+        [dict get $candidate inv3_fingers] [dict get $candidate load3_fingers] \
+        [dict get $candidate r_lf_over_r_gf] [dict get $candidate reference_gm_margin]]
     if {[dict exists $candidate unreachable]} {
         return "$text: [dict get $candidate unreachable]"
     }
     set sizes [dict get $candidate sizes]
-    lassign [dict get $candidate worst] row corner value judged margin
-    return [format "%s, R_G0 %d units, M_GF %d fingers: worst %s at %s, %.4g (judged %.4g), margin %+.1f %%, %.2f mA" \
+    lassign [dict get $candidate worst] row corner value judged room
+    return [format "%s, R_G0 %d units, M_GF %d fingers: worst %s at %s, %.4g (judged %.4g), room %+.1f %%, %.2f mA" \
         $text [dict get $sizes rg0 units] [dict get $sizes mgf ng] $row $corner $value $judged \
-        [expr {100.0 * $margin}] [expr {1e3 * [dict get $candidate cost]}]]
+        [expr {100.0 * $room}] [expr {1e3 * [dict get $candidate cost]}]]
 }
 
 # ---- outputs -------------------------------------------------------------------

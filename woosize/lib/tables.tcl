@@ -12,6 +12,9 @@ namespace eval ::tables {
     # the lengths each folder's index lists, by folder and table conditions
     variable lengths_cache
     array set lengths_cache {}
+    # resistor tables by folder, device, res corner and temperature
+    variable resistor_cache
+    array set resistor_cache {}
 
     # axes from the outer to the inner loop of the sweep, then the figures
     variable layout {
@@ -459,6 +462,15 @@ proc ::tables::resistor_lengths {dir device res_corner temp_c} {
 # The table of a resistor at one res corner and temperature, held to its
 # name and to the folder's index.
 proc ::tables::resistor_table {dir device res_corner temp_c} {
+    variable resistor_cache
+    set key [list $dir $device $res_corner $temp_c]
+    if {![info exists resistor_cache($key)]} {
+        set resistor_cache($key) [find_resistor_table $dir $device $res_corner $temp_c]
+    }
+    return $resistor_cache($key)
+}
+
+proc ::tables::find_resistor_table {dir device res_corner temp_c} {
     variable tolerance
     if {![file isdirectory $dir]} {
         error "$dir: no table folder (run make tables)"
@@ -519,6 +531,8 @@ proc ::tables::axis_range {dir kind device corner temp_c l_um finger_width_um ax
 proc ::tables::forget {} {
     variable cache
     variable lengths_cache
+    variable resistor_cache
     array unset cache
     array unset lengths_cache
+    array unset resistor_cache
 }

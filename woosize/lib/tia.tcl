@@ -7,6 +7,9 @@ package require Tcl 8.6
 
 namespace eval ::tia {
     variable halvings 40
+    # self-bias points already found, by their arguments
+    variable bias_cache
+    array set bias_cache {}
 }
 
 # Drain currents of an inverter's nmos and pmos at input and output v_m_v,
@@ -25,6 +28,15 @@ proc ::tia::inverter_currents {dir corner temp_c vdd_v l_um inverter v_m_v} {
 # current. inverter: n_width_um, p_width_um, n_finger_width_um,
 # p_finger_width_um. Returns a dict v_m_v, i_d_a.
 proc ::tia::self_bias {dir corner temp_c vdd_v l_um inverter} {
+    variable bias_cache
+    set key [list $dir $corner $temp_c $vdd_v $l_um $inverter]
+    if {![info exists bias_cache($key)]} {
+        set bias_cache($key) [find_self_bias $dir $corner $temp_c $vdd_v $l_um $inverter]
+    }
+    return $bias_cache($key)
+}
+
+proc ::tia::find_self_bias {dir corner temp_c vdd_v l_um inverter} {
     variable halvings
     foreach key {n_width_um p_width_um n_finger_width_um p_finger_width_um} {
         if {![dict exists $inverter $key]} {

@@ -24,7 +24,9 @@ set tia_targets {
         p_finger_width_um        4
         inv1_fingers             {4 6 8 10}
         load1_over_inv1          {0.5}
+        stage3_over_stage1       {1.0}
         r_lf_over_r_gf           {1.0}
+        refine_count             2
         feedback_l_um            0.5
         feedback_finger_width_um 5
         rppd_unit                {w_um 1.0 l_um 1.665}
