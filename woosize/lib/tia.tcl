@@ -498,11 +498,14 @@ proc ::tia::predict {dir sizes corner res_corner temp_c vdd_v target_dbohm {v_c_
     set loop [dict get $at loop]
     set net [dict get $loop net]
 
-    # letter, equations (1)-(3)
+    # letter, equations (1)-(3). Stage 3 is the pair of inv1 and inv2 at
+    # its own scale, so its output pole C_O / g_m3' reads as C_O scaled by
+    # g_m' / g_m3' over the letter's g_m'.
     set c [dict get $net c]
+    set c_o_f [expr {[lindex $c 3 3] * [dict get $op inv2 gm] / [dict get $op load3 gm]}]
     set letter_terms [list [dict get $op inv1 gm] [dict get $op inv2 gm] \
         [expr {1.0 / [dict get $op load1 gm]}] [expr {1.0 / [dict get $loop lf g]}] \
-        [expr {1.0 / [dict get $loop gf g]}] [lindex $c 3 3] [lindex $c 0 0]]
+        [expr {1.0 / [dict get $loop gf g]}] $c_o_f [lindex $c 0 0]]
     set equations [letter_figures {*}$letter_terms]
     set rows {}
     foreach f [sweep_frequencies] {

@@ -21,15 +21,18 @@ comes out, term by term:
 
 | letter | project | role |
 |---|---|---|
-| M1 | inv1 (and inv3, the same size) | amplifying inverters of stages 1 and 3: g_m |
+| M1 | inv1, and inv3 at stage 3's scale | amplifying inverters of stages 1 and 3: g_m |
 | M2 | load1 | diode-connected inverter on N1: r_o = 1/g_m2 |
-| M3 | inv2 and load3 (the same size) | stage 2 inverter, inside R_LF; stage 3 diode load: g_m' |
+| M3 | inv2, and load3 at stage 3's scale | stage 2 inverter, inside R_LF; stage 3 diode load: g_m' |
 | M_LF | mlf, with R_L0 | N2 to N1, gate on V_C |
 | M_GF | mgf, with R_G0 | OUT to IN, gate on V_C |
 
 Every "inverter" is one NMOS and one PMOS with gates and drains joined. The
-letter's rule W3 = W1 + W2 is kept as inv2 (and load3) having as many
-fingers as inv1 and load1 together: 12 = 8 + 4.
+letter's rule W3 = W1 + W2 is kept as inv2 having as many fingers as inv1
+and load1 together: 12 = 8 + 4. Stage 3 is the pair of inv1 and inv2 at a
+scale k of its own (the choice stage3_over_stage1), so inv3 = k inv1 and
+load3 = k inv2, and W3 = W1 + W2 holds at that scale too. With k = 1,
+stage 3 is the letter's, inv1 and inv2 over again.
 
 **Derivation.** Let stage 1 drive N1 with the current -g_m v_in into the
 conductance G_1 = 1/r_o (load1, plus the output conductances), let stage 2
@@ -40,9 +43,18 @@ The node equations at N2 and N1 give
     v_N2 / v_N1 = -a,     a = (g_m' R_LF - 1) / (1 + G_o2 R_LF)
     v_N1 = -g_m v_in / (G_1 + (1 + a) / R_LF)
 
-so that
+so that, with stage 3 at g_m3 = k g_m into its load g_m3' = k g_m',
 
-    A(s) = -g_m^2 a / ((G_1 + (1 + a)/R_LF) (g_m' + s C_O)).
+    A(s) = -g_m g_m3 a / ((G_1 + (1 + a)/R_LF) (g_m3' + s C_O))
+         = -g_m^2 a / ((G_1 + (1 + a)/R_LF) (g_m' + s C_O / k)).
+
+Stage 3's scale leaves the loop gain as it is and moves only the output
+pole, tau = C_O / (k g_m'), where C_O itself holds k times the drains of
+inv3 and load3 beside the fixed load and R_GF's end. A smaller stage 3
+loads N2 less and draws less current, and a larger one moves the output
+pole out. Below, C_O / k stands wherever the letter has C_O, and the
+letter column of `woosize predict` takes it so. The four-node model needs
+no such reading, because it takes each inverter's own figures.
 
 Where the diode load holds N1 firmly (G_1 >> (1 + a)/R_LF) and G_o2 R_LF is
 small, this is the letter's equation (1),
@@ -50,10 +62,10 @@ A(s) = -g_m^2 r_o (g_m' R_LF - 1) / (g_m' + s C_O). Where R_LF dominates N1
 instead, A(0) tends to g_m^2 R_LF / g_m': either way the loop gain scales
 with R_LF, so with R_LF / R_GF held the closed loop
 
-    T_R(s) = R_GF A / (1 + A + s R_GF C_PD (1 + s C_O / g_m') + s C_O/g_m')
+    T_R(s) = R_GF A / (1 + A + s R_GF C_PD (1 + s tau) + s tau)
 
 keeps w0 = sqrt((1 + A0) / (R_GF C_PD tau)) and
-Q = sqrt((1 + A0) R_GF C_PD tau) / (R_GF C_PD + tau), tau = C_O / g_m',
+Q = sqrt((1 + A0) R_GF C_PD tau) / (R_GF C_PD + tau), tau = C_O / (k g_m'),
 as long as A0 >> 1. The hand sizes sit between the two limits (below), with
 A0 about 4 at the high-gain setting: the "1 +" in 1 + A0 is why the
 bandwidth still rises a little as the gain falls. The predict bench holds
