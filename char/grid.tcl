@@ -22,7 +22,7 @@ set grid {
             template rppd.sp
             res_corners {typ bcs wcs}
             widths_um {1.0}
-            lengths_um {1.0 1.665 2.5}
+            lengths_um {1.0 1.665 2.5 4.0 6.0 8.0}
             force_v 0.01
         }
         rhigh {

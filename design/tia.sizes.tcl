@@ -3,23 +3,23 @@
 # is a device's total width over its ng fingers, and R_G0 and R_L0 are
 # chains of rppd units.
 set tia_sizes {
-    inv1_n  {w 40.0 l 0.25 ng 20}
-    inv1_p  {w 80.0 l 0.25 ng 20}
-    load1_n {w 10.0 l 0.25 ng 5}
-    load1_p {w 20.0 l 0.25 ng 5}
-    inv2_n  {w 50.0 l 0.25 ng 25}
-    inv2_p  {w 100.0 l 0.25 ng 25}
-    inv3_n  {w 40.0 l 0.25 ng 20}
-    inv3_p  {w 80.0 l 0.25 ng 20}
-    load3_n {w 50.0 l 0.25 ng 25}
-    load3_p {w 100.0 l 0.25 ng 25}
-    mgf     {w 45.0 l 0.5 ng 9}
-    mlf     {w 90.0 l 0.5 ng 18}
+    inv1_n  {w 48.0 l 0.2 ng 24}
+    inv1_p  {w 96.0 l 0.2 ng 24}
+    load1_n {w 12.0 l 0.2 ng 6}
+    load1_p {w 24.0 l 0.2 ng 6}
+    inv2_n  {w 60.0 l 0.2 ng 30}
+    inv2_p  {w 120.0 l 0.2 ng 30}
+    inv3_n  {w 48.0 l 0.2 ng 24}
+    inv3_p  {w 96.0 l 0.2 ng 24}
+    load3_n {w 60.0 l 0.2 ng 30}
+    load3_p {w 120.0 l 0.2 ng 30}
+    mgf     {w 70.0 l 0.5 ng 14}
+    mlf     {w 140.0 l 0.5 ng 28}
     rg0     {w 1.0 l 1.665 b 0 units 4}
     rl0     {w 1.0 l 1.665 b 0 units 2}
-    rail_rep_n  {w 20.0 l 0.25 ng 10}
-    rail_rep_p  {w 40.0 l 0.25 ng 10}
-    rail_sense  {w 20.0 l 0.25 ng 10}
+    rail_rep_n  {w 20.0 l 0.2 ng 10}
+    rail_rep_p  {w 40.0 l 0.2 ng 10}
+    rail_sense  {w 20.0 l 0.2 ng 10}
     rail_b1     {w 25.0 l 1.0 ng 5}
     rail_b2     {w 100.0 l 1.0 ng 20}
     rail_mirror {w 16.0 l 1.0 ng 4}
@@ -29,7 +29,7 @@ set tia_sizes {
     rail_su2    {w 10.0 l 0.25 ng 5}
     rail_su3    {w 0.3 l 20.0 ng 1}
     rail_pass   {w 950.0 l 0.13 ng 95}
-    rail_rref   {w 17.0 l 9.58 b 0}
+    rail_rref   {w 1.0 l 4.42 b 0}
     rail_rz     {w 1.0 l 8.0 b 0}
     rail_cc     {w 25.0 l 25.0 m 12}
     rail_cdec   {w 25.0 l 25.0 m 10}

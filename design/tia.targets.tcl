@@ -63,7 +63,7 @@ set tia_targets {
             max_pass_fingers         250
             drop_limit_mv            10
             drop_fraction            0.3
-            rref_w_um                17.0
+            rref_w_um                1.0
             slow_cold_corner         {process ss vdd_v 1.08 temp_c -40 res wcs}
             reference_gm_margin      {1.06 1.12 1.2 1.3}
             zero_resistor            {w_um 1.0 l_um 8.0}

@@ -199,7 +199,7 @@ proc core_rail::draw {sizes} {
 
     # ---- device and resistor cells ------------------------------------------
     set g_rz [lay::resistor_unit rppd core_rail_rz [dict get $s(rz) w] [dict get $s(rz) l]]
-    set g_rref [lay::resistor_unit rhigh core_rail_rref_rhigh [dict get $s(rref) w] [dict get $s(rref) l]]
+    set g_rref [lay::resistor_unit rppd core_rail_rref [dict get $s(rref) w] [dict get $s(rref) l]]
     set g_cc [lay::mim_unit core_rail_cc [dict get $s(cc) w] [dict get $s(cc) l]]
     set g_cdec [lay::mim_unit core_rail_cdec [dict get $s(cdec) w] [dict get $s(cdec) l]]
     load core_rail -silent
@@ -291,11 +291,11 @@ proc core_rail::draw {sizes} {
         [dict create cell core_rail_b1 kind nmos dev $s(b1) gate nb strips [plan [dict get $s(b1) ng] {VSS rail} {nb bar_g}]] \
     ]]
 
-    # rhigh R_REF at the right: top head on the VSS bus, bottom head NREF
+    # rppd R_REF at the right: top head on the VSS bus, bottom head NREF
     set w_rref [dict get $s(rref) w]
     set x_rref [expr {[dict get $nrow x_end] + $w_rref / 2.0}]
     set yc_rref [expr {$y_vss0 - 0.8 - [dict get $g_rref head_top]}]
-    lay::place core_rail_rref_rhigh $x_rref $yc_rref
+    lay::place core_rail_rref $x_rref $yc_rref
     foreach side {top bot} {
         set yh [expr {$yc_rref + [dict get $g_rref head_$side]}]
         lay::rect m1 [expr {$x_rref - $w_rref / 2.0 + 0.02}] [expr {$yh - 0.15}] [expr {$x_rref + $w_rref / 2.0 - 0.02}] [expr {$yh + 0.15}]

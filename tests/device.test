@@ -197,7 +197,8 @@ proc halving_verdict {ratio} {
 
 # The rppd widths that grid lacks, lengths outside its lengths and bends
 # other than 0 of one resistor chain of tia_sizes.
-proc resistor_misses {name size grid {kind rppd}} {
+proc resistor_misses {name size grid} {
+    set kind rppd
     if {![dict exists $grid resistors $kind]} {
         return [list "$name: $kind is not characterised"]
     }
@@ -228,12 +229,8 @@ proc size_misses {sizes grid} {
     dict for {name size} $sizes {
         set length_only 0
         switch -glob -- $name {
-            rg0 - rl0 {
+            rg0 - rl0 - rail_rref {
                 lappend misses {*}[resistor_misses $name $size $grid]
-                continue
-            }
-            rail_rref {
-                lappend misses {*}[resistor_misses $name $size $grid rhigh]
                 continue
             }
             rail_su1 - rail_su2 - rail_su3 - rail_drv - rail_rz - rail_cc - rail_cdec continue
@@ -309,14 +306,14 @@ test device-sizes-check-1 {a length or finger width just off the grid is a miss}
         [catch {size_misses {m9 {w 1.0 l 0.25 ng 1}} $grid}]
 } {{} {{a_n: L = 0.26 um}} {{a_p: finger width 4.1 um}} 1}
 
-test device-sizes-check-3 {the rail: rhigh just outside its lengths is a miss, the pass device's finger width is not, its length is} {
+test device-sizes-check-3 {the rail: rppd just outside its lengths is a miss, the pass device's finger width is not, its length is} {
     set grid {lengths_um {0.13 0.25 1.0} devices {sg13_lv_nmos {finger_widths_um {2 5}}
-        sg13_lv_pmos {finger_widths_um {4}}} resistors {rhigh {widths_um {17.0} lengths_um {6.0 16.0}}}}
-    list [size_misses {rail_rref {w 17.0 l 9.1 b 0} rail_pass {w 390.0 l 0.13 ng 39} rail_su3 {w 0.3 l 20.0 ng 1}} $grid] \
-        [size_misses {rail_rref {w 17.0 l 16.01 b 0}} $grid] \
+        sg13_lv_pmos {finger_widths_um {4}}} resistors {rppd {widths_um {1.0} lengths_um {1.0 8.0}}}}
+    list [size_misses {rail_rref {w 1.0 l 4.4 b 0} rail_pass {w 390.0 l 0.13 ng 39} rail_su3 {w 0.3 l 20.0 ng 1}} $grid] \
+        [size_misses {rail_rref {w 1.0 l 8.01 b 0}} $grid] \
         [size_misses {rail_pass {w 390.0 l 0.18 ng 39}} $grid] \
         [size_misses {rail_b1 {w 25.0 l 1.0 ng 4}} $grid]
-} {{} {{rail_rref: rhigh length 16.01 um}} {{rail_pass: L = 0.18 um}} {{rail_b1: finger width 6.25 um}}}
+} {{} {{rail_rref: rppd length 8.01 um}} {{rail_pass: L = 0.18 um}} {{rail_b1: finger width 6.25 um}}}
 
 test device-sizes-check-2 {an rppd width off the grid, a length just outside its lengths or b = 1 is a miss} {
     set grid {lengths_um {0.25} devices {} resistors {rppd {widths_um {1.0 2.0} lengths_um {1.0 2.5}}}}

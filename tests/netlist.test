@@ -119,7 +119,7 @@ test netlist-devices "every device of the sizes file is in the netlist, with its
         set want "X$name .* w=[dict get $sizes $dev w]u l=[dict get $sizes $dev l]u ng=[dict get $sizes $dev ng] "
         if {![regexp -line $want $text]} {lappend missing $dev}
     }
-    foreach {dev name model} {rail_rref R_ref rhigh rail_rz R_z rppd} {
+    foreach {dev name model} {rail_rref R_ref rppd rail_rz R_z rppd} {
         set want "X$name \\S+ \\S+ VSS $model w=[dict get $sizes $dev w]e-6 l=[dict get $sizes $dev l]e-6 m=1 b=[dict get $sizes $dev b]\$"
         if {![regexp -line $want $text]} {lappend missing $dev}
     }

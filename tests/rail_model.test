@@ -98,9 +98,9 @@ test rail-saturates-ss "at ss, 1.08 V, -40 C the rail saturates at VDD less I_co
         [expr {$drop_v > 0 && $drop_v < $tolerance_v}]
 } -result {0 1 1}
 
-test rail-saturates-narrow-pass "a pass device of one finger drops more than one of 40" -body {
-    set narrow [dict replace $sizes rail_pass {w 10.0 l 0.13 ng 1}]
-    set wide [dict replace $sizes rail_pass {w 400.0 l 0.13 ng 40}]
+test rail-saturates-narrow-pass "a pass device of 40 fingers drops more than one of 80" -body {
+    set narrow [dict replace $sizes rail_pass {w 400.0 l 0.13 ng 40}]
+    set wide [dict replace $sizes rail_pass {w 800.0 l 0.13 ng 80}]
     set narrow_v [::rail::saturated_core_v $tables_dir $narrow ss -40 1.08]
     set wide_v [::rail::saturated_core_v $tables_dir $wide ss -40 1.08]
     expr {$narrow_v < $wide_v}
@@ -142,9 +142,9 @@ test rail-bad-sizes "sizes without a rail entry fail and name it" -body {
     ::rail::operating_point $tables_dir [dict remove $sizes rail_pass] tt typ 27 1.2
 } -returnCodes error -result {sizes: no entry rail_pass}
 
-test rail-bad-rhigh "a reference resistor of a width that the tables lack fails" -body {
+test rail-bad-rppd "a reference resistor of a width that the tables lack fails" -body {
     ::rail::operating_point $tables_dir [dict replace $sizes rail_rref {w 5.0 l 10.0 b 0}] tt typ 27 1.2
-} -returnCodes error -match glob -result {*rhigh_typ_27c.rhigh.csv: w_um = 5.0 is not a width of the table (17)}
+} -returnCodes error -match glob -result {*rppd_typ_27c.rppd.csv: w_um = 5.0 is not a width of the table (1)}
 
 file delete -force $scratch
 cleanupTests

@@ -318,17 +318,17 @@ test size-rail-keys "the sizes file holds the rail's entries of design/tia.sizes
 
 test size-rail-report "woosize size prints the rail's reference, pass device and VCORE at every corner" -body {
     set stdout [lindex [small_run] 1]
-    list [regexp {rail: reference rhigh l [0-9.]+ um} $stdout] \
+    list [regexp {rail: reference rppd l [0-9.]+ um} $stdout] \
         [regexp {rail: pass device [0-9]+ fingers, drop [0-9.]+ mV} $stdout] \
         [regexp -line {^tt +1\.[0-9]+ +[0-9.]+ +[0-9.]+ +regulated$} $stdout]
 } -result {1 1 1}
 
 # ---- direction --------------------------------------------------------------------
 
-test size-direction-bandwidth "a higher bandwidth target gives inv1 more fingers, in either order of the runs" -body {
+test size-direction-bandwidth "a higher bandwidth target at the slow-cold corner gives inv1 more fingers, in either order of the runs" -body {
     set low [file join $cases bandwidth.tcl]
     set high [targets_variant bandwidth_high.tcl bandwidth.tcl \
-        "bw_every_setting {min 0.7}" "bw_every_setting {min 0.95}"]
+        "bw_every_setting {min 0.4}" "bw_every_setting {min 0.55}"]
     both_orders $low $high {apply {{sizes} {dict get $sizes inv1_n ng}}}
 } -result {more more}
 

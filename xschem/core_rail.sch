@@ -175,10 +175,10 @@ C {lab_pin.sym} 870 480 0 1 {name=l53 sig_type=std_logic lab=su}
 C {lab_pin.sym} 830 450 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 420 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 870 450 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 850 800 0 0 {name=R_ref
+C {sg13g2_pr/rppd.sym} 850 800 0 0 {name=R_ref
 w="tcleval([dict get $::tia_sizes rail_rref w]e-6)"
 l="tcleval([dict get $::tia_sizes rail_rref l]e-6)"
-model=rhigh
+model=rppd
 body=VSS
 spiceprefix=X
 b="tcleval([dict get $::tia_sizes rail_rref b])"
@@ -220,7 +220,7 @@ C {iopin.sym} -100 -60 0 1 {name=p2 lab=VCORE}
 C {iopin.sym} -100 -20 0 1 {name=p3 lab=VSS}
 C {iopin.sym} -100 20 0 1 {name=p4 lab=NREF}
 T {replica of the unit inverter on VCORE (rail_rep_n, rail_rep_p) and the sense device (rail_sense), both in unit fingers} 100 -170 0 0 0.3 0.3 {}
-T {constant-gm reference: rail_b1, rail_b2 (four times wider), R_ref in rhigh from NREF to VSS, pmos mirror rail_mirror; M_ref sources twice I_ref into a} 100 -140 0 0 0.3 0.3 {}
+T {constant-gm reference: rail_b1, rail_b2 (four times wider), R_ref in rppd from NREF to VSS, pmos mirror rail_mirror; M_ref sources twice I_ref into a} 100 -140 0 0 0.3 0.3 {}
 T {a falls when the replica draws more than its share; the driver M_drv then lets g rise and the pass device M_pass gives less} 100 -110 0 0 0.3 0.3 {}
 T {start-up: M_su3 pulls su high while nb is low, M_su1 then pulls pb down; once nb rises M_su2 turns M_su1 off} 100 -80 0 0 0.3 0.3 {}
 T {Miller compensation C_c with the zero resistor R_z from a to g; decoupling C_dec on VCORE} 100 -50 0 0 0.3 0.3 {}

@@ -37,7 +37,7 @@ namespace eval ::emit {
     }
     # resistors and capacitors of the rail: name, entry, model, nets
     variable rail_resistors {
-        R_ref rail_rref rhigh {NREF VSS VSS}
+        R_ref rail_rref rppd  {NREF VSS VSS}
         R_z   rail_rz   rppd  {z g VSS}
     }
     variable rail_capacitors {

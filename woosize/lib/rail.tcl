@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 namespace eval ::rail {
     variable halvings 16
-    variable saturation_steps 8
+    variable saturation_halvings 14
     # the reference's scan: 0.1 uA up to 0.1 uA times 2^14, 1.6 mA
     variable scan_steps 14
     # the loop's error left where the tables end before its solution
@@ -18,7 +18,7 @@ namespace eval ::rail {
     variable resistors {rail_rref rail_rz}
     variable capacitors {rail_cc rail_cdec}
     # the reference's resistor and the TIA's inverters, by the sizes' names
-    variable reference_resistor rhigh
+    variable reference_resistor rppd
     variable tia_inverters {inv1 load1 inv2 inv3 load3}
     # The tables hold the pmos in 4 um fingers only, so the pass device's
     # R_on is scaled per um from them.
@@ -311,17 +311,28 @@ proc ::rail::core_current_a {dir sizes corner temp_c core_v} {
     return [expr {[core_fingers $sizes] * [dict get [unit_bias $dir $sizes $corner $temp_c $core_v] i_d_a]}]
 }
 
-# VCORE with the pass device fully on: VDD - I_core(VCORE) R_on, by a
-# fixed count of steps from VDD (each step shrinks the error by I_core's
-# slope times R_on, a few percent).
+# VCORE with the pass device fully on, where VCORE = VDD - I_core(VCORE)
+# R_on: a bisection of fixed count between VDD / 2 and VDD, because a
+# plain iteration of that relation swings apart once R_on times the slope
+# of I_core passes one.
 proc ::rail::saturated_core_v {dir sizes corner temp_c vdd_v} {
-    variable saturation_steps
+    variable saturation_halvings
     set r_on_ohm [pass_on_ohm $dir $sizes $corner $temp_c $vdd_v]
-    set core_v $vdd_v
-    for {set k 0} {$k < $saturation_steps} {incr k} {
-        set core_v [expr {$vdd_v - $r_on_ohm * [core_current_a $dir $sizes $corner $temp_c $core_v]}]
+    set low [expr {0.5 * $vdd_v}]
+    set high $vdd_v
+    if {$low + $r_on_ohm * [core_current_a $dir $sizes $corner $temp_c $low] > $vdd_v} {
+        error [format "rail: the pass device of %s fingers drops more than half of VDD = %s V at %s, %s C" \
+            [dict get $sizes rail_pass ng] $vdd_v $corner $temp_c]
     }
-    return $core_v
+    for {set i 0} {$i < $saturation_halvings} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle + $r_on_ohm * [core_current_a $dir $sizes $corner $temp_c $middle] < $vdd_v} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 # ---- the rail at a corner -------------------------------------------------------------

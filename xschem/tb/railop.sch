@@ -39,7 +39,7 @@ C {gnd.sym} 100 -70 0 0 {name=l12 lab=0}
 C {vsource.sym} 100 100 0 0 {name=Vvc value="dc 0.6" savecurrent=false}
 C {lab_pin.sym} 100 70 0 0 {name=l13 sig_type=std_logic lab=vc}
 C {gnd.sym} 100 130 0 0 {name=l14 lab=0}
-T {reference current: Eref copies v(x1.nref) onto a copy of the cell's R_ref (rhigh, sizes rail_rref); Vref reads its current} 900 -120 0 0 0.3 0.3 {}
+T {reference current: Eref copies v(x1.nref) onto a copy of the cell's R_ref (rppd, sizes rail_rref); Vref reads its current} 900 -120 0 0 0.3 0.3 {}
 C {vcvs.sym} 1000 100 0 0 {name=Eref value=1}
 C {lab_pin.sym} 960 80 0 0 {name=l20 sig_type=std_logic lab=x1.nref}
 C {gnd.sym} 960 120 0 0 {name=l21 lab=0}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 1050 20 0 0 {name=l25 sig_type=std_logic lab=nref_copy}
 C {vsource.sym} 1100 50 0 0 {name=Vref value=0 savecurrent=false}
 N 1100 80 1100 110 {lab=nref_meas}
 C {lab_pin.sym} 1100 95 0 1 {name=l26 sig_type=std_logic lab=nref_meas}
-C {sg13g2_pr/rhigh.sym} 1100 140 0 0 {name=R_ref_copy
+C {sg13g2_pr/rppd.sym} 1100 140 0 0 {name=R_ref_copy
 w="tcleval([dict get $::tia_sizes rail_rref w]e-6)"
 l="tcleval([dict get $::tia_sizes rail_rref l]e-6)"
-model=rhigh
+model=rppd
 body=0
 spiceprefix=X
 b="tcleval([dict get $::tia_sizes rail_rref b])"

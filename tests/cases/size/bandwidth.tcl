@@ -1,5 +1,5 @@
 # Targets where only the bandwidth row binds: every other limit is far
-# from what any candidate reaches, at the one corner tt.
+# from what any candidate reaches, at the slow-cold corner alone.
 set tia_targets {
     settings_dbohm {62.5 55 53.5}
     photodiode_f 0.5e-12
@@ -8,14 +8,14 @@ set tia_targets {
     rows {
         tz_high_gain     {min 50}
         tz_low_gain      {max 70}
-        bw_every_setting {min 0.7}
+        bw_every_setting {min 0.4}
         bw_ratio         {max 10}
         peaking          {max 100}
         noise_500m       {max 1000}
     }
 
     corners {
-        tt {process tt vdd_v 1.20 temp_c 27 res typ}
+        ss_1v08_m40 {process ss vdd_v 1.08 temp_c -40 res wcs}
     }
 
     choices {
@@ -57,7 +57,7 @@ set tia_targets {
             max_pass_fingers         80
             drop_limit_mv            10
             drop_fraction            0.3
-            rref_w_um                17.0
+            rref_w_um                1.0
             slow_cold_corner         {process ss vdd_v 1.08 temp_c -40 res wcs}
             reference_gm_margin      1.1
             zero_resistor            {w_um 1.0 l_um 8.0}

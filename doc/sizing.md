@@ -369,8 +369,9 @@ that VCORE would lie above VDD less the pass device's drop, the rail is
 saturated: the pass gate is taken at VSS, R_on comes from the pmos triode
 table at L = 0.13 um and V_GS = -VDD, scaled per um from its 4 um fingers,
 and VCORE = VDD - I_core R_on, with I_core the TIA's and the replica's unit
-fingers at the unit's self-bias current. Eight steps of that relation from
-VCORE = VDD settle it.
+fingers at the unit's self-bias current. Fourteen halvings between VDD / 2
+and VDD solve that relation. A plain iteration from VDD would swing apart
+for a narrow pass device.
 
 `woosize size` sizes two parts of the rail and takes the rest from the
 `rail` choices of design/tia.targets.tcl. The rhigh length is the one at
