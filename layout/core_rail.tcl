@@ -35,7 +35,8 @@ proc core_rail::plan {ng src drn} {
 # on the rail side, dir +1 when the gate contacts lie above the diffusion and
 # -1 when below, bar_depth the distance from y_edge to the centre of the bars
 # beyond the gate contacts. Each island is a dict: cell kind dev gate strips
-# (a plan), or cell kind dev dummy 1 for a dummy finger tied to the rail.
+# (a plan), or cell kind dev dummy 1 for a dummy finger tied to the rail;
+# gate_left 1 makes the gate's drop leave from the left pad only.
 # The rail itself is the caller's, from rail_gap past y_edge. Returns a
 # dict: x_end (next island's strip 0), pieces ({net y xs type}, where a
 # metal3 drop may leave) and extent ({x1 x2} of each island's diffusion).
@@ -76,7 +77,11 @@ proc core_rail::row {x y_edge dir rail_gap bar_depth islands} {
         # gate contacts joined in metal1, out to a pad on either side
         set y_gate [expr {$y_far + $dir * 0.25}]
         rect_y m1 [expr {$x - 0.75}] [expr {$y_far + $dir * 0.14}] [expr {$x_last + 0.75}] [expr {$y_far + $dir * 0.36}]
-        lappend pieces [list [dict get $isl gate] $y_gate [list [expr {$x_last + 0.6}] [expr {$x - 0.6}]] m1]
+        set pads [list [expr {$x_last + 0.6}] [expr {$x - 0.6}]]
+        if {[dict exists $isl gate_left] && [dict get $isl gate_left]} {
+            set pads [lrange $pads 1 1]
+        }
+        lappend pieces [list [dict get $isl gate] $y_gate $pads m1]
 
         set bars {}
         foreach xi $xs strip [dict get $isl strips] {
@@ -210,7 +215,7 @@ proc core_rail::draw {sizes} {
     set y_pass0 [expr {$vcore_bus_h + 0.8}]
     set y_pass1 [expr {$y_pass0 + $pass_fw}]
     set pass [row [expr {$x_circuit + 0.6}] $y_pass1 -1 0.6 [expr {$pass_fw + 0.8}] [list \
-        [dict create cell core_rail_pass kind pmos dev $s(pass) gate g \
+        [dict create cell core_rail_pass kind pmos dev $s(pass) gate g gate_left 1 \
             strips [plan [dict get $s(pass) ng] {VDD rail} {VCORE bar_g}]]]]
     set x_pass_end [lindex [dict get $pass extent core_rail_pass] 1]
 
@@ -386,7 +391,9 @@ proc core_rail::draw {sizes} {
     }
 
     # ---- drops -------------------------------------------------------------------------------
-    # every piece takes one drop; the pass gate first, since it crosses the pmos row
+    # Every piece takes one drop. The pass gate goes first, from its left pad,
+    # because its drop crosses the pmos row and must not land where a pmos
+    # piece has its only drop, whatever the pass device's width.
     set pieces {}
     foreach r [list $pass $prow $rep $nrow] { lappend pieces {*}[dict get $r pieces] }
     lappend pieces {*}$res_pieces
@@ -403,6 +410,22 @@ proc core_rail::draw {sizes} {
             lappend segments [list $x_a $yp $y_stack]
         }
     }
+    # A metal2 bar may take its drop anywhere along it, on a 0.1 um grid. The
+    # pieces with the fewest positions pick first, so that a device with a
+    # single drain strip is not blocked by a neighbour that had a choice.
+    set ranked {}
+    foreach p $pieces {
+        lassign $p net yp xl type
+        if {$type eq "m2" && [llength $xl] > 1} {
+            set x1 [lindex $xl 0]
+            set steps [expr {int(floor(([lindex $xl end] - $x1) / 0.1 + 1e-6))}]
+            set xl {}
+            for {set i 0} {$i <= $steps} {incr i} { lappend xl [lay::snap [expr {$x1 + 0.1 * $i}]] }
+        }
+        lappend ranked [list [llength $xl] [list $net $yp $xl $type]]
+    }
+    set pieces {}
+    foreach r [lsort -integer -index 0 $ranked] { lappend pieces [lindex $r 1] }
     foreach p $pieces {
         lassign $p net yp xl type
         set xd [pick_x $xl $yp $ytrack($net) $segments]

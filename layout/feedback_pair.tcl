@@ -15,7 +15,9 @@ namespace eval feedback_pair {
 # Draw cell `name` from size entries gf (M_GF) and lf (M_LF); the two must
 # share L and finger width (they track each other). Nets name the bars:
 # gf_d gf_s lf_d lf_s. Returns a dict: w h, vc (metal1 gate line rect), and
-# bars: a list of {net y x_list}, a metal3 drop may land on the bar at (x, y).
+# bars: a list of {net y x_list reach}, a metal3 drop may land on the bar at
+# (x, y), and the bar may be stretched in metal2 over the outer dummy as far
+# as the x range reach.
 proc feedback_pair::draw {name gf lf nets} {
     variable gap
     variable top
@@ -38,6 +40,7 @@ proc feedback_pair::draw {name gf lf nets} {
 
     # islands left to right: strip 0 of each at x, diffusion edges 0.15 outside
     set x [expr {0.45}]
+    set x_dummy_start $x
     set bars {}
     foreach cell [list ${name}_dum ${name}_gf ${name}_lf ${name}_dum] g [list $gd $gg $gl $gd] \
             role {dummy gf lf dummy} {
@@ -63,12 +66,20 @@ proc feedback_pair::draw {name gf lf nets} {
             }
             lay::rect m2 [expr {[lindex $odd 0] - 0.13}] [expr {$bar_top_y - 0.15}] [expr {[lindex $odd end] + 0.13}] [expr {$bar_top_y + 0.15}]
             lay::rect m2 [expr {[lindex $even 0] - 0.13}] [expr {$bar_bot_y - 0.15}] [expr {[lindex $even end] + 0.13}] [expr {$bar_bot_y + 0.15}]
-            lappend bars [list [dict get $nets ${role}_d] $bar_top_y $odd]
-            lappend bars [list [dict get $nets ${role}_s] $bar_bot_y $even]
+            lappend bars [list [dict get $nets ${role}_d] $bar_top_y $odd $role]
+            lappend bars [list [dict get $nets ${role}_s] $bar_bot_y $even $role]
             set xlast [lindex $xs end]
         }
+        set x_dummy_end [lindex $xs end]
         set x [expr {[lindex $xs end] + 0.3 + $gap}]
     }
+    set reached {}
+    foreach b $bars {
+        lassign $b net y_bar xl role
+        set reach [expr {$role eq "gf" ? [list $x_dummy_start [lindex $xl 0]] : [list [lindex $xl end] $x_dummy_end]}]
+        lappend reached [list $net $y_bar $xl $reach]
+    }
+    set bars $reached
     set w [lay::snap [expr {$x - $gap - 0.15 + 0.3}]]
     # V_C: one metal1 line over both devices' gate contacts, out to the left edge
     set vc [list 0 [expr {$yb - 0.36}] [expr {$xlast + 0.13}] [expr {$yb - 0.14}]]

@@ -65,8 +65,7 @@ proc tia::draw {sizes} {
         [expr {$yinv + [dict get $st(inv1) pad_via2_y]}] need_via2]
     set pieces {}
     foreach b [dict get $fb bars] {
-        lassign $b net yb xl
-        lappend pieces [list $net $yb $xl]
+        lappend pieces $b
     }
     foreach {net stages} {N1 {inv1 load1} N2 {inv2} OUT {inv3 load3}} {
         set xl {}
@@ -88,9 +87,28 @@ proc tia::draw {sizes} {
     while {[llength $open]} {
         set next {}
         foreach p $open {
-            lassign $p net yd xl
+            lassign $p net yd xl reach
             set space [expr {$turn == 0 ? $drop_space : $apart_space}]
             set xd [pick_x $net $xl $yd $ytrack($net) $drops [array get ytrack] $space]
+            if {$xd eq "" && $turn == 0 && $reach ne ""} {
+                # A feedback bar whose strips are all taken is stretched in
+                # metal2 over its dummy, onto a drop of its own net that
+                # passes over it, or else to a new drop.
+                set tap [tap_x $net $yd $xl $reach $drops [array get ytrack]]
+                set xd $tap
+                if {$tap eq ""} {
+                    set xd [pick_x $net [grid_x {*}$reach] $yd $ytrack($net) $drops [array get ytrack] $space]
+                }
+                if {$xd ne ""} {
+                    lay::rect m2 [expr {min($xd, [lindex $xl 0]) - 0.15}] [expr {$yd - 0.15}] \
+                        [expr {max($xd, [lindex $xl end]) + 0.15}] [expr {$yd + 0.15}]
+                }
+                if {$tap ne ""} {
+                    lay::via via2 $tap $yd
+                    lappend next $p
+                    continue
+                }
+            }
             if {$xd eq ""} {
                 if {$turn == 0} {
                     error "no free metal3 drop position for $net among {$xl}"
@@ -146,6 +164,15 @@ proc tia::draw {sizes} {
     lay::node_label NREF m4 [expr {$rail_x + $v1}] [expr {$y_rail + $v2}] [expr {$rail_x + $v1 + 0.3}] [expr {$y_rail + $v4}]
 
     # ---- VSS: the rail's spine down to the stage row's VSS rail ----------------
+    # Where the feedback pair reaches past the stage row, the VSS rail and its
+    # substrate taps go on over it: its far fingers would otherwise lie more
+    # than 20 um from a tie (LU.b).
+    set x_fb_end [dict get $fb w]
+    if {$x_fb_end > $row_w} {
+        lay::rect m1 [expr {$row_w - 0.2}] $yinv $x_fb_end [expr {$yinv + 1.0}]
+        lay::rect psd $row_w [expr {$yinv + 0.32}] $x_fb_end [expr {$yinv + 0.68}]
+        lay::cut_row psc [expr {$row_w + 0.15}] [expr {$yinv + 0.42}] [expr {$x_fb_end - 0.15}] [expr {$yinv + 0.58}]
+    }
     set x_vss [expr {$rail_x + [dict get $cr x_vs]}]
     set half [expr {[dict get $cr spine_w] / 2.0}]
     lay::rect m3 [expr {$x_vss - $half}] $yinv [expr {$x_vss + $half}] $y_rail
@@ -154,6 +181,32 @@ proc tia::draw {sizes} {
     lay::rect via1 [expr {$x_vss - $half + 0.1}] [expr {$yinv + 0.2}] [expr {$x_vss + $half - 0.1}] [expr {$yinv + 0.8}]
     lay::rect via2 [expr {$x_vss - $half + 0.1}] [expr {$yinv + 0.2}] [expr {$x_vss + $half - 0.1}] [expr {$yinv + 0.8}]
     return [dict create w $row_w yinv $yinv drops $drops rail $cr]
+}
+
+# Positions from x1 to x2 on a 0.1 um grid.
+proc tia::grid_x {x1 x2} {
+    set xl {}
+    for {set i 0} {$i <= int(floor(($x2 - $x1) / 0.1 + 1e-6))} {incr i} {
+        lappend xl [lay::snap [expr {$x1 + 0.1 * $i}]]
+    }
+    return $xl
+}
+
+# The x of a drop of `net` that passes over y between the bar's strips xl and
+# the far end of its reach, the one nearest the strips; "" when there is none.
+proc tia::tap_x {net y xl reach drops tracks} {
+    set x1 [expr {min([lindex $reach 0], [lindex $xl 0])}]
+    set x2 [expr {max([lindex $reach 1], [lindex $xl end])}]
+    set xc [expr {([lindex $xl 0] + [lindex $xl end]) / 2.0}]
+    set best ""
+    foreach d $drops {
+        lassign $d dn xd yd
+        if {$dn ne $net || $xd < $x1 || $xd > $x2} continue
+        set yt [dict get $tracks $dn]
+        if {$y < min($yd, $yt) + 0.3 || $y > max($yd, $yt) - 0.3} continue
+        if {$best eq "" || abs($xd - $xc) < abs($best - $xc)} { set best $xd }
+    }
+    return $best
 }
 
 # Choose a drop position for `net` from its piece at y to its track at yt,
