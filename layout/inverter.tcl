@@ -4,7 +4,7 @@
 # rails with their taps run edge to edge, so abutted stages share them.
 
 namespace eval inverter {
-    variable rail_h 1.0       ;# metal1 rail height; carries the stage current
+    variable rail_h 1.0       ;# rail height, metal1 and metal2; carries the stage current
     variable rail_gap 0.4     ;# rail to diffusion: clears the poly end and the tap implant
     variable band 1.0         ;# nmos top to pmos bottom: both gate contact rows and the n-well edge
     variable x0 0.6           ;# strip 0 of both devices: room for the input pad
@@ -64,6 +64,12 @@ proc inverter::draw {name n p} {
     lay::rect nsd 0.3 [expr {$yvdd + $rail_h / 2 - 0.18}] [expr {$w - 0.3}] [expr {$yvdd + $rail_h / 2 + 0.18}]
     lay::rect nsc 0.4 [expr {$yvdd + $rail_h / 2 - 0.08}] [expr {$w - 0.4}] [expr {$yvdd + $rail_h / 2 + 0.08}]
     lay::rect m1 0 $yvdd $w $h
+
+    # both rails doubled in metal2, which the drain strips stop short of
+    foreach y0 [list 0 $yvdd] {
+        lay::rect m2 0 $y0 $w [expr {$y0 + $rail_h}]
+        foreach f {0.2 0.8} { lay::via_row via1 0.15 [expr {$w - 0.15}] [expr {$y0 + $f * $rail_h}] }
+    }
 
     # sources (even strips) down to VSS and up to VDD in metal1; drains (odd
     # strips) through via1 columns into metal2 that meets the drain bar

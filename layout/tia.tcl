@@ -169,15 +169,16 @@ proc tia::draw {sizes} {
     # than 20 um from a tie (LU.b).
     set x_fb_end [dict get $fb w]
     if {$x_fb_end > $row_w} {
-        lay::rect m1 [expr {$row_w - 0.2}] $yinv $x_fb_end [expr {$yinv + 1.0}]
+        foreach m {m1 m2} { lay::rect $m [expr {$row_w - 0.2}] $yinv $x_fb_end [expr {$yinv + 1.0}] }
         lay::rect psd $row_w [expr {$yinv + 0.32}] $x_fb_end [expr {$yinv + 0.68}]
         lay::cut_row psc [expr {$row_w + 0.15}] [expr {$yinv + 0.42}] [expr {$x_fb_end - 0.15}] [expr {$yinv + 0.58}]
+        foreach f {0.2 0.8} { lay::via_row via1 [expr {$row_w + 0.15}] [expr {$x_fb_end - 0.15}] [expr {$yinv + $f}] }
     }
     set x_vss [expr {$rail_x + [dict get $cr x_vs]}]
     set half [expr {[dict get $cr spine_w] / 2.0}]
     lay::rect m3 [expr {$x_vss - $half}] $yinv [expr {$x_vss + $half}] $y_rail
     lay::rect m1 [expr {$x_vss - $half}] $yinv 0.2 [expr {$yinv + 1.0}]
-    lay::rect m2 [expr {$x_vss - $half}] $yinv [expr {$x_vss + $half}] [expr {$yinv + 1.0}]
+    lay::rect m2 [expr {$x_vss - $half}] $yinv 0.2 [expr {$yinv + 1.0}]
     lay::rect via1 [expr {$x_vss - $half + 0.1}] [expr {$yinv + 0.2}] [expr {$x_vss + $half - 0.1}] [expr {$yinv + 0.8}]
     lay::rect via2 [expr {$x_vss - $half + 0.1}] [expr {$yinv + 0.2}] [expr {$x_vss + $half - 0.1}] [expr {$yinv + 0.8}]
     return [dict create w $row_w yinv $yinv drops $drops rail $cr]
