@@ -17,7 +17,7 @@ namespace eval core_rail {
     variable cap_rows 4
     variable cap_space 0.6      ;# Metal5 plate to plate inside an array
     variable cap_block_gap 2.6  ;# Metal5 plate to plate between C_C and C_DEC
-    variable track_order {VSS VCORE g a pb nb vm su NREF}
+    variable track_order {VSS g a pb nb vm su NREF}
 }
 
 # Strip plan of a device: even strips to `src`, odd strips to `drn`, each a
@@ -140,6 +140,43 @@ proc core_rail::bus {x1 y1 x2 y2 tap} {
     }
 }
 
+# Metal3 and metal4 over a bus of metal1 and metal2 from x1 to x2 and y1 to
+# y2, with via2 and via3 rows, and with top 1 also Metal5 and TopMetal1
+# (at least 1.64 um tall). Metal3 and its vias leave a gap around every
+# metal3 drop of `segments` ({x y1 y2}) that crosses the bus.
+proc core_rail::strap {x1 x2 y1 y2 segments {top 0}} {
+    set h [expr {$y2 - $y1}]
+    lay::rect m4 $x1 $y1 $x2 $y2
+    if {$top} {
+        lay::rect m5 $x1 $y1 $x2 $y2
+        lay::rect m6 $x1 $y1 $x2 $y2
+        foreach f {0.35 0.65} { lay::via_row via4 [expr {$x1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y1 + $f * $h}] }
+        set yc [expr {($y1 + $y2) / 2.0}]
+        lay::cut_row via5 [expr {$x1 + 0.2}] [expr {$yc - 0.31}] [expr {$x2 - 0.2}] [expr {$yc + 0.31}]
+    }
+    set gaps {}
+    foreach s $segments {
+        lassign $s xs s1 s2
+        if {$s2 + 0.15 < $y1 - 0.25 || $s1 - 0.15 > $y2 + 0.25} continue
+        lappend gaps [list [expr {$xs - 0.6}] [expr {$xs + 0.6}]]
+    }
+    set pieces {}
+    set xa $x1
+    foreach g [lsort -real -index 0 $gaps] {
+        lassign $g g1 g2
+        if {$g1 > $xa} { lappend pieces [list $xa $g1] }
+        set xa [expr {max($xa, $g2)}]
+    }
+    if {$x2 > $xa} { lappend pieces [list $xa $x2] }
+    foreach piece $pieces {
+        lassign $piece xa xb
+        if {$xb - $xa < 1.0} continue
+        lay::rect m3 $xa $y1 $xb $y2
+        foreach f {0.35 0.65} { lay::via_row via2 [expr {$xa + 0.15}] [expr {$xb - 0.15}] [expr {$y1 + $f * $h}] }
+        foreach f {0.2 0.5 0.8} { lay::via_row via3 [expr {$xa + 0.15}] [expr {$xb - 0.15}] [expr {$y1 + $f * $h}] }
+    }
+}
+
 # Choose where a drop of `net` leaves its piece at y for the track at yt:
 # the first of the candidates xl that keeps drop_space from every metal3
 # segment (x y1 y2) whose span comes within 0.6 um of its own. "" if none.
@@ -246,8 +283,12 @@ proc core_rail::draw {sizes} {
     lassign [dict get $rep extent core_rail_rep_p] xr1 xr2
     bus [expr {$xr1 - 0.6}] $y_vdd0 [expr {$xr2 + 0.6}] $y_vdd1 {nsd nsc}
     lay::rect nwell [expr {$xr1 - 0.9}] [expr {$y_vdd0 - 0.3}] [expr {$xr2 + 0.9}] [expr {$y_p + $fw_p + 0.31}]
-    set rep_rail_xs {}
-    for {set xv [expr {$xr1 - 0.3}]} {$xv <= $xr2 + 0.3} {set xv [expr {$xv + 0.9}]} { lappend rep_rail_xs $xv }
+    # The local rail hangs straight from the VCORE bus, as wide as itself, so
+    # that the replica sees the stages' VCORE: a metal4 track from the bus
+    # would put it a few mV under them.
+    foreach m {m1 m2} {
+        lay::rect $m [expr {$xr1 - 0.6}] [expr {$vcore_bus_h - 0.1}] [expr {$xr2 + 0.6}] [expr {$y_vdd0 + 0.1}]
+    }
     set x_p_end [expr {$xr2 + 0.9}]
 
     # ---- channel ------------------------------------------------------------------
@@ -391,13 +432,17 @@ proc core_rail::draw {sizes} {
     }
 
     # ---- drops -------------------------------------------------------------------------------
-    # Every piece takes one drop. The pass gate goes first, from its left pad,
-    # because its drop crosses the pmos row and must not land where a pmos
-    # piece has its only drop, whatever the pass device's width.
+    # Every piece but VCORE's takes one drop (the pass drains' bar lies on the
+    # VCORE bus). The pass gate goes first, from its left pad, because its
+    # drop crosses the VDD bus and the pmos row and must not land where a
+    # pmos piece has its only drop, whatever the pass device's width.
     set pieces {}
-    foreach r [list $pass $prow $rep $nrow] { lappend pieces {*}[dict get $r pieces] }
+    foreach r [list $pass $prow $rep $nrow] {
+        foreach p [dict get $r pieces] {
+            if {[lindex $p 0] ne "VCORE"} { lappend pieces $p }
+        }
+    }
     lappend pieces {*}$res_pieces
-    lappend pieces [list VCORE [expr {($y_vdd0 + $y_vdd1) / 2.0}] $rep_rail_xs m2]
     set segments {}
     set drops {}
     # C_C's plates: z straight up from R_Z's top head, a up from the sense drains
@@ -448,7 +493,6 @@ proc core_rail::draw {sizes} {
         dict lappend track_xs $net $xd
     }
     dict lappend track_xs VSS $x_vs
-    dict lappend track_xs VCORE $x_vc
     foreach net $track_order {
         if {![dict exists $track_xs $net]} continue
         set xl [dict get $track_xs $net]
@@ -457,6 +501,13 @@ proc core_rail::draw {sizes} {
         lay::rect m4 $x1 [expr {$ytrack($net) - $track_w / 2.0}] $x2 [expr {$ytrack($net) + $track_w / 2.0}]
         set track($net) [list $x1 [expr {$ytrack($net) - $track_w / 2.0}] $x2 [expr {$ytrack($net) + $track_w / 2.0}]]
     }
+
+    # ---- supply straps -------------------------------------------------------------------------
+    # metal3 and metal4 over the VCORE bus, from the VSS spine to the VCORE
+    # spine; over the VDD bus, which carries the core current to the pass
+    # device's far end, TopMetal1 too
+    strap [expr {$x_vs + $spine_w / 2.0 + 0.3}] [expr {$x_vc - $spine_w / 2.0}] 0 [expr {$vcore_bus_h - 0.1}] $segments
+    strap [expr {$x_circuit - 1.0}] $x_vdd_end $y_vdd0 $y_vdd1 $segments 1
 
     # ---- C_C stacks: z on the bottom plate, a through TopVia1 to the top plate ----------------
     lassign $unit(cc,0,0) xc yc
