@@ -311,9 +311,12 @@ design review, held after the corner study adopted a regulated core rail.
        constraints in a fixed order, the rest are ranked by worst
        shortfall against their allowed range, and ties among designs that
        meet every row go to the least current.
-     - Not built yet. The sizing issue's objective tests, in both orders,
-       will answer it (pending ``tia:spec:bw_every_setting`` and
-       ``tia:spec:noise_500m``).
+     - Built in ``woosize size`` (``::size::constraints``,
+       ``::size::ranked``). tests/size.test holds it, each case in both
+       orders: ``size-objective-rows-met``, ``size-objective-spread``,
+       ``size-objective-peaking``, ``size-objective-ratio-range`` (1.30
+       counts 20 % of its range), ``size-objective-current``,
+       ``size-objective-constraints`` and ``size-reach-above``.
    * - U3
      - Replica, sense and mirror devices of 2 um by 0.25 um give a sigma
        of 6 to 8 mV in V_t, 10 to 15 % in the core current, and about

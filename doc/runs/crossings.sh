@@ -1,5 +1,5 @@
 #!/bin/sh
-# The ac and noise benches at the three crossings outside the locked corners.
+# The spec benches at the four crossings outside the locked corners.
 #   usage: sh doc/runs/crossings.sh [--schematic]   (from the root, after make)
 set -eu
 
@@ -12,9 +12,12 @@ esac
 [ $# -le 1 ] || { echo "crossings: one argument at most" >&2; exit 2; }
 
 config=signoff/tia.toml
-crossings="ss_1v08_m40_bcs ff_1v08_125_wcs ss_1v32_m40"
+crossings="ss_1v08_m40_bcs ff_1v08_125_wcs ss_1v32_m40 ff_1v08_m40"
+benches="ac noise railop loadstep"
 ac_figures="tz_high_dbohm tz_low_dbohm bw_min_ghz bw_ratio peaking_max_db vc_high_v vc_low_v"
 noise_figures="in_500meg_max_parthz"
+railop_figures="drop_mv vcore_v iref_ua"
+loadstep_figures="ring_pct"
 export OMP_NUM_THREADS=1
 
 # inputs
@@ -29,14 +32,18 @@ else
 fi
 includes=$(grep -c '^include = ' "$config" || true)
 [ "$includes" = 1 ] || { echo "crossings: $config has $includes include lines, not one" >&2; exit 2; }
-limits=$(sed -n 's/^include = "\([^"]*\)"$/\1/p' "$config")
-[ -f "$limits" ] || { echo "crossings: $config includes '$limits', which is no file" >&2; exit 2; }
+include_line=$(grep '^include = ' "$config")
+limits=$(printf '%s\n' "$include_line" | sed -n 's/^include = \["\([^"]*\)", "\([^"]*\)"\]$/\1/p')
+rail_limits=$(printf '%s\n' "$include_line" | sed -n 's/^include = \["\([^"]*\)", "\([^"]*\)"\]$/\2/p')
+[ -f "$limits" ] && [ -f "$rail_limits" ] \
+    || { echo "crossings: $config's include line is not [\"TIA LIMITS\", \"RAIL LIMITS\"] of two files" >&2; exit 2; }
 ! sed '/^\[/,$d' "$config" | grep -q '^name *=' || { echo "crossings: $config sets a name of its own" >&2; exit 2; }
 
 # scratch configuration
 mkdir -p build/crossings
 dir=$(mktemp -d "build/crossings/$(date +%Y%m%d-%H%M%S).XXXX")
 cp "$limits" "$dir/tia.limits.toml"
+cp "$rail_limits" "$dir/rail.limits.toml"
 cat >> "$dir/tia.limits.toml" <<'EOF'
 
 # ---- crossings outside the locked corners ----------------------------------
@@ -64,10 +71,18 @@ vdd = 1.32
 temp = -40
 res = "wcs"
 cap = "wcs"
+
+[[corner]]
+name = "ff_1v08_m40"
+process = "ff"
+vdd = 1.08
+temp = -40
+res = "bcs"
+cap = "bcs"
 EOF
 # The name keeps signoff's folders apart from build/signoff/tia*, which the
 # project's own runs use at the same time.
-sed "s#^include = .*#include = \"$dir/tia.limits.toml\"\\
+sed "s#^include = .*#include = [\"$dir/tia.limits.toml\", \"$dir/rail.limits.toml\"]\\
 name = \"crossings\"#" "$config" > "$dir/crossings.toml"
 signoff validate "$dir/crossings.toml" > "$dir/validate.log" 2>&1 \
     || { cat "$dir/validate.log" >&2; echo "crossings: $dir/crossings.toml is not valid" >&2; exit 2; }
@@ -75,7 +90,7 @@ signoff validate "$dir/crossings.toml" > "$dir/validate.log" 2>&1 \
 # one run a crossing and bench, one after another
 status=0
 for corner in $crossings; do
-    for bench in ac noise; do
+    for bench in $benches; do
         log="$dir/$corner.$bench.log"
         if signoff sim "$dir/crossings.toml" "$bench" --corner "$corner" --samples 0 -j 1 $schematic > "$log" 2>&1; then
             rc=0
@@ -98,7 +113,7 @@ done
 # figures, as signoff prints them
 for corner in $crossings; do
     echo "# $corner${schematic:+, schematic}"
-    for bench in ac noise; do
+    for bench in $benches; do
         log="$dir/$corner.$bench.log"
         line=$(grep "^$bench $corner: " "$log" || true)
         eval "names=\$${bench}_figures"

@@ -39,16 +39,43 @@ most) are met as well.
 ## How woosize size chooses
 
 `woosize size` walks the designer's choices of design/tia.targets.tcl:
-inverter lengths of 0.18, 0.25 and 0.35 um, inv1 of 6 to 16 fingers, load1
-at half of inv1, and R_LF / R_GF of 1.0, 1.25 and 1.5. For each candidate
-it takes the least R_G0 that leaves the high-gain setting 50 mV above
-V_C's lower bound at every corner, and the least M_GF that reaches the
-low-gain setting 50 mV below the upper bound, with M_LF tracking it. The
-model then gives every row at every corner, and each figure is judged
-with an allowance, a scale and an offset that cover what the extracted
-layout has read worse than the model. The cheapest candidate that meets
-every row wins. When none does, the one that meets the most rows at every
-corner wins, and of those the one whose worst row is least far out.
+inverter lengths of 0.18, 0.2 and 0.25 um, inv1 of 8 to 32 fingers, load1
+at a quarter to the whole of inv1, R_LF / R_GF from 0.5 to 1.5 in steps of
+0.125, stage 3 at 0.5 to 1.5 times stage 1, and the rail's reference at
+1.06 to 1.3 times the slow-cold unit's gm. For each candidate it sizes the
+rail (the reference resistor's length and the pass device), finds VCORE
+at every corner, takes the least R_G0 that leaves the high-gain setting
+50 mV above V_C's lower bound at every corner, and the least M_GF that
+reaches the low-gain setting 50 mV below the upper bound, with M_LF
+tracking it. A candidate whose rail would regulate at the slow-cold
+corner, and so miss rail_drop, is left out. The model then gives every
+row at every corner, and each figure is judged with an allowance, a scale
+and an offset that cover what the extracted layout has read worse than
+the model.
+
+The rows are then taken in the order tz_high_gain, tz_low_gain, peaking,
+bw_ratio, noise_500m and bw_every_setting. Each row that some candidate
+meets at every corner, together with the rows kept before it, becomes a
+constraint. Among the candidates that meet every constraint, the least
+worst shortfall of the other rows wins. A shortfall is measured against
+the row's range: the bandwidth and the noise against their limits,
+bw_ratio against its 0.25 above one, peaking against its 2 dB, and the
+gain rows against the 8 dB between them. So a bw_ratio of 1.30 counts as
+20 % short, as much as a bandwidth of 0.64 GHz. Where every row is met,
+the least supply current at tt wins. We take peaking and bw_ratio before
+the bandwidth because a response that peaks or moves with the gain hurts
+every link, while a bandwidth a few percent short at one corner costs
+least.
+
+The search runs in two passes. The first takes every length, inv1, load1
+and R_LF / R_GF with stage 3 equal to stage 1 and the reference at 1.06,
+and the second gives the six best of the first every other stage-3 scale
+and reference (refine_count). Each pass is shared among worker processes
+(`-j N`, every core by default, `SIZE_JOBS` in make), and the outcome does
+not depend on their number: the candidates come back in their own order
+and the objective picks the first of equals. `sh doc/runs/size_benchmark.sh`
+times `make size` at one worker and at every core and compares the
+outputs byte for byte.
 
 The allowances come from `tclsh doc/runs/allowances.tcl VALUES SIZES`,
 which prints the model against a signoff run. Against the extracted layout
