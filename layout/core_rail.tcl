@@ -134,9 +134,9 @@ proc core_rail::bus {x1 y1 x2 y2 tap} {
     set yc [expr {($y1 + $y2) / 2.0}]
     lassign $tap implant contact
     lay::rect $implant [expr {$x1 + 0.3}] [expr {$yc - 0.18}] [expr {$x2 - 0.3}] [expr {$yc + 0.18}]
-    lay::rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.08}] [expr {$x2 - 0.4}] [expr {$yc + 0.08}]
+    lay::cut_row $contact [expr {$x1 + 0.4}] [expr {$yc - 0.08}] [expr {$x2 - 0.4}] [expr {$yc + 0.08}]
     foreach yv [list [expr {$y1 + 0.3}] [expr {$y2 - 0.3}]] {
-        lay::rect via1 [expr {$x1 + 0.3}] [expr {$yv - 0.1}] [expr {$x2 - 0.3}] [expr {$yv + 0.1}]
+        lay::via_row via1 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $yv
     }
 }
 
@@ -399,7 +399,7 @@ proc core_rail::draw {sizes} {
     lay::rect m1 0 0 $w $vcore_bus_h
     lay::rect m2 0 0 $w $vcore_bus_h
     foreach yv [list 0.3 [expr {$vcore_bus_h - 0.3}]] {
-        lay::rect via1 0.3 [expr {$yv - 0.1}] [expr {$w - 0.3}] [expr {$yv + 0.1}]
+        lay::via_row via1 0.3 [expr {$w - 0.3}] $yv
     }
     set col_last [expr {([dict get $s(cdec) m] - 1) / $cap_rows}]
     set x_vss_end [expr {max($x_circuit_end, [lindex $unit(cdec,$col_last,0) 0] + 1.0)}]

@@ -33,6 +33,24 @@ proc lay::via {type x y} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# A row of cut regions of `type` (a contact or a via) over x1..x2 and y1..y2,
+# drawn as pieces of at most 2 um with 0.3 um between them (the layers around
+# are the caller's). Magic's resistance extraction lumps each cut region at
+# its centre, so one long region would join the two ends of a bus at its middle.
+proc lay::cut_row {type x1 y1 x2 y2} {
+    set pieces [expr {max(1, int(ceil(($x2 - $x1 + 0.3) / 2.3)))}]
+    set piece_w [expr {($x2 - $x1 + 0.3) / $pieces - 0.3}]
+    for {set i 0} {$i < $pieces} {incr i} {
+        set xa [expr {$x1 + $i * ($piece_w + 0.3)}]
+        rect $type $xa $y1 [expr {$xa + $piece_w}] $y2
+    }
+}
+
+# A row of via cuts 0.2 um tall about y, from x1 to x2.
+proc lay::via_row {type x1 x2 y} {
+    cut_row $type $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
 # A column of via1 cuts along a contact strip from y1 to y2 (metals drawn by the caller).
 proc lay::via1_column {x y1 y2} {
     rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2

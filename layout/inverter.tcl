@@ -57,12 +57,12 @@ proc inverter::draw {name n p} {
     # abutted stages keep their spacing
     lay::rect m1 0 0 $w $rail_h
     lay::rect psd 0 [expr {$rail_h / 2 - 0.18}] $w [expr {$rail_h / 2 + 0.18}]
-    lay::rect psc 0.15 [expr {$rail_h / 2 - 0.08}] [expr {$w - 0.15}] [expr {$rail_h / 2 + 0.08}]
+    lay::cut_row psc 0.15 [expr {$rail_h / 2 - 0.08}] [expr {$w - 0.15}] [expr {$rail_h / 2 + 0.08}]
     # VDD rail and n-taps in the n-well, which spans the pmos and the rail
     lay::rect nwell 0 [expr {$yp0 - 0.4}] $w $h
     # n-taps stop 0.3 um short of the edges: the well encloses them at the row's ends (NW.e)
     lay::rect nsd 0.3 [expr {$yvdd + $rail_h / 2 - 0.18}] [expr {$w - 0.3}] [expr {$yvdd + $rail_h / 2 + 0.18}]
-    lay::rect nsc 0.4 [expr {$yvdd + $rail_h / 2 - 0.08}] [expr {$w - 0.4}] [expr {$yvdd + $rail_h / 2 + 0.08}]
+    lay::cut_row nsc 0.4 [expr {$yvdd + $rail_h / 2 - 0.08}] [expr {$w - 0.4}] [expr {$yvdd + $rail_h / 2 + 0.08}]
     lay::rect m1 0 $yvdd $w $h
 
     # both rails doubled in metal2, which the drain strips stop short of
