@@ -346,6 +346,10 @@ proc core_rail::draw {sizes} {
         [expr {$x_rref + $w_rref / 2.0 - 0.02}] [expr {$y_vss0 + 0.1}]
     set xl {}
     for {set xv [expr {$x_rref - 0.3}]} {$xv > $x_rref - $w_rref / 2.0 + 0.3} {set xv [expr {$xv - 0.9}]} { lappend xl $xv }
+    # a resistor narrower than 1.2 um takes one drop at its centre
+    if {![llength $xl]} {
+        lappend xl $x_rref
+    }
     lappend res_pieces [list NREF [expr {$yc_rref + [dict get $g_rref head_bot]}] $xl m1]
     set x_n_end [expr {$x_rref + $w_rref / 2.0 + 0.6}]
 
