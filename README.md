@@ -52,19 +52,23 @@ TIA" gives the model, its checks and where it misses.
 ## Sizing
 
     make size     # woosize size --targets design/tia.targets.tcl --out build/size
+    make size SIZE_JOBS=2   # the same with two search workers (default: every core)
 
 `woosize size` sizes the TIA against all seven corners of the
 specification at once. design/tia.targets.tcl holds the settings, the
 photodiode and load, the specification's rows and corners, and the
 choices that are the designer's: inverter lengths and finger widths, the
-finger counts and ratios to try, R_LF / R_GF, the feedback devices' L and
-finger width, the allowances by which the extracted layout has read
-worse than the model, and the core rail's choices. It sizes the rail's
-reference resistor and pass device first. Then, for each candidate, it
-takes the least R_G0 that keeps the high-gain setting inside V_C's range and the least M_GF that
-reaches the low-gain setting, M_LF tracking M_GF. The cheapest candidate
-that meets every row wins, else the one whose worst row is least far
-out. It writes build/size/tia.sizes.tcl, a plain SPICE netlist
+finger counts and ratios to try, stage 3's scale, R_LF / R_GF, the
+feedback devices' L and finger width, the allowances by which the
+extracted layout has read worse than the model, and the core rail's
+choices with the reference margins to try. For each candidate it sizes
+the rail's reference resistor and pass device first, then takes the
+least R_G0 that keeps the high-gain setting inside V_C's range and the
+least M_GF that reaches the low-gain setting, M_LF tracking M_GF. The
+rows become constraints in the order gain, peaking, bw_ratio, noise and
+bandwidth wherever some candidate meets them, and the least worst
+shortfall of the rest wins; where every row is met, the least current
+wins. The outcome is the same for any number of workers. It writes build/size/tia.sizes.tcl, a plain SPICE netlist
 build/size/tia.spice and the model's figures of every setting at every
 corner, build/size/predict.csv, and prints a `missed:` line for every
 row that the chosen sizes miss. design/tia.sizes.tcl is its committed
@@ -78,7 +82,7 @@ corner.
 
 The cell `core_rail` inside `tia` regulates VCORE from VDD: a replica of
 the unit inverter held by a gate driver to a constant-gm reference in
-rhigh, a pmos pass device and cap_cmim decoupling. "The core rail of the
+rppd, a pmos pass device and cap_cmim decoupling. "The core rail of the
 adaptive TIA" gives the circuit, its sizes and its figures at every
 corner; `signoff run` holds its rows (signoff/rail.limits.toml) on the
 extracted layout.

@@ -352,7 +352,7 @@ Every inverter of the TIA runs from VCORE, so `woosize predict` and
 take the TIA's operating point on it. V_C's range stays that of VDD.
 
 The reference current comes from the constant-gm loop,
-V_GS(b1, I) = V_GS(b2, I) + I R, with R the rhigh table of the corner's
+V_GS(b1, I) = V_GS(b2, I) + I R, with R the rppd table of the corner's
 res corner and temperature. b1 is a diode, so its V_DS is its V_GS. b2 has
 its bulk on VSS, so its V_SB is I R, and its drain sits where the mirror's
 diode puts it, VDD - V_SG(diode) - I R. b1 carries the mirror's copy,
@@ -374,14 +374,18 @@ and VDD solve that relation. A plain iteration from VDD would swing apart
 for a narrow pass device.
 
 `woosize size` sizes two parts of the rail and takes the rest from the
-`rail` choices of design/tia.targets.tcl. The rhigh length is the one at
-which the loop, at ss, -40 C, wcs and 1.08 V, gives the I_ref that would
-hold the unit inverter at 1.1 times the gm it has there on VDD. The margin
-keeps the rail saturated at the slow-cold corner under mismatch. The pass
-device gets the least fingers that keep VDD - VCORE within 0.3 of the
-10 mV limit there (3 mV), which leaves the rest to the wiring of VDD and
-VCORE in the layout. The `make size` run that wrote the present sizes file
-gave rhigh 9.10 um (1075 Ohm) and 39 pass fingers, 2.99 mV of drop.
+`rail` choices of design/tia.targets.tcl. The length of R_ref (rppd, 1 um
+wide) is the one at which the loop, at ss, -40 C, wcs and 1.08 V, gives
+the I_ref that would hold the unit inverter at reference_gm_margin times
+the gm it has there on VDD. The search tries margins of 1.06 to 1.3, and
+the margin keeps the rail saturated at the slow-cold corner under
+mismatch. A margin under which the rail would regulate there, more than
+10 mV below VDD, fails rail_drop, and the search leaves that candidate
+out. The pass device gets the least fingers that keep VDD - VCORE within
+0.3 of the 10 mV limit there (3 mV), which leaves the rest to the wiring
+of VDD and VCORE in the layout. The `make size` run of attempt 5 ("The
+corner study of the adaptive TIA") gave R_ref 4.42 um (1312 Ohm at wcs,
+-40 C) and 95 pass fingers, 2.98 mV of drop.
 
 VCORE of the model against an .op of the schematic netlist with the rail
 inside (tests/rail_model.test at tt and ss_1v08_m40, the third row by the
