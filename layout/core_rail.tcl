@@ -17,7 +17,7 @@ namespace eval core_rail {
     variable cap_rows 4
     variable cap_space 0.6      ;# Metal5 plate to plate inside an array
     variable cap_block_gap 2.6  ;# Metal5 plate to plate between C_C and C_DEC
-    variable track_order {VSS VCORE g a pb nb vm su NREF}
+    variable track_order {VSS g a pb nb vm su NREF}
 }
 
 # Strip plan of a device: even strips to `src`, odd strips to `drn`, each a
@@ -283,8 +283,12 @@ proc core_rail::draw {sizes} {
     lassign [dict get $rep extent core_rail_rep_p] xr1 xr2
     bus [expr {$xr1 - 0.6}] $y_vdd0 [expr {$xr2 + 0.6}] $y_vdd1 {nsd nsc}
     lay::rect nwell [expr {$xr1 - 0.9}] [expr {$y_vdd0 - 0.3}] [expr {$xr2 + 0.9}] [expr {$y_p + $fw_p + 0.31}]
-    set rep_rail_xs {}
-    for {set xv [expr {$xr1 - 0.3}]} {$xv <= $xr2 + 0.3} {set xv [expr {$xv + 0.9}]} { lappend rep_rail_xs $xv }
+    # The local rail hangs straight from the VCORE bus, as wide as itself, so
+    # that the replica sees the stages' VCORE. Fed through a metal4 track, it
+    # would sit a few mV under them.
+    foreach m {m1 m2} {
+        lay::rect $m [expr {$xr1 - 0.6}] [expr {$vcore_bus_h - 0.1}] [expr {$xr2 + 0.6}] [expr {$y_vdd0 + 0.1}]
+    }
     set x_p_end [expr {$xr2 + 0.9}]
 
     # ---- channel ------------------------------------------------------------------
@@ -432,13 +436,17 @@ proc core_rail::draw {sizes} {
     }
 
     # ---- drops -------------------------------------------------------------------------------
-    # Every piece takes one drop. The pass gate goes first, from its left pad,
-    # because its drop crosses the VDD bus and the pmos row and must not land
-    # where a pmos piece has its only drop, whatever the pass device's width.
+    # Every piece but VCORE's takes one drop (the pass drains' bar lies on the
+    # VCORE bus). The pass gate goes first, from its left pad, because its
+    # drop crosses the VDD bus and the pmos row and must not land where a
+    # pmos piece has its only drop, whatever the pass device's width.
     set pieces {}
-    foreach r [list $pass $prow $rep $nrow] { lappend pieces {*}[dict get $r pieces] }
+    foreach r [list $pass $prow $rep $nrow] {
+        foreach p [dict get $r pieces] {
+            if {[lindex $p 0] ne "VCORE"} { lappend pieces $p }
+        }
+    }
     lappend pieces {*}$res_pieces
-    lappend pieces [list VCORE [expr {($y_vdd0 + $y_vdd1) / 2.0}] $rep_rail_xs m2]
     set segments {}
     set drops {}
     # C_C's plates: z straight up from R_Z's top head, a up from the sense drains
@@ -489,7 +497,6 @@ proc core_rail::draw {sizes} {
         dict lappend track_xs $net $xd
     }
     dict lappend track_xs VSS $x_vs
-    dict lappend track_xs VCORE $x_vc
     foreach net $track_order {
         if {![dict exists $track_xs $net]} continue
         set xl [dict get $track_xs $net]
