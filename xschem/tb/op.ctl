@@ -4,6 +4,9 @@
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
+* keep only what the post script reads: every analysis otherwise stores
+* every node of the extracted netlist, gigabytes over a bench
+save v(in) v(out) v(vc) v(vdd) v(x1.n1) v(x1.n2) i(vdd)
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"
