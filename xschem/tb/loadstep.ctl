@@ -6,7 +6,7 @@
 set num_threads=1
 * keep only what the post script reads: every analysis otherwise stores
 * every node of the extracted netlist, gigabytes over a bench
-save v(vcore) v(vdd) i(vload)
+save v(out) v(vcore) v(vdd) i(vload)
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"
