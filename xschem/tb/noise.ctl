@@ -2,9 +2,6 @@
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
-* keep only what the post script reads: every analysis otherwise stores
-* every node of the extracted netlist, gigabytes over a bench
-save v(out) v(vdd)
 op
 let ss_vdd = v(vdd)
 set ss_vdd_v = "$&ss_vdd"
@@ -18,6 +15,9 @@ while $setting < 10
 * .noise leaves the integrated plot current: the spectrum is the one before it.
   setplot previous
   wrdata noise_s{$setting}.txt inoise_spectrum
+* Every plot is dropped once written: ngspice refuses .noise under a save
+* list, and the plots of ten settings on the extracted netlist took 2.4 GB.
+  destroy all
   let next = $setting + 1
   set setting = "$&next"
 end
