@@ -74,10 +74,10 @@ set tia_targets {
         allowances {
             tz_high_dbohm        {1 0}
             tz_low_dbohm         {1 0}
-            bw_min_ghz           {0.93 0}
-            bw_ratio             {1 0.09}
-            peaking_max_db       {1.2 0.25}
-            in_500meg_max_parthz {1.11 0}
+            bw_min_ghz           {0.94 0}
+            bw_ratio             {1 0.07}
+            peaking_max_db       {1 0.75}
+            in_500meg_max_parthz {1.12 0}
         }
     }
 }

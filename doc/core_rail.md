@@ -41,12 +41,13 @@ reach its share, the driver pulls g to VSS, and only the pass device's
 on-resistance lies between VDD and VCORE. Everywhere else the rail
 regulates.
 
-R_ref is rhigh, whose resistance falls about 2300 ppm/K, so the hot
-corners get more gm, which their noise needs. The price is rhigh's wider
-spread between the resistor corners (1700 against 1020 Ohm/sq at wcs and
-bcs, where rppd has 286 against 234). `sh doc/runs/rail/resistor_mix.sh`
-(2026-12-23) weighs the mix at 1.32 V, where the rail regulates at every
-process corner. Each column is the unit gm over that of ss at -40 C:
+R_ref is rppd. The rail was first built with rhigh, whose resistance
+falls about 2300 ppm/K, so that the hot corners would get the 30 % more
+gm that their noise wants. The price was rhigh's wider spread between
+the resistor corners (1700 against 1020 Ohm/sq at wcs and bcs, where rppd
+has 286 against 234). `sh doc/runs/rail/resistor_mix.sh` (2026-12-23)
+weighs the choice at 1.32 V, where the rail regulates at every process
+corner. Each column is the unit gm over that of ss at -40 C:
 
 | R_ref | ss_m40, uS | ss_125 / ss_m40 | ff_m40 / ss_m40 | ff_125 / ss_m40 | ff_125 / ff_m40 | tt / ss_m40 |
 |---|---|---|---|---|---|---|
@@ -56,13 +57,13 @@ process corner. Each column is the unit gm over that of ss at -40 C:
 | one third rhigh | 415 | 1.15 | 1.33 | 1.49 | 1.12 | 1.22 |
 | rppd | 454 | 1.04 | 1.24 | 1.29 | 1.04 | 1.14 |
 
-Only rhigh alone gives the hot corners about 30 % more gm than the cold
-ones at the same process corner. The MOS side takes part of the resistor's
-slope away, because the reference's devices at L = 1 um and the unit at
-L = 0.25 um do not keep one gm/ID ratio over temperature. The same choice
-gives ff_1v32_m40 1.58 times the slow-cold reference, where rppd would
-give 1.24 times, and that is where the sizing on the rail must watch its
-peaking. The resistor is a choice of design/tia.targets.tcl.
+The sizing on the rail ("The corner study of the adaptive TIA",
+attempts 4 and 5) showed that the spread, not the slope, decides. With
+rhigh the fast corners carry up to 2.3 times the slow-cold gm, and their
+peaking and bandwidth ratio cap the inverters long before the slow-cold
+bandwidth is reached. The slow-hot corner's noise gains little from the
+slope, because the rail is saturated there or nearly so. So R_ref moved
+to rppd, which takes the fast corners down to about 1.5 times.
 
 The loop has three gain stages: the sense device at node a, the driver at
 g and the pass device at VCORE. A Miller capacitor C_c with a zero
