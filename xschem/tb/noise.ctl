@@ -11,7 +11,9 @@ while $setting < 10
   set target_dbohm = "$&target"
 .include setting_search.ctl
   echo "setting {$setting}: target $target_dbohm dBOhm at V_C $vc_found_v V"
-  noise v(out) Iin dec 20 1meg 5g
+* the row reads 500 MHz alone, and each point costs an adjoint solve of
+* every resistor of the extraction, so the sweep spans one decade round it
+  noise v(out) Iin dec 20 100meg 1g
 * .noise leaves the integrated plot current: the spectrum is the one before it.
   setplot previous
   wrdata noise_s{$setting}.txt inoise_spectrum

@@ -388,22 +388,28 @@ corner study of the adaptive TIA") gave R_ref 4.42 um (1312 Ohm at wcs,
 -40 C) and 95 pass fingers, 2.98 mV of drop.
 
 VCORE of the model against an .op of the schematic netlist with the rail
-inside (tests/rail_model.test at tt and ss_1v08_m40, the third row by the
-same deck at ff_1v32_125):
+inside, for the sizes of attempt 5 with R_ref in rppd (the deck of
+tests/rail_model.test, V_C at VDD / 2 and IN open, run at all seven
+corners on 2026-12-23; the test itself holds tt and ss_1v08_m40 within
+10 mV):
 
 | corner | model, V | .op, V | model - .op, mV | rail |
 |---|---|---|---|---|
-| tt | 1.0948 | 1.0905 | +4.3 | regulated |
-| ss_1v08_m40 | 1.0770 | 1.0768 | +0.2 | saturated |
-| ff_1v32_125 | 1.1632 | 1.1769 | -13.7 | regulated |
+| tt | 0.9911 | 0.9880 | +3.1 | regulated |
+| ss_1v08_m40 | 1.0770 | 1.0768 | +0.3 | saturated |
+| ss_1v08_125 | 1.0072 | 1.0029 | +4.3 | regulated |
+| ff_1v32_m40 | 0.9466 | 0.9439 | +2.7 | regulated |
+| ff_1v32_125 | 0.8759 | 0.8764 | -0.5 | regulated |
+| sf_1v20_27 | 0.9938 | 0.9905 | +3.3 | regulated |
+| fs_1v20_27 | 0.9890 | 0.9857 | +3.2 | regulated |
 
-The model figures are those of `tclsh woosize/woosize.tcl predict --corner
-CORNER --res RES --vdd VDD --temp T --vc 0.6`. At ff_1v32_125 the model
-reads the sense current 2.4 % low and VCORE 13.7 mV low. The b2 body
-effect is interpolated between the tables' V_SB of 0 and 0.3 V, and the
-mirror copies are corrected at the tables' V_DS points, so both carry an
-error of about 1 %. At that corner the inverters' gm/ID is lowest, so a
-current error moves VCORE most.
+The model figures are those of `tclsh woosize/woosize.tcl predict
+--corner CORNER --res RES --vdd VDD --temp T --vc 0.6`. With R_ref in
+rhigh the model had read VCORE 13.7 mV low at ff_1v32_125, where the
+reference current is largest. With rppd the error stays within 4.3 mV at
+every corner. The b2 body effect is interpolated between the tables' V_SB
+of 0 and 0.3 V, and the mirror copies are corrected at the tables' V_DS
+points, so both carry an error of about 1 %.
 
 ## The triode relation
 
