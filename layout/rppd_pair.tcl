@@ -54,11 +54,13 @@ proc rppd_pair::draw {name resistors} {
             # a unit enters at the top when j is even, and leaves at the other head
             set in_side [expr {$j % 2 ? "bottom" : "top"}]
             set out_side [expr {$j % 2 ? "top" : "bottom"}]
+            # a unit with one terminal keeps both metal3 columns over it free
+            set pair [expr {$units > 1}]
             if {$j == 0} {
-                lappend terminals [terminal $cx $hw $yh($in_side) $in_side $net_start]
+                lappend terminals {*}[terminal $cx $hw $yh($in_side) $in_side $net_start $pair]
             }
             if {$j == $units - 1} {
-                lappend terminals [terminal $cx $hw $yh($out_side) $out_side $net_end]
+                lappend terminals {*}[terminal $cx $hw $yh($out_side) $out_side $net_end $pair]
             } else {
                 # series joint to the next unit's head on the same side
                 lay::rect m1 $cx [expr {$yh($out_side) - 0.15}] [expr {$cx + $pitch}] [expr {$yh($out_side) + 0.15}]
@@ -72,8 +74,11 @@ proc rppd_pair::draw {name resistors} {
 
 # Via1 and via2 on a head for a terminal: the metal3 column sits right of
 # centre on a top head and left of centre on a bottom head, so a drop from a
-# bottom head passes beside the top head's via2 of the same unit.
-proc rppd_pair::terminal {cx hw yh side net} {
+# bottom head passes beside the top head's via2 of the same unit. With `pair`
+# set, both columns carry a via1, a via2 and a drop of their own: every single
+# cut on the way to the track adds about 9 Ohm in series with the resistor.
+# Returns the terminals made, each {net x y side}.
+proc rppd_pair::terminal {cx hw yh side net pair} {
     # 0.28 um either side of centre on a 1 um unit: 0.26 um between the columns
     set off [expr {$hw / 2.0 + 0.03}]
     set xm [expr {$side eq "top" ? $cx + $off : $cx - $off}]
@@ -81,5 +86,10 @@ proc rppd_pair::terminal {cx hw yh side net} {
     lay::rect m2 [expr {$cx - $hw + 0.02}] [expr {$yh - 0.15}] [expr {$cx + $hw - 0.02}] [expr {$yh + 0.15}]
     lay::via1_column $xv [expr {$yh - 0.1}] [expr {$yh + 0.1}]
     lay::via via2 $xm $yh
-    return [list $net $xm $yh $side]
+    if {!$pair} {
+        return [list [list $net $xm $yh $side]]
+    }
+    lay::via1_column $xm [expr {$yh - 0.1}] [expr {$yh + 0.1}]
+    lay::via via2 $xv $yh
+    return [list [list $net $xm $yh $side] [list $net $xv $yh $side]]
 }
