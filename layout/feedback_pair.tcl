@@ -10,6 +10,7 @@ namespace eval feedback_pair {
     variable gap 0.6          ;# diffusion to diffusion between islands
     variable top 0.8          ;# diffusion top to the cell's top edge (the VSS rail)
     variable bottom 1.1       ;# cell bottom to diffusion bottom: gate line and source bar
+    variable stub_h 0.8       ;# M_LF strips doubled in metal2 this far into the finger
 }
 
 # Draw cell `name` from size entries gf (M_GF) and lf (M_LF); the two must
@@ -22,6 +23,7 @@ proc feedback_pair::draw {name gf lf nets} {
     variable gap
     variable top
     variable bottom
+    variable stub_h
     set fw [lay::finger_width $gf]
     if {abs($fw - [lay::finger_width $lf]) > 1e-6 || abs([dict get $gf l] - [dict get $lf l]) > 1e-6} {
         error "M_GF and M_LF must share L and finger width"
@@ -53,14 +55,24 @@ proc feedback_pair::draw {name gf lf nets} {
             # gate contact, source and drain of the dummy all in one metal1 to VSS
             lay::rect m1 [expr {[lindex $xs 0] - 0.13}] [expr {$yt - 0.5}] [expr {[lindex $xs end] + 0.13}] $h
         } else {
+            # M_LF's strips are doubled in metal2 only for stub_h next to their
+            # bar: drain and source strips side by side along the whole finger
+            # couple N1 to N2 across stage 2, which adds peaking.
             set odd {}; set even {}
             foreach xi $xs i [lsearch -all $xs *] {
-                lay::via1_column $xi [expr {$yb + 0.13}] [expr {$yt - 0.13}]
+                if {$role eq "lf"} {
+                    set yd1 [expr {$i % 2 ? $yt - $stub_h : $yb + 0.07}]
+                    set yd2 [expr {$i % 2 ? $yt - 0.07 : $yb + $stub_h}]
+                } else {
+                    set yd1 [expr {$yb + 0.07}]
+                    set yd2 [expr {$yt - 0.07}]
+                }
+                lay::via1_column $xi [expr {$yd1 + 0.06}] [expr {$yd2 - 0.06}]
                 if {$i % 2} {
-                    lay::rect m2 [expr {$xi - 0.13}] [expr {$yb + 0.07}] [expr {$xi + 0.13}] [expr {$bar_top_y + 0.15}]
+                    lay::rect m2 [expr {$xi - 0.13}] $yd1 [expr {$xi + 0.13}] [expr {$bar_top_y + 0.15}]
                     lappend odd $xi
                 } else {
-                    lay::rect m2 [expr {$xi - 0.13}] [expr {$bar_bot_y - 0.15}] [expr {$xi + 0.13}] [expr {$yt - 0.07}]
+                    lay::rect m2 [expr {$xi - 0.13}] [expr {$bar_bot_y - 0.15}] [expr {$xi + 0.13}] $yd2
                     lappend even $xi
                 }
             }
