@@ -54,7 +54,8 @@ proc rppd_pair::draw {name resistors} {
             # a unit enters at the top when j is even, and leaves at the other head
             set in_side [expr {$j % 2 ? "bottom" : "top"}]
             set out_side [expr {$j % 2 ? "top" : "bottom"}]
-            # a unit with one terminal keeps both metal3 columns over it free
+            # in a chain of several units no unit holds both terminals, so both
+            # metal3 columns over a terminal's head are free
             set pair [expr {$units > 1}]
             if {$j == 0} {
                 lappend terminals {*}[terminal $cx $hw $yh($in_side) $in_side $net_start $pair]
