@@ -76,7 +76,7 @@ set tia_targets {
             tz_low_dbohm         {1 0}
             bw_min_ghz           {0.94 0}
             bw_ratio             {1 0.07}
-            peaking_max_db       {1 0.75}
+            peaking_max_db       {1 0.5}
             in_500meg_max_parthz {1.12 0}
         }
     }
