@@ -10,8 +10,8 @@ alone, so that the inverters can later be sized for the slow ones.
 
 ## How it works
 
-A replica of the unit inverter, ten fingers of 2 um / 4 um at L = 0.25 um
-with input and output tied at node vm, runs from VCORE beside the TIA. A
+A replica of the unit inverter, ten fingers of 2 um / 4 um at the TIA's L
+(0.2 um in the committed sizes) with input and output tied at node vm, runs from VCORE beside the TIA. A
 constant-gm reference sets I_ref. The pmos M_ref sources 2.5 I_ref into
 node a, and the sense device M_sense, ten unit nmos fingers with their
 gate on vm, sinks what the replica's nmos carries. When the replica draws
@@ -85,15 +85,15 @@ at cap_typ (`sh doc/runs/rail/cmim_unit.sh`, 2026-12-23).
 
 | device | role | size |
 |---|---|---|
-| M_rep_n, M_rep_p | replica of the unit inverter | 10 x 2 um / 10 x 4 um, L 0.25 um |
-| M_sense | sense device | 10 x 2 um, L 0.25 um |
+| M_rep_n, M_rep_p | replica of the unit inverter | 10 x 2 um / 10 x 4 um, L 0.2 um |
+| M_sense | sense device | 10 x 2 um, L 0.2 um |
 | M_b1, M_b2 | constant-gm pair | 5 x 5 um and 20 x 5 um, L 1 um |
 | M_p1, M_p2, M_load | pmos mirror and the driver's load | 4 x 4 um, L 1 um |
 | M_ref | mirror copy into node a, 2.5 times M_p2 | 10 x 4 um, L 1 um |
 | M_drv | gate driver | 2 x 2 um, L 0.25 um |
-| M_pass | pass device | 39 x 10 um, L 0.13 um |
+| M_pass | pass device | 95 x 10 um, L 0.13 um |
 | M_su1, M_su2, M_su3 | start-up | 1 um / 0.5 um, 5 x 2 um / 0.25 um, 0.3 um / 20 um |
-| R_ref | reference resistor, rhigh | 17 um x 9.58 um |
+| R_ref | reference resistor, rppd | 1 um x 4.42 um |
 | R_z | zero resistor, rppd | 1 um x 8 um |
 | C_c | Miller capacitor, cap_cmim | 12 units of 25 um x 25 um, 11.3 pF |
 | C_dec | decoupling on VCORE, cap_cmim | 10 units of 25 um x 25 um, 9.4 pF |
