@@ -75,7 +75,11 @@ and reference (refine_count). Each pass is shared among worker processes
 not depend on their number: the candidates come back in their own order
 and the objective picks the first of equals. `sh doc/runs/size_benchmark.sh`
 times `make size` at one worker and at every core and compares the
-outputs byte for byte.
+outputs byte for byte. Its run of 2026-12-23 on the 8-core machine, with
+R_ref in rppd and 706 candidates, took 277.1 s at one worker and 112.5 s
+at eight, with equal outputs. Other runs shared the cores at the time, and
+each worker reads the tables afresh in each pass, so eight workers gain
+2.5 times, not eight.
 
 The allowances come from `tclsh doc/runs/allowances.tcl VALUES SIZES`,
 which prints the model against a signoff run. Against the extracted layout
