@@ -87,34 +87,33 @@ name = \"crossings\"#" "$config" > "$dir/crossings.toml"
 signoff validate "$dir/crossings.toml" > "$dir/validate.log" 2>&1 \
     || { cat "$dir/validate.log" >&2; echo "crossings: $dir/crossings.toml is not valid" >&2; exit 2; }
 
-# one run a crossing and bench, one after another
+# one run a crossing, every bench in it, the crossings side by side, each in
+# its own output folder
+for corner in $crossings; do
+    signoff sim "$dir/crossings.toml" $benches --corner "$corner" --samples 0 -j 2 $schematic \
+        --out "$dir/runs/$corner" > "$dir/$corner.log" 2>&1 &
+    echo $! > "$dir/$corner.pid"
+done
 status=0
 for corner in $crossings; do
-    for bench in $benches; do
-        log="$dir/$corner.$bench.log"
-        if signoff sim "$dir/crossings.toml" "$bench" --corner "$corner" --samples 0 -j 1 $schematic > "$log" 2>&1; then
-            rc=0
-        else
-            rc=$?
-        fi
-        if [ -d "build/signoff/crossings.sim.$bench/spec/$bench/$corner" ]; then
-            mkdir -p "$dir/runs/$bench"
-            cp -r "build/signoff/crossings.sim.$bench/spec/$bench/$corner" "$dir/runs/$bench/$corner"
-        fi
-        # a missed row exits 1 too, and is a figure here, not a failure
-        if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "^row [a-z_0-9]*, missed[ :]" "$log"; }; then
-            echo "crossings: signoff sim $bench at $corner exited $rc; see $log" >&2
-            sed -n '1,5p' "$log" >&2
-            status=1
-        fi
-    done
+    if wait "$(cat "$dir/$corner.pid")"; then
+        rc=0
+    else
+        rc=$?
+    fi
+    # a missed row exits 1 too, and is a figure here, not a failure
+    if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "^row [a-z_0-9]*, missed[ :]" "$dir/$corner.log"; }; then
+        echo "crossings: signoff sim at $corner exited $rc; see $dir/$corner.log" >&2
+        sed -n '1,5p' "$dir/$corner.log" >&2
+        status=1
+    fi
 done
 
 # figures, as signoff prints them
 for corner in $crossings; do
     echo "# $corner${schematic:+, schematic}"
     for bench in $benches; do
-        log="$dir/$corner.$bench.log"
+        log="$dir/$corner.log"
         line=$(grep "^$bench $corner: " "$log" || true)
         eval "names=\$${bench}_figures"
         for name in $names; do
