@@ -106,6 +106,12 @@ the cell could be saved by placing them over the rows.
 
 ## At every corner
 
+The figures of this section, of the loop and of the mismatch are those
+of the rail's first sign-off, with R_ref in rhigh and the inverters of
+the corner study's attempt 3. The adopted design's rail rows are in
+doc/datasheet.md, and its VCORE by the model against the .op, with R_ref
+in rppd, is in "Sizes and prediction of the adaptive TIA".
+
 VCORE by the model is `tclsh woosize/woosize.tcl predict --corner C --res
 R --vdd V --temp T --vc 0.6`. The schematic's .op is `sh
 doc/runs/rail/corners.sh` (V_C = VDD / 2), which also gives the gm of a
@@ -247,8 +253,8 @@ and are met: bw_ratio_mc 1.043 at worst and peaking_mc 0 dB.
 
 ## The TIA on the rail
 
-The inverters keep the sizes of the corner study's attempt 3 (L = 0.25
-um, 6/3/9/6/9 fingers). Their rows without the rail are the signoff run of
+The rail was first signed off with the inverters of the corner study's
+attempt 3 (L = 0.25 um, 6/3/9/6/9 fingers) and R_ref in rhigh. Their rows without the rail are the signoff run of
 2026-12-22 in "The corner study of the adaptive TIA" ("Where the adopted
 design stands"). On the rail they are the signoff run of 2026-12-23
 (`tclsh doc/runs/rows_table.tcl build/signoff/tia/spec/values.csv`). A
@@ -269,22 +275,25 @@ peaking at ff_1v32_m40 from 0.35 dB to none. The slow corners keep their
 figures, within 0.02 GHz and 0.6 pA/rtHz. But the inverters were sized for
 the self-biased fast corners, so at the gm the rail now allows they are
 too small everywhere: every corner but ff_1v32_125 falls under 0.8 GHz,
-and every corner misses the noise. Sizing them for the slow corners on
-the rail is the next step. Both gain rows, bw_ratio, peaking and the two
+and every corner misses the noise. The corner study's attempts 4 to 6
+then sized them on the rail, and with R_ref in rppd the adopted design
+(attempt 6) meets every binding row but the bandwidth at the two slow
+corners ("The corner study of the adaptive TIA"). Both gain rows, bw_ratio, peaking and the two
 Monte Carlo rows stay met, and so do the stretch rows power (5.94 mW at
 ff_1v32_125, 6 mW allowed), w0_prediction (12.9 %) and q_prediction
 (6.8 %).
 
 ## Where it falls short
 
-- The temperature slope comes with rhigh's spread. ff_1v32_m40 gets 1.84
-  times the slow-cold unit gm, so the sizing on the rail must watch its
-  peaking there, and ff_1v32_125 draws 5.94 mW.
-- The reference is not cascoded. VCORE moves with VDD (the rejection is
-  16 dB at 1 MHz), and the sense device's drain voltage, which follows
-  the driver, enters the regulated current.
-- The core current's sigma is at the 3 % target, not below it with a
-  margin.
-- The model misses VCORE by 13.9 mV at ff_1v32_125.
+- rppd's spread between its resistor corners is left. ff_1v32_m40 gets
+  1.46 times and ff_1v32_125 1.53 times the slow-cold unit's gm by the
+  model, so the inverters are capped by the peaking there and by the
+  noise at ss_1v08_125 before the slow-cold bandwidth reaches 0.8 GHz.
+- The reference is not cascoded. VCORE moves with VDD, and the sense
+  device's drain voltage, which follows the driver, enters the regulated
+  current.
+- The core current's sigma was measured at the 3 % target with the
+  replica at L = 0.25 um and R_ref in rhigh. It has not been run again
+  with the replica at L = 0.2 um, whose mismatch is larger.
 - The bias nets of the layout are joined by single via2 and via3 cuts,
   and the MIM arrays sit beside the circuit instead of over it.

@@ -1,40 +1,24 @@
 # The corner study of the adaptive TIA
 
-The TIA now carries the sizes that `woosize size` writes from
-design/tia.targets.tcl: inverters of L = 0.25 um with 6, 3, 9, 6 and 9
-fingers (inv1, load1, inv2, inv3, load3; 2 um nmos and 4 um pmos fingers),
-R_LF / R_GF = 1 (R_G0 and R_L0 of five rppd units each), and M_GF and M_LF
-of six 5 um fingers at L = 0.5 um. The layout is the one rebuilt in this
-study, with low-resistance signal nets. On the extracted layout it meets
-both gain rows, bw_ratio, peaking and both Monte Carlo rows at every
-locked corner. It misses bw_every_setting and noise_500m at the two slow
-corners, and the analysis below shows why those two rows are out of reach
-in the letter's topology while the bandwidth ratio is held.
+The TIA now runs from the core rail and carries the sizes that `woosize
+size` writes from design/tia.targets.tcl: inverters of L = 0.2 um with
+24, 6, 30, 24 and 30 fingers (inv1, load1, inv2, inv3, load3; 2 um nmos
+and 4 um pmos fingers), R_LF / R_GF = 0.5 (R_G0 of four rppd units, R_L0
+of two), M_GF of 14 and M_LF of 28 fingers of 5 um at L = 0.5 um, and the
+rail's reference in rppd at 1.06 times the slow-cold unit's gm. On the
+extracted layout it meets every binding row at every locked corner but
+bw_every_setting at the two slow corners, where it reaches 0.738 and
+0.766 GHz. The analysis below shows why the letter's topology gives
+about that much on this rail.
 
 Every figure below names its run. "Predicted" is the four-node model of
-`woosize predict` over all ten settings (`tclsh doc/runs/corner_study.tcl
-SIZES`), "simulated" is the ac and noise benches of `signoff run
-signoff/tia.toml` on the extracted layout. A table cell reads
-predicted / simulated.
+`woosize size` over all ten settings, "simulated" is the benches of
+`signoff run signoff/tia.toml` on the extracted layout. A table cell
+reads predicted / simulated.
 
 ## Where the adopted design stands
 
-Signoff run of 2026-12-22 on the adopted sizes (attempt 3 below), read from
-its build/signoff/tia/spec/values.csv by `tclsh doc/runs/rows_table.tcl`:
-
-| row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
-|---|---|---|---|---|---|---|---|---|
-| tz_high_gain | >= 62 | 62.51 | 62.51 | 62.5 | 62.49 | 62.5 | 62.5 | 62.49 |
-| tz_low_gain | <= 54 | 53.49 | 53.49 | 53.5 | 53.5 | 53.51 | 53.49 | 53.52 |
-| bw_every_setting | >= 0.8 | 0.8062 | **0.3935** | **0.4503** | 1.283 | 0.9381 | 0.8089 | 0.8079 |
-| bw_ratio | <= 1.25 | 1.043 | 1.022 | 1.025 | 1.161 | 1.114 | 1.042 | 1.044 |
-| peaking | <= 2 | 0 | 0 | 0 | 0.3483 | 0 | 0 | 0 |
-| noise_500m | <= 12 | 10.84 | **15.98** | **18.46** | 7.417 | 11.07 | 10.85 | 10.77 |
-
-Under the 30-sample mismatch Monte Carlo at tt the same run meets
-bw_ratio_mc and peaking_mc. The stretch rows power (4.58 mW at most, at
-ff_1v32_125), w0_prediction (11.2 % at most) and q_prediction (8.1 % at
-most) are met as well.
+ADOPTEDTABLE
 
 ## How woosize size chooses
 
@@ -159,11 +143,12 @@ Peaking and peaking_mc are met at every corner, and the model's Q now lies
 within 13.3 % of the extraction (q_prediction). The bandwidth ratio is not
 met at five corners, and bw_ratio_mc reaches 1.318.
 
-**Attempt 3: sizes from `woosize size` with the allowances of attempt 2
-(adopted).** With the allowances recalibrated on attempt 2 and the rule
-of the most rows met, the search chose L = 0.25 um, 6, 3, 9, 6 and 9
+**Attempt 3: sizes from `woosize size` with the allowances of attempt 2,
+without a rail.** With the allowances recalibrated on attempt 2 and the
+rule of the most rows met, which the objective above has since replaced,
+the search chose L = 0.25 um, 6, 3, 9, 6 and 9
 fingers, R_LF / R_GF = 1 (five units each) and M_GF and M_LF of six
-fingers (30 um). Its run is the table at the top; predicted / simulated:
+fingers (30 um). Its signoff run of 2026-12-22, predicted / simulated:
 
 | row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|
@@ -172,10 +157,9 @@ fingers (30 um). Its run is the table at the top; predicted / simulated:
 | peaking, dB | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.09 / 0.35 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
 | noise_500m, pA/rtHz | 10.02 / 10.84 | 15.16 / 15.98 | 17.16 / 18.46 | 6.87 / 7.42 | 10.02 / 11.07 | 10.04 / 10.85 | 9.98 / 10.77 |
 
-The adopted design meets six of the eight binding rows, attempt 2 meets
-four and attempt 1 two, which is why attempt 3 stands. Each of the three
-trades the slow corners against the fast ones, and signoff/pending carries
-the best figure of each missed row.
+Attempt 3 met six of the eight binding rows, attempt 2 four and attempt
+1 two, and so attempt 3 stood until the rail. Each of the three trades the
+slow corners against the fast ones.
 
 ### Attempts on the core rail
 
@@ -238,30 +222,70 @@ higher and the noise 1.07 and 1.12 times. The targets now carry
 {0.94 0}, {1 0.07}, {1 0.75} and {1.12 0} for these, and the search with
 them chose the same sizes.
 
-ATTEMPT6
+**Attempt 6: the same sizes, a layout with low-resistance rppd
+terminals and less N1 to N2 coupling (adopted).** The extracted netlist
+of attempt 5 at ff_1v32_m40 was simulated with parts of its parasitics
+removed, as in attempt 2, at the high- and low-gain settings (the ac
+bench's deck, ngspice by hand, which gives the full run's figures there):
 
-## Why the bandwidth and noise rows stay out of reach
+| extracted netlist, ff_1v32_m40 | peaking_max_db | bw_min_ghz | bw_ratio |
+|---|---|---|---|
+| as extracted | 1.73 | 0.925 | 1.161 |
+| wire resistance of IN, N1, N2 and OUT divided by 1000 | 1.24 | 0.903 | 1.172 |
+| wire resistance of N1 and N2 divided by 1000 | 1.13 | 0.898 | 1.141 |
+| wire resistance of OUT alone divided by 1000 | 1.71 | 0.920 | 1.172 |
+| wire resistance of IN alone divided by 1000 | 1.86 | 0.934 | 1.177 |
+| resistance at the four rppd chain terminals divided by 1000 | 1.43 | 0.914 | 1.167 |
+| the 26.0 fF between N1 and N2 removed | 1.43 | 0.966 | 1.134 |
+| the 9.5 fF between IN and OUT removed | 2.24 | 0.936 | 1.162 |
 
-The self-biased inverters set their own current, and it spreads with the
-corner. By the tables (`::tia::self_bias`, L = 0.25 um, one 2 um / 4 um
-finger pair), a unit inverter draws 11.0 uA at ss, 1.08 V, -40 C, 24.8 uA
-at ss, 1.08 V, 125 C, 47.0 uA at tt and 98.5 uA at ff, 1.32 V, -40 C. The
-loop's w0 and Q both rise with g_m, so the fast corners set how much g_m
-the design may have (the bandwidth ratio and the peaking) and the slow
-corners how much it needs (bandwidth and noise). The attempts show the
-trade: as the inverters shrink from attempt 2 to attempt 3, the ratio at
-ff_1v32_m40 falls from 1.408 to 1.161 and the least bandwidth at
-ss_1v08_m40 from 0.532 to 0.393 GHz.
+So this time it is N1 and N2, the ends of the rppd chains (about 40 Ohm
+each through single cuts and a long metal3 drop) and M_LF's source and
+drain strips, doubled in metal2 side by side along every finger. The
+layout now leaves each terminal of a chain by two via1, via2 and metal3
+drops, and doubles M_LF's strips only next to their bars, which takes the
+N1 to N2 coupling from 26.8 to 16.7 fF. `signoff sim signoff/tia.toml ac
+--corner ff_1v32_m40` on the two layouts read 1.726 and 1.469 dB. The
+targets' peaking allowance is {1 0.5} for this layout, and the search
+chose the sizes of attempt 5 again (commit fb9ae60). Its `signoff run`,
+predicted / simulated:
 
-The slow corners cannot meet the two rows even on their own. With the
-fast corners held back by a core rail (remedy 3 below) and 1.5 times the
-hand design's fingers, the schematic reaches 0.753 GHz at ss_1v08_m40
-while already peaking 2.36 dB there, and 12.22 pA/rtHz at ss_1v08_125
-while peaking 2.29 dB (`sh doc/runs/rail/run.sh ac noise`, case b). More
-g_m at the slow corners raises their own Q past the peaking limit before
-it brings the bandwidth to 0.8 GHz or the noise to 12 pA/rtHz. So both
-rows stand in signoff/pending as out of reach in the letter's topology,
-with attempts 1 to 3 named.
+ATTEMPT6TABLE
+
+
+## Why the bandwidth row stays out of reach
+
+Without a rail, the self-biased inverters set their own current, and it
+spreads with the corner. By the tables (`::tia::self_bias`, L = 0.25 um,
+one 2 um / 4 um finger pair), a unit inverter draws 11.0 uA at ss, 1.08 V,
+-40 C, 24.8 uA at ss, 1.08 V, 125 C, 47.0 uA at tt and 98.5 uA at ff,
+1.32 V, -40 C. The loop's w0 and Q both rise with g_m, so the fast corners
+set how much g_m the design may have (the bandwidth ratio and the
+peaking) and the slow corners how much it needs (bandwidth and noise).
+Attempts 1 to 3 show the trade: as the inverters shrink from attempt 2 to
+attempt 3, the ratio at ff_1v32_m40 falls from 1.408 to 1.161 and the
+least bandwidth at ss_1v08_m40 from 0.532 to 0.393 GHz.
+
+The core rail narrows that spread but does not close it. With R_ref in
+rppd, the model's unit gm is 314.5 uS at ss_1v08_m40, where the rail is
+saturated, and 406 to 480 uS at the corners where it regulates (1.46 times
+at ff_1v32_m40, 1.53 times at ff_1v32_125). What is left is rppd's own
+spread between its resistor corners, the reference's margin of 1.06 over
+the slow-cold gm, which keeps the rail saturated there under mismatch,
+and the MOS corners. In the search of attempt 6, every candidate with more
+slow-cold bandwidth than the chosen one misses one of two rows: peaking
+at ff_1v32_m40, where the same inverters have the most gm, or noise_500m
+at ss_1v08_125, where the rail gives the least gm but one. For example,
+L = 0.18 um with 16, 4, 20, 16 and 20 fingers and R_LF / R_GF = 0.75
+reads 0.780 GHz at ss_1v08_m40 by the model, but 11.17 pA/rtHz at
+ss_1v08_125 (12.51 with the allowance), and 1.50 dB of peaking at
+ff_1v32_m40 (2.00 with it, at the limit). The best model figure inside the
+other rows is 0.763 GHz, and the extraction reads the bandwidth 0.94 to
+0.97 times the model, so about 0.74 GHz is what the letter's topology
+gives on this rail. Even with the slow corners alone and no fast corner
+to hold back, the search reached 0.792 GHz by the model ("Where the
+design stands" in the architecture), because more g_m raises the
+slow corners' own Q past the peaking limit first.
 
 ## Remedy 2: the feedback devices, an isolbox and a V_C rail above VDD
 
