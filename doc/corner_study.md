@@ -389,24 +389,31 @@ they no longer run on today's netlists.
 
 ## The crossings
 
-`sh doc/runs/crossings.sh` runs the ac and noise benches on the extracted
-layout at three crossings that the specification's ranges allow, outside
-the locked corners, from a scratch copy of the configuration. On the hand
-design (2026-12-22) and on the adopted design (2026-12-22):
+`sh doc/runs/crossings.sh` runs the ac, noise, railop and loadstep benches
+on the extracted layout at four crossings that the specification's ranges
+allow, outside the locked corners, from a scratch copy of the
+configuration: ss, 1.08 V, -40 C with rppd and cap_cmim at bcs; ff,
+1.08 V, 125 C at wcs; ss, 1.32 V, -40 C; and ff, 1.08 V, -40 C, where the
+pass device leaves saturation while the rail regulates. On the
+adopted design (its run of 2026-12-23, folder
+build/crossings/20261223-063830.mzrd of a working copy at commit
+f3396a9):
 
-| crossing | design | tz_high_dbohm | V_C high | bw_min_ghz | bw_ratio | peaking_max_db | in_500meg_max_parthz |
-|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C, res and cap bcs | hand | 62.12 | 0.100 V | 0.622 | 1.146 | 0.56 | 12.86 |
-| ss, 1.08 V, -40 C, res and cap bcs | adopted | 62.50 | 0.831 V | **0.391** | 1.030 | 0 | **15.94** |
-| ff, 1.08 V, 125 C, res and cap wcs | hand | 62.50 | 0.604 V | 0.954 | 1.260 | 1.68 | 12.07 |
-| ff, 1.08 V, 125 C, res and cap wcs | adopted | 62.50 | 0.657 V | **0.700** | 1.049 | 0 | **13.28** |
-| ss, 1.32 V, -40 C | hand | 62.51 | 0.987 V | 1.156 | 1.277 | 2.99 | 8.50 |
-| ss, 1.32 V, -40 C | adopted | 62.50 | 1.019 V | 0.911 | 1.046 | 0.01 | 9.10 |
+| crossing | tz_high_dbohm | bw_min_ghz | bw_ratio | peaking_max_db | in_500meg_max_parthz | VCORE | I_ref | ring_pct |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, res and cap bcs | 62.50 | **0.739** | 1.074 | 0.82 | 8.66 | 1.076 V | 51.6 uA | 3.0e-5 |
+| ff, 1.08 V, 125 C, res and cap wcs | 62.50 | **0.780** | 1.118 | 0.71 | 10.88 | 0.802 V | 80.6 uA | 5.7e-7 |
+| ss, 1.32 V, -40 C | 62.50 | 0.831 | 1.101 | 1.21 | 8.37 | 1.104 V | 47.4 uA | 2.8e-6 |
+| ff, 1.08 V, -40 C, res and cap bcs | 62.50 | 0.873 | 1.136 | 1.23 | 7.96 | 0.922 V | 57.5 uA | 1.5e-6 |
 
-The adopted design's five units of R_G0 mend the first crossing, where
-the hand design's V_C stopped at its 0.1 V bound, and its smaller
-inverters mend the ratio and peaking of the other two. It misses the
-bandwidth and noise rows at the first two crossings, as at the slow
-corners. These are the same two out-of-reach rows, and signoff/pending
-gives their crossing figures, so no crossing is added to the corners of
-signoff/tia.toml.
+The low-gain row reads 53.49 to 53.52 dBOhm at all four. Every row is met
+but the bandwidth at the first two crossings. At ss, 1.08 V, -40 C the rail
+is saturated (3.6 mV of drop) and the figures are those of ss_1v08_m40. At
+ff, 1.08 V, 125 C the wcs reference holds the unit at little more gm than
+at ss_1v08_125, and the hot devices are slow, so the bandwidth falls to
+0.780 GHz. Both are the bandwidth row that signoff/pending already holds,
+and its row gives the crossing's figure, so no crossing is added to the
+corners of signoff/tia.toml. The rail regulates at ff, 1.08 V, -40 C with
+158 mV across the pass device, which is then in triode, and after the
+load step VCORE rings by no more than numerical noise, so the loop stays
+stable there.
