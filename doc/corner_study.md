@@ -7,7 +7,7 @@ and 4 um pmos fingers), R_LF / R_GF = 0.5 (R_G0 of four rppd units, R_L0
 of two), M_GF of 14 and M_LF of 28 fingers of 5 um at L = 0.5 um, and the
 rail's reference in rppd at 1.06 times the slow-cold unit's gm. On the
 extracted layout it meets every binding row at every locked corner but
-bw_every_setting at the two slow corners, where it reaches 0.738 and
+bw_every_setting at the two slow corners, where it reaches 0.737 and
 0.766 GHz. The analysis below shows why the letter's topology gives
 about that much on this rail.
 
@@ -18,7 +18,26 @@ reads predicted / simulated.
 
 ## Where the adopted design stands
 
-ADOPTEDTABLE
+The CI run of commit 58803a3 on a clean clone, 2026-12-23, is the
+`signoff run` of the adopted design. Its binding rows, read from the run
+folders of its ac and noise benches with woosize/lib/measure.tcl:
+
+| row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|---|
+| tz_high_gain | >= 62 | 62.50 | 62.51 | 62.50 | 62.50 | 62.50 | 62.50 | 62.50 |
+| tz_low_gain | <= 54 | 53.51 | 53.51 | 53.50 | 53.50 | 53.48 | 53.50 | 53.50 |
+| bw_every_setting | >= 0.8 | 0.854 | **0.737** | **0.766** | 0.934 | 0.926 | 0.861 | 0.851 |
+| bw_ratio | <= 1.25 | 1.125 | 1.073 | 1.093 | 1.161 | 1.182 | 1.127 | 1.124 |
+| peaking | <= 2 | 1.08 | 0.92 | 0.74 | 1.47 | 1.07 | 1.15 | 1.06 |
+| noise_500m | <= 12 | 9.16 | 8.68 | 11.04 | 7.81 | 10.18 | 9.13 | 9.17 |
+
+Under the 30-sample mismatch Monte Carlo at tt the same run meets
+bw_ratio_mc (1.158 at worst) and peaking_mc (1.41 dB). The rail rows are
+met: rail_drop 3.77 mV, rail_reference 40.9 to 113.3 uA, rail_startup
+1.19 us at worst and rail_ringing at numerical noise. Of the stretch rows,
+power (5.08 mW at most, at ff_1v32_125), w0_prediction (12.8 % at most)
+and q_prediction (9.7 %) are met and psrr_100m is missed (5.11 to
+6.43 dB). The layout is 28,015 um2 (tia.area_um2).
 
 ## How woosize size chooses
 
@@ -247,10 +266,22 @@ drops, and doubles M_LF's strips only next to their bars, which takes the
 N1 to N2 coupling from 26.8 to 16.7 fF. `signoff sim signoff/tia.toml ac
 --corner ff_1v32_m40` on the two layouts read 1.726 and 1.469 dB. The
 targets' peaking allowance is {1 0.5} for this layout, and the search
-chose the sizes of attempt 5 again (commit fb9ae60). Its `signoff run`,
-predicted / simulated:
+chose the sizes of attempt 5 again (commit fb9ae60). Its `signoff run` is
+the CI run of commit 58803a3 (the same design), predicted / simulated:
 
-ATTEMPT6TABLE
+| row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| bw_every_setting, GHz | 0.897 / 0.854 | 0.763 / 0.737 | 0.805 / 0.766 | 0.977 / 0.934 | 0.954 / 0.926 | 0.905 / 0.861 | 0.895 / 0.851 |
+| bw_ratio | 1.074 / 1.125 | 1.032 / 1.073 | 1.046 / 1.093 | 1.108 / 1.161 | 1.111 / 1.182 | 1.077 / 1.127 | 1.073 / 1.124 |
+| peaking, dB | 0.68 / 1.08 | 0.42 / 0.92 | 0.35 / 0.74 | 1.06 / 1.47 | 0.67 / 1.07 | 0.73 / 1.15 | 0.65 / 1.06 |
+| noise_500m, pA/rtHz | 8.07 / 9.16 | 8.11 / 8.68 | 9.88 / 11.04 | 6.80 / 7.81 | 8.73 / 10.18 | 8.05 / 9.13 | 8.07 / 9.17 |
+
+The layout took 0.18 to 0.25 dB of peaking off every corner of attempt 5
+and moved the bandwidth by less than 1 %. It is adopted because it meets
+every row that attempt 5 meets with more room, and the slow-cold
+bandwidth, 0.737 GHz, is the best that the three attempts on the rail
+reached. Against the model, the extraction now reads the peaking 0.39 to
+0.51 dB higher and the noise 1.07 to 1.17 times.
 
 
 ## Why the bandwidth row stays out of reach
