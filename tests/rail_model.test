@@ -126,6 +126,18 @@ test rail-direction-higher "a higher reference target gives a higher VCORE at tt
     expr {[core_at_tt 1.2] > [core_at_tt 1.1]}
 } -result 1
 
+test rail-saturates-too-narrow "a 2 um pass device, which would drop over half of VDD at ff, 125 C, is an error" -body {
+    ::rail::saturated_core_v $tables_dir [dict replace $sizes rail_pass {w 2.0 l 0.13 ng 1}] ff 125 1.32
+} -returnCodes error -result {rail: the pass device of 1 fingers drops more than half of VDD = 1.32 V at ff, 125 C}
+
+test rail-saturates-one-finger "a 10 um pass device settles between VDD / 2 and VDD where VDD - I_core R_on meets VCORE" -body {
+    set narrow [dict replace $sizes rail_pass {w 10.0 l 0.13 ng 1}]
+    set core_v [::rail::saturated_core_v $tables_dir $narrow ff 125 1.32]
+    set drop_v [expr {[::rail::pass_on_ohm $tables_dir $narrow ff 125 1.32] \
+        * [::rail::core_current_a $tables_dir $narrow ff 125 $core_v]}]
+    list [expr {$core_v > 0.66 && $core_v < 1.32}] [expr {abs(1.32 - $drop_v - $core_v) < 1e-3}]
+} -result {1 1}
+
 test rail-least-pass "the least pass fingers hold the drop within its share, one finger fewer does not" -body {
     set choices [dict get $targets choices]
     set fingers [::size::least_pass_fingers $tables_dir $choices $sizes]
