@@ -61,5 +61,10 @@ test report-7 {no bench named fails} -body {
     lindex [report "" 0 {}] 0
 } -result 2
 
+test report-8 {of two benches in one run, the one without its figure line is named} -body {
+    lassign [report "ac tt: bw_min_ghz=1.06\nrow peaking, met: 1.5 dB" 0 {ac noise}] code out
+    list $code [string match "*bench noise printed no figure line*" $out] [string match "*bench ac printed*" $out]
+} -result {1 1 0}
+
 file delete -force $scratch
 cleanupTests
