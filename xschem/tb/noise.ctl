@@ -1,4 +1,8 @@
 * noise bench, the control script of xschem/tb/noise.sch
+* KLU solves the extracted netlist's operating points three times faster
+* than the default solver; ngspice refuses .noise under it, so the solver
+* is switched to sparse for the noise run alone
+.option klu
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
@@ -13,7 +17,9 @@ while $setting < 10
   echo "setting {$setting}: target $target_dbohm dBOhm at V_C $vc_found_v V"
 * the row reads 500 MHz alone, and each point costs an adjoint solve of
 * every resistor of the extraction, so the sweep spans one decade round it
+  option sparse
   noise v(out) Iin dec 20 100meg 1g
+  option klu
 * .noise leaves the integrated plot current: the spectrum is the one before it.
   setplot previous
   wrdata noise_s{$setting}.txt inoise_spectrum
