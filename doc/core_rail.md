@@ -221,8 +221,10 @@ stretch row at every corner, and at ss_1v08_m40, where the rail does not
 regulate, it is expected to miss (design review U5).
 
 The fault no_startup (tests/faults/no_startup.patch) removes the start-up
-devices from the schematic and the layout. In the signoff run's fault run
-rail_startup still read 1.37 us at worst (ss_1v08_m40), because leakage
+devices from the schematic and the layout. In the fault run of `signoff
+run signoff/tia.toml --only faults` on commit 907384c (the adopted
+design, 2026-12-23) rail_startup still read 1.42 us at worst
+(ss_1v08_m40), and 1.37 us with R_ref in rhigh, because leakage
 and the coupling of the VDD ramp carry the loop out of its zero-current
 state. The fault is therefore not caught, and signoff/pending says so. A
 loop that started without help today can still stick on silicon, so the

@@ -195,20 +195,31 @@ M_LF of 18 fingers, the reference at 1.06 and 95 pass fingers (commit
 36fedb2, with the layout and bench commits that follow it). The layout
 was rebuilt for the longer stage row and the wider
 pass device, with via rows cut into 2 um pieces, doubled stage-row rails
-and straps on the rail's buses. Its `signoff run`, predicted / simulated
-(noise at ff_1v32_m40 timed out after 30 minutes while two other runs
-shared the cores):
+and straps on the rail's buses. Its first `signoff run` timed out on
+the noise bench at ff_1v32_m40 after 30 minutes while two other runs
+shared the cores. Its whole run came later, on a working copy of
+af8345f on 2026-12-23 with the noise bench of commit 907384c and
+`patience = 2`, and read the same figures at every other cell.
+Predicted / simulated:
 
 | row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|
 | bw_every_setting, GHz | 1.019 / 0.995 | 0.686 / 0.717 | 0.794 / 0.799 | 1.133 / 1.109 | 1.231 / 1.258 | 1.025 / 1.002 | 1.015 / 0.991 |
 | bw_ratio | 1.069 / 1.133 | 1.052 / 1.039 | 1.030 / 1.068 | 1.112 / 1.181 | 1.159 / 1.256 | 1.071 / 1.136 | 1.067 / 1.131 |
 | peaking, dB | 0.72 / 1.58 | 0.11 / 0.70 | 0.17 / 0.84 | 1.17 / 2.12 | 1.07 / 2.24 | 0.76 / 1.65 | 0.69 / 1.54 |
-| noise_500m, pA/rtHz | 7.75 / 8.93 | 8.70 / 9.22 | 10.24 / 10.95 | 6.47 / - | 7.96 / 9.58 | 7.73 / 8.89 | 7.76 / 8.95 |
+| noise_500m, pA/rtHz | 7.75 / 8.93 | 8.70 / 9.22 | 10.24 / 10.95 | 6.47 / 8.06 | 7.96 / 9.58 | 7.73 / 8.89 | 7.76 / 8.95 |
 
 The slow-cold bandwidth rose from 0.383 to 0.717 GHz and noise_500m is
-met wherever it ran, but peaking is missed at both ff corners and
-bw_ratio at ff_1v32_125. The extraction peaked 0.6 to 1.2 dB over the
+met at every corner, but peaking is missed at both ff corners and
+bw_ratio at ff_1v32_125. tz_high_gain and tz_low_gain read 62.49 to
+62.51 and 53.49 to 53.51 dBOhm. Under the 30 mismatch samples at tt,
+bw_ratio reached 1.152 and peaking 1.87 dB. The rail rows are met
+(rail_drop 3.75 mV, rail_reference 49.1 to 330.1 uA, rail_startup
+1.07 us at worst); power is missed at 12.0 mW at ff_1v32_125, where
+rhigh's bcs corner lets the reference run high, and psrr_100m at 5.68 to
+7.72 dB. With the start-up circuit removed, rail_startup read 1.00 to
+1.37 us. As in attempt 5, the working copy's rebuilt check and q_swap
+fault failed for want of tables and `make size` output. The extraction peaked 0.6 to 1.2 dB over the
 model, more than the allowance of attempt 3 held. The rail gives the fast
 corners up to 2.3 times the slow-cold unit's gm (766.6 against 334.7 uS
 at ff_1v32_125 by the model), and rhigh's spread between its resistor
@@ -221,23 +232,35 @@ ff_1v32_125). The search then chose L = 0.2 um, 24, 6, 30, 24 and 30
 fingers, R_LF / R_GF = 0.5 (R_G0 four units, R_L0 two), M_GF of 14 and
 M_LF of 28 fingers, the reference at 1.06 (R_ref 4.42 um) and 95 pass
 fingers (commit 75b99e6, with the replica's VCORE rail hung from the
-bus). Its run was stopped after the ac bench at every corner, 26 of the
-30 mismatch samples and the noise bench at two corners, to free the cores
-for attempt 6, which has the same sizes. So its op, psrr, predict and rail
-benches and its faults did not run. Predicted / simulated:
+bus). A first run of it was stopped after its ac bench to free the cores
+for attempt 6. Its whole `signoff run` came later, on a working copy of
+75b99e6 on 2026-12-23 that carries three changes from main: the noise
+bench of commit 907384c (V_C found under KLU, .noise on the sparse
+solver, which reads the same figures in a quarter of the time),
+`patience = 2`, and the no_startup fault patch whose context follows
+R_ref in rppd. That run read, predicted / simulated:
 
 | row | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|
-| bw_every_setting, GHz | 0.897 / 0.848 | 0.763 / 0.733 | 0.805 / 0.762 | 0.977 / 0.927 | 0.954 / 0.921 | 0.905 / 0.855 | 0.895 / 0.846 |
-| bw_ratio | 1.074 / 1.125 | 1.032 / 1.074 | 1.046 / 1.094 | 1.108 / 1.160 | 1.111 / 1.179 | 1.077 / 1.127 | 1.073 / 1.124 |
-| peaking, dB | 0.68 / 1.30 | 0.42 / 1.11 | 0.35 / 0.92 | 1.06 / 1.72 | 0.67 / 1.29 | 0.73 / 1.36 | 0.65 / 1.27 |
-| noise_500m, pA/rtHz | 8.07 / - | 8.11 / 8.69 | 9.88 / 11.04 | 6.80 / - | 8.73 / - | 8.05 / - | 8.07 / - |
+| bw_every_setting, GHz | 0.897 / 0.847 | 0.763 / 0.732 | 0.805 / 0.761 | 0.977 / 0.925 | 0.954 / 0.920 | 0.905 / 0.854 | 0.895 / 0.845 |
+| bw_ratio | 1.074 / 1.126 | 1.032 / 1.075 | 1.046 / 1.094 | 1.108 / 1.161 | 1.111 / 1.180 | 1.077 / 1.128 | 1.073 / 1.125 |
+| peaking, dB | 0.68 / 1.30 | 0.42 / 1.12 | 0.35 / 0.92 | 1.06 / 1.72 | 0.67 / 1.30 | 0.73 / 1.37 | 0.65 / 1.27 |
+| noise_500m, pA/rtHz | 8.07 / 9.15 | 8.11 / 8.69 | 9.88 / 11.04 | 6.80 / 7.81 | 8.73 / 10.17 | 8.05 / 9.12 | 8.07 / 9.16 |
 
-Every row that ran is met but the bandwidth at the two slow corners.
-Over the 26 mismatch samples at tt, bw_ratio reached 1.156 and peaking
-1.57 dB. Against the model, this extraction read the bandwidth 0.944 to
-0.966 times, bw_ratio 0.042 to 0.068 higher, peaking 0.57 to 0.70 dB
-higher and the noise 1.07 and 1.12 times. The targets now carry
+Every binding row is met but the bandwidth at the two slow corners, and
+tz_high_gain and tz_low_gain read 62.49 to 62.51 and 53.48 to
+53.51 dBOhm. Over the 30 mismatch samples at tt, bw_ratio reached 1.157
+and peaking 1.66 dB. The rail rows are met (rail_drop 3.77 mV,
+rail_reference 40.9 to 113.3 uA, rail_startup 1.19 us at worst), power
+is 5.08 mW at most and psrr_100m is missed at 5.11 to 6.43 dB. With the
+start-up circuit removed (fault no_startup), rail_startup read 1.01 to
+1.42 us, so that fault is not caught here either. The run's rebuilt
+check and its q_swap fault failed because the working copy had no
+tables and no `make size` output, which they read; its w0 and q rows
+were not measured. Against the model, this extraction read the
+bandwidth 0.944 to 0.964 times, bw_ratio 0.043 to 0.069 higher, peaking
+0.57 to 0.70 dB higher and the noise 1.07 and 1.17 times.
+The targets now carry
 {0.94 0}, {1 0.07}, {1 0.75} and {1.12 0} for these, and the search with
 them chose the same sizes.
 
