@@ -66,5 +66,16 @@ test report-8 {of two benches in one run, the one without its figure line is nam
     list $code [string match "*bench noise printed no figure line*" $out] [string match "*bench ac printed*" $out]
 } -result {1 1 0}
 
+test report-9 {a run that prints an error for its figures fails, even beside a missed row of another bench} -body {
+    set text "op tt: power_mw=3.21\nop tt vdd=1.32: ngspice: vector x is not available or has zero length.\npsrr tt: psrr_100meg_db=5.67\nrow psrr_100m, missed: 5.67 dB (at least 20) at tt"
+    lassign [report $text 1 {op psrr}] code out
+    list $code [string match "*a run of bench op printed no figures*" $out] [string match "*bench psrr*" $out]
+} -result {1 1 0}
+
+test report-10 {a row not measured fails the report} -body {
+    lassign [report "op tt: power_mw=3.21\nrow power, not measured: 1 of 2 runs gave no value" 1 op] code out
+    list $code [string match "*a row was not measured*" $out]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -12,15 +12,25 @@ out=$(signoff sim signoff/tia.toml "$@" --corner tt --samples 0 2>&1)
 rc=$?
 printf '%s\n' "$out"
 
-# A missed row exits non-zero too and is a figure here; a bench without a
-# figure line, or an exit that no missed row explains, fails the report.
+# A missed row exits non-zero too and is a figure here. A bench without a
+# figure line, a run that printed an error in place of its figures, a row
+# not measured, or an exit that no missed row explains, fails the report.
 status=0
 for b in "$@"; do
     if ! printf '%s\n' "$out" | grep -q "^$b tt[^:]*: [a-z_0-9]*=[-0-9.e+]*"; then
         echo "tt_report: bench $b printed no figure line (exit $rc)" >&2
         status=1
     fi
+    voided=$(printf '%s\n' "$out" | grep "^$b tt[^:]*: " | grep -v "^$b tt[^:]*: [a-z_0-9]*=[-0-9.e+]*")
+    if [ -n "$voided" ]; then
+        echo "tt_report: a run of bench $b printed no figures: $voided" >&2
+        status=1
+    fi
 done
+if printf '%s\n' "$out" | grep -q "^row [a-z_0-9]*, not measured:"; then
+    echo "tt_report: a row was not measured" >&2
+    status=1
+fi
 if [ "$rc" -ne 0 ] && ! printf '%s\n' "$out" | grep -q "^row [a-z_0-9]*, missed:"; then
     echo "tt_report: signoff sim exited $rc with no missed row" >&2
     status=1
