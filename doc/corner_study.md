@@ -219,8 +219,9 @@ bw_ratio reached 1.152 and peaking 1.87 dB. The rail rows are met
 rhigh's bcs corner lets the reference run high, and psrr_100m at 5.68 to
 7.72 dB. With the start-up circuit removed, rail_startup read 1.00 to
 1.37 us. As in attempt 5, the working copy's rebuilt check and q_swap
-fault failed for want of tables and `make size` output. The extraction peaked 0.6 to 1.2 dB over the
-model, more than the allowance of attempt 3 held. The rail gives the fast
+fault failed for want of tables and `make size` output. The extraction
+peaked 0.6 to 1.2 dB over the model, more than the allowance of attempt 3
+held. The rail gives the fast
 corners up to 2.3 times the slow-cold unit's gm (766.6 against 334.7 uS
 at ff_1v32_125 by the model), and rhigh's spread between its resistor
 corners is most of that ("The core rail of the adaptive TIA").
@@ -236,7 +237,8 @@ bus). A first run of it was stopped after its ac bench to free the cores
 for attempt 6. Its whole `signoff run` came later, on a working copy of
 75b99e6 on 2026-12-23 that carries three changes from main: the noise
 bench of commit 907384c (V_C found under KLU, .noise on the sparse
-solver, which reads the same figures in a quarter of the time),
+solver, which read the same 7.81 pA/rtHz at ff_1v32_m40 in 5 minutes
+instead of 18),
 `patience = 2`, and the no_startup fault patch whose context follows
 R_ref in rppd. That run read, predicted / simulated:
 
@@ -259,10 +261,11 @@ check and its q_swap fault failed because the working copy had no
 tables and no `make size` output, which they read; its w0 and q rows
 were not measured. Against the model, this extraction read the
 bandwidth 0.944 to 0.964 times, bw_ratio 0.043 to 0.069 higher, peaking
-0.57 to 0.70 dB higher and the noise 1.07 and 1.17 times.
-The targets now carry
-{0.94 0}, {1 0.07}, {1 0.75} and {1.12 0} for these, and the search with
-them chose the same sizes.
+0.57 to 0.70 dB higher and the noise 1.07 to 1.17 times. The targets
+now carry {0.94 0}, {1 0.07}, {1 0.75} and {1.12 0} for these, chosen
+from the first run's figures, and the search with them chose the same
+sizes. The noise allowance of 1.12 is less than the 1.17 read here at
+ff_1v32_125, where noise_500m is met with 15 % to spare.
 
 **Attempt 6: the same sizes, a layout with low-resistance rppd
 terminals and less N1 to N2 coupling (adopted).** The extracted netlist
