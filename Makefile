@@ -48,7 +48,7 @@ benches: $(BENCHES:%=build/benches/%.spice)
 build/netlist/tia.spice: xschem/tia.sch xschem/tia.sym xschem/core_rail.sch xschem/core_rail.sym $(SIZES) xschem/netlist.sh
 	sh xschem/netlist.sh xschem/tia.sch build/netlist tia.spice subckt
 
-build/benches/%.spice: xschem/tb/%.sch xschem/tia.sym xschem/tia.sch xschem/core_rail.sch $(SIZES) xschem/netlist.sh $(wildcard xschem/tb/*.ctl)
+build/benches/%.spice: xschem/tb/%.sch xschem/tia.sym xschem/tia.sch xschem/core_rail.sch $(SIZES) xschem/netlist.sh $(wildcard xschem/tb/*.ctl) xschem/tb/first_op.spice
 	sh xschem/netlist.sh $< build/benches $*.spice bench
 
 # ---- layout (Magic, then KLayout for what Magic leaves out) -----------------

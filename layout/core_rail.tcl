@@ -542,5 +542,5 @@ proc core_rail::draw {sizes} {
     puts "layout: core_rail $w x $h um; pass device to [format %.2f $x_pass_end], pmos row to [format %.2f $x_p_end], nmos row to [format %.2f $x_n_end] um"
     return [dict create w $w h $h x_vs $x_vs spine_w $spine_w \
         vdd_bus [list [expr {$x_circuit - 1.0}] $y_vdd0 $x_vdd_end $y_vdd1] \
-        vcore_bus [list 0 0 $w $vcore_bus_h] nref $track(NREF)]
+        vcore_bus [list 0 0 $w $vcore_bus_h] nref $track(NREF) nb $track(nb)]
 }

@@ -160,8 +160,10 @@ proc tia::draw {sizes} {
     lay::pin VDD m1 [expr {$rail_x + $v1 + 0.2}] [expr {$y_rail + $v2 + 0.2}] \
         [expr {$rail_x + $v1 + 1.0}] [expr {$y_rail + $v4 - 0.2}] 5
     lay::pin VSS m1 0.2 [expr {$yinv + 0.2}] 1.0 [expr {$yinv + 0.8}] 6
-    lassign [dict get $cr nref] v1 v2 v3 v4
-    lay::node_label NREF m4 [expr {$rail_x + $v1}] [expr {$y_rail + $v2}] [expr {$rail_x + $v1 + 0.3}] [expr {$y_rail + $v4}]
+    foreach {net key} {NREF nref NB nb} {
+        lassign [dict get $cr $key] v1 v2 v3 v4
+        lay::node_label $net m4 [expr {$rail_x + $v1}] [expr {$y_rail + $v2}] [expr {$rail_x + $v1 + 0.3}] [expr {$y_rail + $v4}]
+    }
 
     # ---- VSS: the rail's spine down to the stage row's VSS rail ----------------
     # Where the feedback pair reaches past the stage row, the VSS rail and its

@@ -244,8 +244,8 @@ proc node_pairs {emitted} {
     foreach net [internal_nets $emitted] {
         lappend pairs "v(x1.[string tolower $net])" "v(x2.[string tolower $net])"
     }
-    lappend pairs v(x1.nref) v(x2.nref)
-    foreach net {vm a g nb pb su z} {
+    lappend pairs v(x1.nref) v(x2.nref) v(x1.nb) v(x2.nb)
+    foreach net {vm a g pb su z} {
         lappend pairs "v(x1.xrail.$net)" "v(x2.xrail.$net)"
     }
     return $pairs

@@ -337,6 +337,30 @@ test measure-startup-7 {VCORE settling 6 mV off its .op value reads 20 us} {
     case_figure startup startup_vcore_off settle_us
 } 20
 
+# ---- startup from the held zero-current state ---------------------------------
+
+test measure-limit-12 {rail_startup_held, max 10 us: 10.1 is printed, with the ramp's run settled} {
+    set figures [case_figures startup startup_held_past_limit]
+    list [within [dict get $figures held_settle_us] 10.1 1e-4] [expr {[dict get $figures settle_us] < 3.0}]
+} {ok 1}
+
+test measure-held-1 {a reference that stays at zero after its release reads the run's end, 20 us} {
+    set figures [case_figures startup startup_held_stuck]
+    list [dict get $figures held_settle_us] [dict get $figures held_settle_iref_us]
+} {20 20}
+
+test measure-held-2 {VCORE (tau 2 us) settles last, over the reference (1 us)} {
+    set figures [case_figures startup startup_held_vcore_last]
+    list [within [dict get $figures held_settle_us] [settle_us 2.0 1.1 0.005] 1e-4] \
+        [within [dict get $figures held_settle_iref_us] [settle_us 1.0 1.0 0.02] 1e-4]
+} {ok ok}
+
+test measure-held-3 {the reference (tau 2 us) settles last, over VCORE (1 us)} {
+    set figures [case_figures startup startup_held_iref_last]
+    list [within [dict get $figures held_settle_us] [settle_us 2.0 1.0 0.02] 1e-4] \
+        [within [dict get $figures held_settle_vcore_us] [settle_us 1.0 1.1 0.005] 1e-4]
+} {ok ok}
+
 # ---- loadstep: the swing past the final value over the largest deviation -------
 
 proc overshoot {zeta} {
@@ -438,9 +462,12 @@ set broken {
     railop two_rows      railop_two_rows      {railop\.txt: 2 rows, exactly one \.op row expected}
     railop empty_file    railop_empty_file    {railop\.txt: empty file}
     railop no_vdd        railop_no_vdd        {railop\.txt: VDD 0\.0 V in the \.op is not positive}
-    startup missing_op   startup_missing_op   {1 of 2 vector files missing: startup_op\.txt}
-    startup missing_waveform startup_missing_waveform {1 of 2 vector files missing: startup\.txt}
-    startup empty_dir    empty_dir            {2 of 2 vector files missing}
+    startup missing_op   startup_missing_op   {1 of 3 vector files missing: startup_op\.txt}
+    startup missing_waveform startup_missing_waveform {1 of 3 vector files missing: startup\.txt}
+    startup empty_dir    empty_dir            {3 of 3 vector files missing}
+    startup held_missing startup_held_missing {1 of 3 vector files missing: startup_held\.txt}
+    startup held_truncated startup_held_truncated {startup_held\.txt:1501: expected four numbers}
+    startup held_short_only startup_held_short_only {startup_held\.txt: the run ends at 12 us, short of 20 us}
     startup non_numeric  startup_non_numeric  {startup\.txt:40: non-finite number 'nan'}
     startup truncated_line startup_truncated_line {startup\.txt:1000: expected four numbers}
     startup time_repeated startup_time_repeated {startup\.txt:101: time .* does not increase}
@@ -546,6 +573,7 @@ test measure-ngspice-startup {RC charges from a VDD step: VCORE (1 us) settles l
         "Eref ref 0 vcore 0 1"
         "Vref ref nref 0"
         "Rref nref 0 220k"
+        ".ic v(vcore)=0"
         ".control"
         "op"
         "let index = 0"
@@ -558,15 +586,23 @@ test measure-ngspice-startup {RC charges from a VDD step: VCORE (1 us) settles l
         "tran 10n 20u uic"
         "let iref_a = i(Vref)"
         "wrdata startup.txt v(vcore) v(out) iref_a"
+        "alter @Vdd[pwl] = [ 0 1.1 1n 1.1 ]"
+        "tran 10n 20u"
+        "let iref_a = i(Vref)"
+        "wrdata startup_held.txt v(vcore) v(out) iref_a"
         ".endc"
         ".end"
     }
     set figures [run_figures startup $run_dir]
-    # the 1 ns ramp delays each charge by half of it
+    # the 1 ns ramp delays each charge by half of it; the held run starts
+    # at full VDD with VCORE released from 0 V and OUT at its .op value
     list [within [dict get $figures settle_us] [expr {log(1.1 / 0.005) + 0.0005}] 1e-3] \
         [within [dict get $figures settle_out_us] [expr {0.2 * log(0.55 / 0.005) + 0.0005}] 1e-3] \
-        [within [dict get $figures settle_iref_us] [expr {log(50.0) + 0.0005}] 1e-3]
-} {ok ok ok}
+        [within [dict get $figures settle_iref_us] [expr {log(50.0) + 0.0005}] 1e-3] \
+        [within [dict get $figures held_settle_us] [expr {log(1.1 / 0.005)}] 1e-3] \
+        [dict get $figures held_settle_out_us] \
+        [within [dict get $figures held_settle_iref_us] [expr {log(50.0)}] 1e-3]
+} {ok ok ok ok 0 ok}
 
 test measure-ngspice-loadstep {a parallel RLC (20 MHz, zeta 0.3) rings exp(-pi zeta / sqrt(1 - zeta^2)) = 37.2 % on both edges} {
     set run_dir [make_temp_dir ngspice]

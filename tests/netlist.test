@@ -79,8 +79,8 @@ test netlist-clean-home "a clean tree and an empty HOME give `.subckt tia IN OUT
     lassign [netlist $tree xschem/tia.sch build/netlist tia.spice subckt] code out
     set lines [split [read_text [file join $tree build netlist tia.spice]] \n]
     list $code [expr {".subckt tia IN OUT VC VCORE VDD VSS" in $lines}] \
-        [expr {".subckt core_rail VDD VCORE VSS NREF" in $lines}] \
-        [expr {"xrail VDD VCORE VSS NREF core_rail" in $lines}] \
+        [expr {".subckt core_rail VDD VCORE VSS NREF NB" in $lines}] \
+        [expr {"xrail VDD VCORE VSS NREF NB core_rail" in $lines}] \
         [llength [lsearch -all -regexp $lines {^\.ends}]] [llength [lsearch -all -regexp $lines {IS MISSING}]]
 } -result {0 1 1 1 2 0}
 

@@ -33,8 +33,8 @@ corner_line() {
 probe_netlist() {
     awk '
         /^\.subckt tia IN OUT VC VCORE VDD VSS$/ { print ".subckt tia_probe IN OUT VC VCORE VDD VSS NREF VM VM_SENSE"; tia++; next }
-        /^xrail VDD VCORE VSS NREF core_rail$/ { print "xrail VDD VCORE VSS NREF VM VM_SENSE core_rail_probe"; inst++; next }
-        /^\.subckt core_rail VDD VCORE VSS NREF$/ { print ".subckt core_rail_probe VDD VCORE VSS NREF vm vm_sense"; rail++; next }
+        /^xrail VDD VCORE VSS NREF NB core_rail$/ { print "xrail VDD VCORE VSS NREF NB VM VM_SENSE core_rail_probe"; inst++; next }
+        /^\.subckt core_rail VDD VCORE VSS NREF NB$/ { print ".subckt core_rail_probe VDD VCORE VSS NREF NB vm vm_sense"; rail++; next }
         /^XM_sense a vm VSS VSS / { sub(/^XM_sense a vm /, "XM_sense a vm_sense "); sense++ }
         { print }
         END { if (tia != 1 || inst != 1 || rail != 1 || sense != 1) exit 1 }

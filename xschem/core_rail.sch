@@ -51,8 +51,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 270 0 1 {name=l13 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 580 300 0 0 {name=l14 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 620 270 0 1 {name=l13 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 580 300 0 0 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 620 330 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 300 0 0 {name=M_b2
@@ -64,7 +64,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 870 270 0 1 {name=l17 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 830 300 0 0 {name=l18 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 830 300 0 0 {name=l18 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 870 330 0 1 {name=l19 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 870 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M_p1
@@ -75,7 +75,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 130 0 1 {name=l21 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 620 130 0 1 {name=l21 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 620 70 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=VDD}
@@ -160,7 +160,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 870 570 0 1 {name=l49 sig_type=std_logic lab=su}
-C {lab_pin.sym} 830 600 0 0 {name=l50 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 830 600 0 0 {name=l50 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 870 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 450 0 0 {name=M_su3
@@ -219,6 +219,7 @@ C {iopin.sym} -100 -100 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -100 -60 0 1 {name=p2 lab=VCORE}
 C {iopin.sym} -100 -20 0 1 {name=p3 lab=VSS}
 C {iopin.sym} -100 20 0 1 {name=p4 lab=NREF}
+C {iopin.sym} -100 60 0 1 {name=p5 lab=NB}
 T {replica of the unit inverter on VCORE (rail_rep_n, rail_rep_p) and the sense device (rail_sense), both in unit fingers} 100 -170 0 0 0.3 0.3 {}
 T {constant-gm reference: rail_b1, rail_b2 (four times wider), R_ref in rppd from NREF to VSS, pmos mirror rail_mirror; M_ref sources twice I_ref into a} 100 -140 0 0 0.3 0.3 {}
 T {a falls when the replica draws more than its share; the driver M_drv then lets g rise and the pass device M_pass gives less} 100 -110 0 0 0.3 0.3 {}

@@ -233,6 +233,7 @@ C {lab_pin.sym} 1700 -70 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 1 {name=l34 sig_type=std_logic lab=VCORE}
 C {lab_pin.sym} 1700 70 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1620 30 0 0 {name=l37 sig_type=std_logic lab=NB}
 T {tia: three self-biased inverters on VCORE, the core rail's output; diode loads at N1 and OUT; R_GF = M_GF || R_G0 (OUT-IN), R_LF = M_LF || R_L0 (N2-N1), both set by VC} 100 -300 0 0 0.4 0.4 {}
 T {sizes: design/tia.sizes.tcl, read at netlist time (tcleval); no size is typed here} 100 -260 0 0 0.3 0.3 {}
 T {R_G0 and R_L0 are each a chain of 'units' rppd units in series (internal nodes N_R_G0_k, N_R_L0_k), so the resistor ratio follows the unit count} 100 500 0 0 0.3 0.3 {}

@@ -23,16 +23,16 @@ namespace eval ::emit {
         M_rep_n  rail_rep_n  sg13_lv_nmos {vm vm VSS VSS}
         M_rep_p  rail_rep_p  sg13_lv_pmos {vm vm VCORE VCORE}
         M_sense  rail_sense  sg13_lv_nmos {a vm VSS VSS}
-        M_b1     rail_b1     sg13_lv_nmos {nb nb VSS VSS}
-        M_b2     rail_b2     sg13_lv_nmos {pb nb NREF VSS}
-        M_p1     rail_mirror sg13_lv_pmos {nb pb VDD VDD}
+        M_b1     rail_b1     sg13_lv_nmos {NB NB VSS VSS}
+        M_b2     rail_b2     sg13_lv_nmos {pb NB NREF VSS}
+        M_p1     rail_mirror sg13_lv_pmos {NB pb VDD VDD}
         M_p2     rail_mirror sg13_lv_pmos {pb pb VDD VDD}
         M_ref    rail_ref    sg13_lv_pmos {a pb VDD VDD}
         M_drv    rail_drv    sg13_lv_nmos {g a VSS VSS}
         M_load   rail_mirror sg13_lv_pmos {g pb VDD VDD}
         M_pass   rail_pass   sg13_lv_pmos {VCORE g VDD VDD}
         M_su1    rail_su1    sg13_lv_nmos {pb su VSS VSS}
-        M_su2    rail_su2    sg13_lv_nmos {su nb VSS VSS}
+        M_su2    rail_su2    sg13_lv_nmos {su NB VSS VSS}
         M_su3    rail_su3    sg13_lv_pmos {su VSS VDD VDD}
     }
     # resistors and capacitors of the rail: name, entry, model, nets
@@ -137,7 +137,7 @@ proc ::emit::netlist {sizes} {
         }
     }
 
-    lappend lines "Xrail VDD VCORE VSS NREF core_rail" .ends ""
+    lappend lines "Xrail VDD VCORE VSS NREF NB core_rail" .ends ""
     return "[join [concat $lines [rail_lines $sizes]] \n]\n"
 }
 
@@ -146,7 +146,7 @@ proc ::emit::rail_lines {sizes} {
     variable rail_transistors
     variable rail_resistors
     variable rail_capacitors
-    set lines [list ".subckt core_rail VDD VCORE VSS NREF"]
+    set lines [list ".subckt core_rail VDD VCORE VSS NREF NB"]
     foreach {name key model nets} $rail_transistors {
         lappend lines [mos_line $name $model $nets [dict get $sizes $key]]
     }

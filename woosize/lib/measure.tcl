@@ -515,37 +515,49 @@ proc ::measure::settle_time_s {times values target band} {
     return [expr {$t_out + ($edge - $v_out) / ($v_in - $v_out) * ($t_in - $t_out)}]
 }
 
-# The startup bench's figures: when VCORE, OUT and the reference current
-# have settled about their .op values, and the latest of the three.
-proc ::measure::startup_figures {dir} {
+# When VCORE, OUT and the reference current of one startup run (a wrdata
+# file of time, VCORE, OUT and the reference current) have settled about
+# their .op values op: a list of the three times in us.
+proc ::measure::settle_times_us {path op} {
     variable settle_band_v
     variable settle_band_fraction
     variable startup_end_s
-    require_files $dir {startup.txt startup_op.txt}
-    set op_path [file join $dir startup_op.txt]
     set names {vcore_v out_v iref_a}
-    set op [read_op_row $op_path $names]
-    set path [file join $dir startup.txt]
     set waveform [read_waveform $path $names]
-    set iref_op_a [dict get $op iref_a]
-    if {$iref_op_a <= 0.0} {
-        error "$op_path: reference current $iref_op_a A in the .op is not positive, so it has no band"
-    }
     set times [dict get $waveform time_s]
     if {[lindex $times end] < $startup_end_s * (1.0 - 1e-9)} {
         error "$path: the run ends at [format %.6g [expr {1e6 * [lindex $times end]}]] us, short of [format %.6g [expr {1e6 * $startup_end_s}]] us"
     }
-    set bands [list $settle_band_v $settle_band_v [expr {$settle_band_fraction * $iref_op_a}]]
+    set bands [list $settle_band_v $settle_band_v [expr {$settle_band_fraction * [dict get $op iref_a]}]]
     set settle_us {}
     foreach name $names band $bands {
         lappend settle_us [expr {1e6 * [settle_time_s $times [dict get $waveform $name] [dict get $op $name] $band]}]
     }
-    lassign $settle_us vcore_us out_us iref_us
-    return [dict create \
-        settle_us [tcl::mathfunc::max {*}$settle_us] \
-        settle_vcore_us $vcore_us \
-        settle_out_us $out_us \
-        settle_iref_us $iref_us]
+    return $settle_us
+}
+
+# The startup bench's figures: when VCORE, OUT and the reference current
+# have settled about their .op values, and the latest of the three, after
+# the VDD ramp (startup.txt) and after the release of the zero-current
+# state held at full VDD (startup_held.txt).
+proc ::measure::startup_figures {dir} {
+    require_files $dir {startup.txt startup_held.txt startup_op.txt}
+    set op_path [file join $dir startup_op.txt]
+    set op [read_op_row $op_path {vcore_v out_v iref_a}]
+    set iref_op_a [dict get $op iref_a]
+    if {$iref_op_a <= 0.0} {
+        error "$op_path: reference current $iref_op_a A in the .op is not positive, so it has no band"
+    }
+    set figures [dict create]
+    foreach {file prefix} {startup.txt settle startup_held.txt held_settle} {
+        set settle_us [settle_times_us [file join $dir $file] $op]
+        lassign $settle_us vcore_us out_us iref_us
+        dict set figures ${prefix}_us [tcl::mathfunc::max {*}$settle_us]
+        dict set figures ${prefix}_vcore_us $vcore_us
+        dict set figures ${prefix}_out_us $out_us
+        dict set figures ${prefix}_iref_us $iref_us
+    }
+    return $figures
 }
 
 # VCORE's largest swing past its final value over its largest deviation

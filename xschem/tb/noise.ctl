@@ -3,12 +3,11 @@
 * than the default solver; ngspice refuses .noise under it, so the solver
 * is switched to sparse for the noise run alone
 .option klu
+.include first_op.spice
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
-op
-let ss_vdd = v(vdd)
-set ss_vdd_v = "$&ss_vdd"
+.include first_op.ctl
 set setting = 0
 while $setting < 10
   let target = 62.5 - $setting

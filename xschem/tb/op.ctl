@@ -1,15 +1,14 @@
 * op bench, the control script of xschem/tb/op.sch
 * V_GS of M_GF and M_LF is taken from net voltages, because extraction
 * renumbers the devices and a device probe would void the run.
+.include first_op.spice
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
+.include first_op.ctl
 * keep only what the post script reads: every analysis otherwise stores
 * every node of the extracted netlist, gigabytes over a bench
 save v(in) v(out) v(vc) v(vdd) v(x1.n1) v(x1.n2) i(vdd)
-op
-let ss_vdd = v(vdd)
-set ss_vdd_v = "$&ss_vdd"
 let target = 62.5
 set target_dbohm = "$&target"
 .include setting_search.ctl

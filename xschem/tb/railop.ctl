@@ -1,15 +1,14 @@
 * railop bench, the control script of xschem/tb/railop.sch
 * KLU solves the extracted netlist in half the time of the default solver
 .option klu
+.include first_op.spice
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
 set num_threads=1
+.include first_op.ctl
 * keep only what the post script reads: every analysis otherwise stores
 * every node of the extracted netlist, gigabytes over a bench
 save v(out) v(vcore) v(vdd) i(vref)
-op
-let ss_vdd = v(vdd)
-set ss_vdd_v = "$&ss_vdd"
 set target_dbohm = 62.5
 .include setting_search.ctl
 echo "vc_high_v = $vc_found_v"

@@ -29,8 +29,8 @@ metered_netlist() {
         /^\.subckt tia / { in_tia = 1 }
         /^\.ends/ { in_tia = 0 }
         in_tia && rail_only && /^XM_/ { print $0 " mm_ok=0"; next }
-        /^xrail VDD VCORE VSS NREF core_rail$/ {
-            print "xrail VDD VCORE_RAIL VSS NREF core_rail"
+        /^xrail VDD VCORE VSS NREF NB core_rail$/ {
+            print "xrail VDD VCORE_RAIL VSS NREF NB core_rail"
             print "Vcore_meter VCORE_RAIL VCORE 0"
             found++
             next

@@ -371,17 +371,24 @@ proc ::cases::write_railop_cases {out} {
 
 # Start-up waveforms on a 10 ns grid from 10 ns to end_us, each signal a
 # command prefix that takes the time in s and returns the value; the .op
-# row is op.
-proc ::cases::write_startup_case {dir op vcore out iref {end_us 20.0}} {
+# row is op. The run from the held zero-current state (startup_held.txt)
+# repeats the ramp's signals unless held gives its own three.
+proc ::cases::write_startup_case {dir op vcore out iref {end_us 20.0} {held {}}} {
     file mkdir $dir
     write_op_row [file join $dir startup_op.txt] $op
-    set n [expr {round($end_us * 100.0)}]
-    set rows {}
-    for {set i 1} {$i <= $n} {incr i} {
-        set t [expr {$i * 1e-8}]
-        lappend rows [list $t [{*}$vcore $t] [{*}$out $t] [{*}$iref $t]]
+    if {$held eq ""} {
+        set held [list $vcore $out $iref]
     }
-    write_table [file join $dir startup.txt] $rows
+    set n [expr {round($end_us * 100.0)}]
+    foreach file {startup.txt startup_held.txt} signals [list [list $vcore $out $iref] $held] {
+        lassign $signals vcore_signal out_signal iref_signal
+        set rows {}
+        for {set i 1} {$i <= $n} {incr i} {
+            set t [expr {$i * 1e-8}]
+            lappend rows [list $t [{*}$vcore_signal $t] [{*}$out_signal $t] [{*}$iref_signal $t]]
+        }
+        write_table [file join $dir $file] $rows
+    }
 }
 
 # An RC charge to final with time constant tau_s.
@@ -461,6 +468,28 @@ proc ::cases::write_startup_cases {out} {
         [list rc 1.1 0.5e-6] $fast_out [list held 1e-9] 15.0
     write_table [file join $out startup_op_two_rows startup_op.txt] {{0 1.1 0.5 5e-6} {0 1.1 0.5 5e-6}}
     write_op_row [file join $out startup_op_no_reference startup_op.txt] {1.1 0.5 0.0}
+
+    # the held run apart from a ramp that settles fast: its VCORE enters
+    # the band at 10.1 us, its reference never rises, or its latest signal
+    # is VCORE in one case and the reference in the other
+    set fast_vcore [list rc 1.1 0.5e-6]
+    set fast [list $fast_vcore $fast_out $fast_iref]
+    write_startup_case [file join $out startup_held_past_limit] $op {*}$fast 20.0 \
+        [list [list ramp 1.1 $t_end_s] $fast_out $fast_iref]
+    write_startup_case [file join $out startup_held_stuck] $op {*}$fast 20.0 \
+        [list $fast_vcore $fast_out [list held 0.0]]
+    write_startup_case [file join $out startup_held_vcore_last] $op {*}$fast 20.0 \
+        [list [list rc 1.1 2e-6] $fast_out [list rc 5e-6 1e-6]]
+    write_startup_case [file join $out startup_held_iref_last] $op {*}$fast 20.0 \
+        [list [list rc 1.1 1e-6] $fast_out [list rc 5e-6 2e-6]]
+
+    foreach name {held_missing held_truncated} {
+        write_startup_case [file join $out startup_$name] $op {*}$fast
+    }
+    file delete [file join $out startup_held_missing startup_held.txt]
+    truncate_file [file join $out startup_held_truncated startup_held.txt] 1500 " 1.5e-05  1.1"
+    write_startup_case [file join $out startup_held_short_only] $op {*}$fast 20.0 $fast
+    truncate_file [file join $out startup_held_short_only startup_held.txt] 1200
 }
 
 # A second-order response to a step at t = 0: the step response (VCORE

@@ -1,0 +1,17 @@
+* The bench's first operating point, found from nothing by gmin stepping,
+* with VDD read from it into ss_vdd_v. Its VCORE, IN and OUT become the
+* .nodeset values of first_op.spice, so every later operating point of the
+* run converges directly in some 20 to 50 iterations instead of 150 to 500.
+* The reset that applies them keeps the run's mismatch sample but drops the
+* save list, so the bench gives its own after this.
+save v(vdd) v(vcore) v(in) v(out)
+op
+let ss_vdd = v(vdd)
+set ss_vdd_v = "$&ss_vdd"
+let first_vcore = v(vcore)
+let first_in = v(in)
+let first_out = v(out)
+alterparam first_vcore_v = $&first_vcore
+alterparam first_in_v = $&first_in
+alterparam first_out_v = $&first_out
+reset
