@@ -84,6 +84,20 @@ foreach {name process res temp_c vdd_v} $corners {
     } -result within
 }
 
+# ---- device lookups ----------------------------------------------------------------
+
+# two 5 um fingers, which carry 3.5 nA to 1.53 mA over the table's V_GS
+# at tt and V_DS = 0.6 V
+set lookup_device {w 10.0 l 1.0 ng 2}
+
+test rail-vgs-below-range "a current below what the table's least V_GS gives is an error" -body {
+    ::rail::vgs_for_current $tables_dir sg13_lv_nmos tt 27 $lookup_device 1e-12 0.6
+} -returnCodes error -result {rail: sg13_lv_nmos (w 10.0 um, l 1.0 um) cannot carry 1e-12 A inside V_GS 0 to 1.32 V at tt, 27 C}
+
+test rail-vgs-above-range "a current above what the table's greatest V_GS gives is an error" -body {
+    ::rail::vgs_for_current $tables_dir sg13_lv_nmos tt 27 $lookup_device 0.01 0.6
+} -returnCodes error -result {rail: sg13_lv_nmos (w 10.0 um, l 1.0 um) cannot carry 0.01 A inside V_GS 0 to 1.32 V at tt, 27 C}
+
 # ---- regulation and saturation ---------------------------------------------------
 
 test rail-regulates-tt "at tt the rail regulates, below VDD by more than the drop limit" -body {
@@ -149,6 +163,16 @@ test rail-least-pass "the least pass fingers hold the drop within its share, one
     }
     list [expr {[lindex $drops 0] <= $limit_v}] [expr {[lindex $drops 1] > $limit_v}]
 } -result {1 1}
+
+test rail-reference-out-of-range "a reference current that needs more than the longest resistor fails with an errorcode of its own" -body {
+    catch {::rail::reference_ohm_for_current $tables_dir $sizes ss -40 1.08 20e-6 100.0} message options
+    list [dict get $options -errorcode] $message
+} -result {{RAIL REFERENCE_OHM_OUT_OF_RANGE} {rail: 2e-05 A needs more than 100.0 Ohm in the reference at ss, -40 C}}
+
+test rail-reference-past-tables "a reference loop whose V_SB leaves the tables fails without that errorcode" -body {
+    catch {::rail::reference_ohm_for_current $tables_dir $sizes ss -40 1.08 20e-6 1e5} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {NONE {*.mos.csv: vsb_v = 2.0 is outside the table's 0 to 0.9 (no extrapolation)}}
 
 test rail-bad-sizes "sizes without a rail entry fail and name it" -body {
     ::rail::operating_point $tables_dir [dict remove $sizes rail_pass] tt typ 27 1.2

@@ -323,6 +323,92 @@ test size-rail-report "woosize size prints the rail's reference, pass device and
         [regexp -line {^tt +1\.[0-9]+ +[0-9.]+ +[0-9.]+ +regulated$} $stdout]
 } -result {1 1 1}
 
+# ---- a reference past the resistor's table ---------------------------------------
+
+# At 0.13 um the slow-cold unit needs a reference current that no rppd
+# length of the table sets, so both of its candidates are unreachable.
+set lengths_runs {}
+
+# A run of small.tcl with the inverter lengths of l_choice, made once for
+# each choice and shared by the cases that read it; returns {folder stdout}.
+proc lengths_run {l_choice} {
+    if {![dict exists $::lengths_runs $l_choice]} {
+        set path [targets_variant lengths_[join $l_choice _].tcl small.tcl \
+            "inverter_l_um            0.25" "inverter_l_um            {$l_choice}"]
+        dict set ::lengths_runs $l_choice [fresh_run $path]
+    }
+    return [dict get $::lengths_runs $l_choice]
+}
+
+proc candidate_lines {stdout} {
+    return [regexp -all -inline -line {^candidate: .*$} $stdout]
+}
+
+# A folder in the scratch folder that links every table but one, which is
+# left out, or written with text when text is given.
+proc tables_variant {name table {text ""}} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    foreach path [glob -directory [file normalize $::tables_dir] *] {
+        if {[file tail $path] ne $table} {
+            file link -symbolic [file join $dir [file tail $path]] $path
+        }
+    }
+    if {$text ne ""} {
+        write_text [file join $dir $table] $text
+    }
+    return $dir
+}
+
+test size-rail-reference-unreachable "a 0.13 um candidate whose reference needs more than the rppd table reaches is unreachable, with that reason, first or last among the candidates" -body {
+    set reason {: rail: [0-9.e+-]+ A needs more than [0-9.]+ Ohm in the reference at ss, -40 C$}
+    set results {}
+    foreach l_choice {{0.13 0.25} {0.25 0.13}} {
+        set lines [candidate_lines [lindex [lengths_run $l_choice] 1]]
+        set positions {}
+        set with_reason 0
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            set line [lindex $lines $i]
+            if {[string match "candidate: L 0.13 um,*" $line]} {
+                lappend positions $i
+                incr with_reason [regexp $reason $line]
+            }
+        }
+        lappend results [list [llength $lines] $positions $with_reason]
+    }
+    set results
+} -result {{4 {0 1} 2} {4 {2 3} 2}}
+
+test size-rail-reference-outcome "the search chooses the same sizes with the unreachable 0.13 um candidates first, last or left out" -body {
+    lassign [small_run] out stdout
+    set chosen [regexp -inline -line {^chosen: .*$} $stdout]
+    set sizes [sizes_of $out]
+    set same {}
+    foreach l_choice {{0.13 0.25} {0.25 0.13}} {
+        lassign [lengths_run $l_choice] out stdout
+        lappend same [expr {[regexp -inline -line {^chosen: .*$} $stdout] eq $chosen}] \
+            [expr {[sizes_of $out] eq $sizes}]
+    }
+    list [llength $chosen] $same
+} -result {1 {1 1 1 1}}
+
+test size-rail-reference-missing-table "a missing rppd table still stops the search with 0.13 um in the choices" -body {
+    refused --targets [targets_variant lengths_missing.tcl small.tcl \
+        "inverter_l_um            0.25" "inverter_l_um            {0.13 0.25}"] \
+        --dir [tables_variant no_rppd rppd_wcs_m40c.rppd.csv] -j 1
+} -match glob -result "1 unchanged\nwoosize size: */no_rppd: rppd_wcs_m40c.rppd.csv is listed in index.txt but missing (run make tables)"
+
+test size-rail-reference-garbled-table "a garbled rppd table still stops the search with 0.13 um in the choices" -body {
+    set table rppd_wcs_m40c.rppd.csv
+    set text [read_text [file join $tables_dir $table]]
+    if {[string first "1,8,2313.63\n" $text] < 0} {
+        error "$table holds no row 1,8,2313.63 to garble"
+    }
+    refused --targets [targets_variant lengths_garbled.tcl small.tcl \
+        "inverter_l_um            0.25" "inverter_l_um            {0.13 0.25}"] \
+        --dir [tables_variant garbled_rppd $table [string map {1,8,2313.63 1,8,2313.6x} $text]] -j 1
+} -match glob -result "1 unchanged\nwoosize size: */garbled_rppd/rppd_wcs_m40c.rppd.csv:*: not a finite number '2313.6x'"
+
 # ---- direction --------------------------------------------------------------------
 
 test size-direction-bandwidth "a higher bandwidth target at the slow-cold corner gives inv1 more fingers, in either order of the runs" -body {
@@ -749,6 +835,17 @@ test size-least-r-g0 "R_G0 is the least number of units that keeps the high-gain
     list [reached_high $contexts $choices $units 1.0 62.5] \
         [reached_high $contexts $choices [expr {$units - 1}] 1.0 62.5]
 } -result {1 0}
+
+test size-least-r-g0-margin "a V_C margin of 0.7 V, where M_GF conducts, needs more R_G0 units than one of 0.05 V, the least that keep the high-gain setting at VC_MIN + 0.7 V" -body {
+    lassign [least_case] targets choices contexts
+    set ::tia::photodiode_f [dict get $targets photodiode_f]
+    set ::tia::load_f [dict get $targets load_f]
+    lassign [::size::least_r_g0_units $contexts $choices 1.0 63.0] narrow_units
+    dict set choices vc_margin_v 0.7
+    lassign [::size::least_r_g0_units $contexts $choices 1.0 63.0] units
+    list [relation $narrow_units $units] [reached_high $contexts $choices $units 1.0 63.0] \
+        [reached_high $contexts $choices [expr {$units - 1}] 1.0 63.0]
+} -result {more 1 0}
 
 test size-least-feedback "M_GF is the least number of fingers that reaches the low-gain setting" -body {
     lassign [least_case] targets choices contexts

@@ -424,12 +424,15 @@ proc ::rail::reference_for_unit_gm {dir sizes corner temp_c vdd_v unit_gm_s} {
 
 # The resistance that sets the constant-gm loop's current at i_ref_a, by
 # a bisection between 0 and r_max_ohm (the loop's error falls as R rises).
+# A current that needs more than r_max_ohm fails with the errorcode
+# RAIL REFERENCE_OHM_OUT_OF_RANGE, so that the search can tell it from
+# other failures and count the candidate as unreachable.
 proc ::rail::reference_ohm_for_current {dir sizes corner temp_c vdd_v i_ref_a r_max_ohm} {
     variable halvings
     set low 0.0
     set high $r_max_ohm
     if {[dict get [reference_loop $dir $sizes $corner $temp_c $vdd_v $high $i_ref_a] error_v] > 0} {
-        error [format "rail: %.4g A needs more than %.1f Ohm in the reference at %s, %s C" \
+        throw {RAIL REFERENCE_OHM_OUT_OF_RANGE} [format "rail: %.4g A needs more than %.1f Ohm in the reference at %s, %s C" \
             $i_ref_a $r_max_ohm $corner $temp_c]
     }
     for {set i 0} {$i < $halvings} {incr i} {

@@ -406,13 +406,18 @@ proc ::size::least_pass_fingers {dir choices sizes} {
 
 # The rail of a candidate: its sizes with the resistor's length for the
 # reference margin and the pass fingers that the search gives, and VCORE
-# at every corner. A rail that cannot hold rail_drop at the slow-cold
-# corner carries the reason instead.
+# at every corner. A rail whose reference needs more resistance than the
+# resistor's table reaches, or that cannot hold rail_drop at the
+# slow-cold corner, carries the reason instead.
 proc ::size::candidate_rail {dir targets inverters l_um margin} {
     set choices [dict get $targets choices]
     dict set choices rail reference_gm_margin $margin
     set placeholder [dict merge $inverters [rail_sizes $choices $l_um 10.0 1]]
-    set reference [rref_length_um $dir $choices $placeholder]
+    try {
+        set reference [rref_length_um $dir $choices $placeholder]
+    } trap {RAIL REFERENCE_OHM_OUT_OF_RANGE} {message} {
+        return [dict create unreachable $message]
+    }
     set rail [rail_sizes $choices $l_um [dict get $reference l_um] 1]
     set fingers [least_pass_fingers $dir $choices [dict merge $inverters $rail]]
     lassign [slow_cold $choices] process res temp_c vdd_v
