@@ -1,6 +1,8 @@
 * op bench, the control script of xschem/tb/op.sch
 * V_GS of M_GF and M_LF is taken from net voltages, because extraction
 * renumbers the devices and a device probe would void the run.
+* KLU solves the extracted netlist in half the time of the default solver
+.option klu
 .include first_op.spice
 .control
 * ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
