@@ -11,8 +11,13 @@ file mkdir $scratch
 
 # Runs the report for `benches` with a stand-in signoff that prints `text`
 # and exits `rc`; returns {exit_code output}.
-proc report {text rc benches} {
+proc report {text rc benches {pending_rows {}}} {
     global root scratch
+    set pending [file join $scratch pending-[clock clicks]]
+    set f [open $pending w]
+    puts -nonewline $f [join $pending_rows \n]
+    close $f
+    set ::env(PENDING) $pending
     set bin [file join $scratch bin-[clock clicks]]
     file mkdir $bin
     set fake [file join $bin signoff]
@@ -28,6 +33,7 @@ proc report {text rc benches} {
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : 99}]
     }
     set ::env(PATH) $saved
+    unset ::env(PENDING)
     return [list $code $out]
 }
 
@@ -76,6 +82,23 @@ test report-10 {a row not measured fails the report} -body {
     lassign [report "op tt: power_mw=3.21\nrow power, not measured: 1 of 2 runs gave no value" 1 op] code out
     list $code [string match "*a row was not measured*" $out]
 } -result {1 1}
+
+test report-11 {a row not measured that stands in pending is written down and does not fail} -body {
+    set text "railop tt: drop_mv=215.2\nrow rail_well_bias, not measured: 1 of 1 runs gave no value"
+    lassign [report $text 1 railop {"tia:spec:rail_well_bias       not built yet: the well bias"}] code out
+    list $code [string match "*row rail_well_bias is not measured and stands in*" $out]
+} -result {0 1}
+
+test report-12 {a row not measured fails though pending names another row} -body {
+    set text "railop tt: drop_mv=215.2\nrow rail_well_bias, not measured: 1 of 1 runs gave no value"
+    lassign [report $text 1 railop {"tia:spec:rail_well_startup    not built yet: the well bias"}] code out
+    list $code [string match "*a row was not measured: rail_well_bias*" $out]
+} -result {1 1}
+
+test report-13 {a pending row named like the row but of another block does not excuse it} -body {
+    set text "railop tt: drop_mv=215.2\nrow rail_well_bias, not measured: 1 of 1 runs gave no value"
+    lindex [report $text 1 railop {"vcgen:spec:rail_well_bias     not built yet"}] 0
+} -result 1
 
 file delete -force $scratch
 cleanupTests

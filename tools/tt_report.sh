@@ -12,9 +12,10 @@ out=$(signoff sim signoff/tia.toml "$@" --corner tt --samples 0 2>&1)
 rc=$?
 printf '%s\n' "$out"
 
-# A missed row exits non-zero too and is a figure here. A bench without a
-# figure line, a run that printed an error in place of its figures, a row
-# not measured, or an exit that no missed row explains, fails the report.
+# A missed row exits non-zero too and is a figure here, and so does a row
+# not measured that stands in pending. A bench without a figure line, a run
+# that printed an error in place of its figures, another row not measured,
+# or an exit that neither explains, fails the report.
 status=0
 for b in "$@"; do
     if ! printf '%s\n' "$out" | grep -q "^$b tt[^:]*: [a-z_0-9]*=[-0-9.e+]*"; then
@@ -27,11 +28,20 @@ for b in "$@"; do
         status=1
     fi
 done
-if printf '%s\n' "$out" | grep -q "^row [a-z_0-9]*, not measured:"; then
-    echo "tt_report: a row was not measured" >&2
-    status=1
-fi
-if [ "$rc" -ne 0 ] && ! printf '%s\n' "$out" | grep -q "^row [a-z_0-9]*, missed:"; then
+# a row not measured is one whose bench does not print it yet, which only
+# signoff/pending (PENDING in the tests) may excuse
+pending=${PENDING:-signoff/pending}
+excused=0
+for row in $(printf '%s\n' "$out" | sed -n 's/^row \([a-z_0-9]*\), not measured:.*/\1/p'); do
+    if [ -f "$pending" ] && grep -q "^tia:spec:$row " "$pending"; then
+        echo "# row $row is not measured and stands in $pending"
+        excused=1
+    else
+        echo "tt_report: a row was not measured: $row" >&2
+        status=1
+    fi
+done
+if [ "$rc" -ne 0 ] && [ "$excused" -eq 0 ] && ! printf '%s\n' "$out" | grep -q "^row [a-z_0-9]*, missed:"; then
     echo "tt_report: signoff sim exited $rc with no missed row" >&2
     status=1
 fi
