@@ -350,3 +350,68 @@ design review, held after the corner study adopted a regulated core rail.
        attempt is spent on it.
      - The psrr bench at every corner (pending
        ``woosize:stretch:psrr_100m`` with its figure).
+
+The review of the well bias and the V_C generator
+-------------------------------------------------
+
+Findings W1-W4 come from the review of the plan's well bias of the
+inverters' PMOS, the start from the held zero-current state, the concrete
+V_C generator with its system bench, and the two-core CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - W1
+     - CI could not hold its budget on two cores: the 37 ac runs of a
+       sign-off took about 219 s each, and the benches' own setting
+       searches made about 140 operating points an ac run, each by gmin
+       stepping on the extracted netlist.
+     - high
+     - Every operating point after a bench's first starts from it by a
+       ``.nodeset`` of VCORE, IN and OUT, and the setting search closes on
+       the bisection's step from the last setting's bracket by
+       interpolation. The figures and every setting's V_C stay as they
+       were.
+     - ``tests/search.test`` against the bisection of 2c4b0bb;
+       ``tools/bench_ci.sh 0,1`` before and after, and the side-by-side
+       figures, in "The benches of the adaptive TIA". The V_C
+       generator's own sign-off has its ten minutes in the budget and is
+       timed by its issue.
+   * - W2
+     - The servo's error budget left out the V_M tracking of the rail's
+       replica node against the TIA's V_M and understated the slope at
+       the low-gain end, so taps 0.5 dB inside the rows would pass all
+       30 samples with under 1 % probability.
+     - high
+     - A VM port of ``tia`` into a gate-only input of ``vcgen``, the
+       replica equal to M_GF, and the outer settings placed from the
+       measured budget.
+     - Not built yet: the V_C generator and system issues (pending
+       ``vcgen:*``).
+   * - W3
+     - The well loop stops when the replica meets the reference, so every
+       regulated corner gets the reference's factor over the slow-cold
+       gm, and ff_1v32_m40 peaks 1.67 to 1.90 dB on the simplified
+       schematic.
+     - high
+     - Sizes, reference and bias are chosen together by ``woosize size``
+       with the loop closed at every corner.
+     - Not built yet: the well-bias issues (pending
+       ``woosize:well_bias`` and ``tia:spec:bw_every_setting``).
+   * - W4
+     - A schematic with NW against the landed layout fails LVS, and sizes
+       searched for a biased well would reach both views of a cell
+       without one.
+     - medium
+     - The tables, the model and the search land first with the committed
+       targets unchanged. The cell's schematic, layout and rows land
+       together afterwards.
+     - Not built yet: the well-bias issues (pending
+       ``woosize:well_bias``, ``tia:spec:rail_well_bias`` and
+       ``tia:spec:rail_well_startup``).

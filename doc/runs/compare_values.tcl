@@ -42,7 +42,8 @@ set rows [lrange $argv 2 end]
 set keys [lsort -unique [concat [dict keys $before] [dict keys $after]]]
 puts [format "%-18s %-28s %12s %12s %12s %9s %s" row where before after difference percent unit]
 foreach key $keys {
-    lassign $key row where
+    set row [lindex $key 0]
+    set where [join [lrange $key 1 end]]
     if {[llength $rows] > 0 && $row ni $rows} {
         continue
     }

@@ -178,22 +178,35 @@ degrees, the voltage injection alone reads 60 dB there, and a current
 injection of the wrong sign misses by more than 3 dB. 
 ## Start-up, load step and supply rejection
 
-These are the rail's rows on the extracted layout, from the signoff run
-of 2026-12-23 (`tclsh doc/runs/rows_table.tcl build/signoff/tia/spec/values.csv
-rail_drop rail_reference rail_startup rail_ringing psrr_100m power`):
+These are the rail's rows on the extracted layout, from the CI run of
+commit 44f158f on a clean clone, pinned to two cores by
+`sh tools/bench_ci.sh 2,3` (2026-12-23), read with `tclsh
+doc/runs/rows_table.tcl build/signoff/tia/spec/values.csv rail_drop
+rail_reference rail_startup rail_startup_held rail_ringing psrr_100m
+power`:
 
 | row | limit | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
 |---|---|---|---|---|---|---|---|---|
-| rail_drop, mV | <= 10 | - | 5.713 | - | - | - | - | - |
-| rail_reference, uA | >= 1 | 121.1 | 50.7 | 143.2 | 124 | 350.6 | 122.2 | 119.9 |
-| rail_startup, us | <= 10 | 1.073 | 0.995 | 0.9952 | 1.012 | 1.022 | 1.079 | 1.068 |
-| rail_ringing, % | <= 20 | 4.4e-06 | 7.3e-06 | 6.6e-06 | 1.0e-05 | 3.8e-06 | 2.3e-06 | 4.4e-06 |
-| psrr_100m (stretch), dB | >= 20 | 7.173 | 5.422 | 5.59 | 7.594 | 7.558 | 7.145 | 7.208 |
-| power (stretch), mW at 1.32 V | <= 6 | 2.417 | 1.155 | 3.263 | 2.31 | 5.941 | 2.44 | 2.392 |
+| rail_drop, mV | <= 10 | - | 3.771 | - | - | - | - | - |
+| rail_reference, uA | >= 1 | 66.8 | 40.88 | 74.18 | 64.76 | 113.3 | 67.26 | 66.23 |
+| rail_startup, us | <= 10 | 1.104 | 0.9951 | 1.189 | 1.072 | 1.012 | 1.104 | 1.113 |
+| rail_startup_held, us | <= 10 | 0.1524 | 0.02243 | 0.07092 | 0.1569 | 0.03054 | 0.1551 | 0.156 |
+| rail_ringing, % | <= 20 | 8.9e-07 | 0 | 2.4e-06 | 1.0e-06 | 1.4e-06 | 1.5e-06 | 8.9e-07 |
+| psrr_100m (stretch), dB | >= 20 | 5.674 | 5.245 | 6.426 | 5.113 | 5.264 | 5.725 | 5.652 |
+| power (stretch), mW at 1.32 V | <= 6 | 3.213 | 2.17 | 3.773 | 2.967 | 5.084 | 3.237 | 3.184 |
 
 The start-up bench ramps VDD from 0 V in 1 us with every node at 0 V, and
-VCORE settles last, within 80 ns of the ramp's end. The run lasts 20 us,
-so a reference that stays at zero reads past the 10 us limit. The load
+VCORE, OUT and the reference settle within 190 ns of the ramp's end. At ff_1v32_m40 VCORE
+swings between 0.88 and 1.24 V for about 100 ns as the pass device takes
+up regulation at the ramp's end. That transient is sensitive to its time
+steps: its settle figure moved from 1.008 to 1.072 us between the CI runs
+of 2c4b0bb and 44f158f, and the same deck without its new `.ic` lines, or
+on the old extraction, reads 1.072 us as well, so the move comes with the
+deck's other changes (its reset and the search's probes before the ramp).
+A second run starts at full VDD with the loop held at zero current, NB and
+NREF at 0 V in its operating point, and releases them at t = 0. The start-up
+devices then lift the loop within 160 ns at every corner. Each run lasts
+20 us, so a reference that stays at zero reads past the 10 us limit. The load
 step draws 100 uA out of VCORE with 1 ns edges. With 76 to 119 degrees of
 phase margin VCORE returns without crossing its final value, so ring_pct
 reads numerical noise. ring_pct counts what VCORE swings past its final
@@ -221,14 +234,19 @@ stretch row at every corner, and at ss_1v08_m40, where the rail does not
 regulate, it is expected to miss (design review U5).
 
 The fault no_startup (tests/faults/no_startup.patch) removes the start-up
-devices from the schematic and the layout. In the fault run of `signoff
-run signoff/tia.toml --only faults` on commit 907384c (the adopted
-design, 2026-12-23) rail_startup still read 1.42 us at worst
-(ss_1v08_m40), and 1.37 us with R_ref in rhigh, because leakage
-and the coupling of the VDD ramp carry the loop out of its zero-current
-state. The fault is therefore not caught, and signoff/pending says so. A
-loop that started without help today can still stick on silicon, so the
-start-up stays in.
+devices from the schematic and the layout. In the fault run of the same CI
+run, leakage and the coupling of the ramp still carry the loop out of its
+zero-current state after the VDD ramp, and rail_startup reads 1.01 to
+1.42 us (ss_1v08_m40 the slowest). Held at zero current and released, the
+loop without help leaves that state by leakage alone, in 0.10 to 3.2 us
+at six corners, but not at ss_1v08_m40, where the leakage is least and
+held_settle_us reads the run's end, 20 us. So rail_startup_held is the
+row that catches the fault, and signoff/tia.toml names it.
+
+| fault run | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| settle_us | 1.104 | 1.423 | 1.187 | 1.011 | 1.012 | 1.104 | 1.114 |
+| held_settle_us | 0.611 | 20 | 0.189 | 3.216 | 0.102 | 1.134 | 0.434 |
 
 ## Mismatch
 
