@@ -1,11 +1,7 @@
 #!/bin/sh
 # CI's stage minutes on a clean clone pinned to some cores, and the minutes of each bench's runs.
 #   usage: sh tools/bench_ci.sh CORES [COMMIT]     e.g. sh tools/bench_ci.sh 0,1
-# A benchmark, not a test: it takes as long as CI does. The clone is made
-# beside the project (../ci-bench-CORES), so that ../shared is the project's,
-# and is kept for its logs; HOME is an empty folder as in CI. Each ngspice
-# run of signoff is single-threaded and signoff starts one a core, so the
-# time from a run's deck to its log's last line is its CPU time.
+# A benchmark, not a test. The clone is kept beside the project (../ci-bench-CORES) for its logs.
 set -u
 
 die() { echo "bench_ci: $*" >&2; exit 1; }

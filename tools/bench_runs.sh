@@ -1,10 +1,7 @@
 #!/bin/sh
-# Minutes of each bench's ngspice runs under a signoff output folder, a line a bench and folder kind.
+# CPU minutes of each bench's ngspice runs under a signoff output folder, a line a bench and kind of run.
 #   usage: sh tools/bench_runs.sh build/signoff
-# A run's time is from its deck (run.sp) to its log's last write (run.log).
-# Signoff starts one single-threaded run a core, so this is its CPU time.
-# The spec folders of signoff run (tia/spec), of signoff sim (the tt report,
-# tia.sim.*) and of the fault runs are summed apart.
+# A run's time, from its deck to its log's last write, is its CPU time, since signoff starts one run a core.
 set -u
 
 [ $# -eq 1 ] || { echo "usage: sh tools/bench_runs.sh SIGNOFF_DIR" >&2; exit 2; }

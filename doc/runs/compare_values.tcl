@@ -1,8 +1,6 @@
-# Two signoff runs' values.csv side by side, a line a row and corner, with
-# the difference in the row's unit and in percent. Usage:
-#   tclsh doc/runs/compare_values.tcl BEFORE_CSV AFTER_CSV [ROW ...]
-# A row or corner that only one run measured is printed with "-" on the
-# other side, so that nothing drops out of the table unseen.
+# Two signoff runs' values.csv side by side, with each row's difference at each corner.
+#   usage: tclsh doc/runs/compare_values.tcl BEFORE_CSV AFTER_CSV [ROW ...]
+# A row or corner that only one run measured reads "-" on the other side.
 
 proc read_values {path} {
     if {![file isfile $path]} {

@@ -1,26 +1,18 @@
 #!/bin/sh
-# The low-frequency transimpedance of the extracted TIA from a .dc sweep of V_C, against .ac at 1 kHz and 1 MHz.
+# The extracted TIA's |Z_T| from a .dc sweep of V_C, against .ac at 1 kHz and 1 MHz, in dBOhm at tt.
 #   usage: sh doc/runs/dc_bracket.sh RUN_DIR    (a run folder of `signoff sim` at tt, with run.sp and cells.spice)
-# The .dc value is (v(out) at +d - v(out) at -d) / 2d with the input current
-# stepped by d = 0.2 uA and 2 uA, its sweep starting at 0.6 V or, for the
-# "long" column, continued from 0.1 V in 1/64 of the range. Figures in dBOhm.
+# A .dc line is (v(out) at +d - v(out) at -d) / 2d, its sweep from 0.6 V or continued from 0.1 V.
 set -u
 
+. "$(dirname "$0")/run_folder.sh"
+run_folder dc_bracket "$@"
 die() { echo "dc_bracket: $*" >&2; exit 1; }
-
-[ $# -eq 1 ] || { echo "usage: sh doc/runs/dc_bracket.sh RUN_DIR" >&2; exit 2; }
-run=$(cd "$1" 2>/dev/null && pwd) || die "no folder $1"
-[ -f "$run/run.sp" ] && [ -f "$run/cells.spice" ] || die "$run has no run.sp and cells.spice"
-command -v ngspice >/dev/null || die "ngspice is not on PATH"
-spiceinit=$(dirname "$(dirname "$(dirname "$run")")")/spice/.spiceinit
-[ -f "$spiceinit" ] || die "no .spiceinit at $spiceinit"
 
 work=$(mktemp -d) || exit 1
 trap 'rm -rf "$work"' EXIT
 cp "$spiceinit" "$work/.spiceinit"
 {
-    awk '/^\.control/ { exit } /^\.nodeset/ || /^\.param first_/ { next } { print }' "$run/run.sp" |
-        sed "s|^\.include cells.spice|.include $run/cells.spice|"
+    netlist_part
     cat <<'EOF'
 .control
 set num_threads=1
@@ -54,7 +46,7 @@ end
 .end
 EOF
 } > "$work/dc.sp"
-(cd "$work" && OMP_NUM_THREADS=1 ngspice -b dc.sp > dc.log 2>&1) || die "ngspice failed (see the log in $work)"
+(cd "$work" && OMP_NUM_THREADS=1 ngspice -b dc.sp > dc.log 2>&1) || { tail -20 "$work/dc.log" >&2; die "ngspice failed"; }
 
 printf '%-24s %10s %10s %10s %10s\n' "V_C, V" 0.6 0.6625 0.725 0.7875
 ac_1k=$(awk '$1 == "ac_at" { printf " %s", $3 }' "$work/dc.log")

@@ -1,33 +1,17 @@
 #!/bin/sh
-# Newton iterations of the operating point on the extracted TIA, at every corner, for the levers of the benches' cost.
+# Newton iterations of the extracted TIA's operating point at every corner, for each lever of the benches' cost.
 #   usage: sh doc/runs/op_levers.sh RUN_DIR    (a run folder of `signoff sim`, with run.sp and cells.spice)
-# Each corner runs in its own folder and thread. Columns: one operating
-# point from nothing with ngspice's defaults (direct Newton, then gmin
-# stepping), the same with noopiter, the same with the benches' .nodeset at
-# 0 V (as their first operating point has it), V_OUT of the first and the
-# last of these three, and the mean of seven ac operating
-# points at V_C 0.1 to 1.0 V after a reset with .nodeset values taken from a
-# first operating point: VCORE alone, VCORE and OUT, VCORE, IN and OUT (the
-# benches' choice), and VCORE with NREF. A mean near 150 or more means that
-# the nodeset missed and gmin stepping took over.
+# Each corner runs in its own folder and thread; the table's legend is printed with it.
 set -u
 
-die() { echo "op_levers: $*" >&2; exit 1; }
-
-[ $# -eq 1 ] || { echo "usage: sh doc/runs/op_levers.sh RUN_DIR" >&2; exit 2; }
-run=$(cd "$1" 2>/dev/null && pwd) || die "no folder $1"
-[ -f "$run/run.sp" ] && [ -f "$run/cells.spice" ] || die "$run has no run.sp and cells.spice"
-command -v ngspice >/dev/null || die "ngspice is not on PATH"
-grep -q '^\.lib .*cornerMOSlv.lib mos_' "$run/run.sp" || die "$run/run.sp names no cornerMOSlv.lib section"
-spiceinit=$(dirname "$(dirname "$(dirname "$run")")")/spice/.spiceinit
-[ -f "$spiceinit" ] || die "no .spiceinit at $spiceinit"
+. "$(dirname "$0")/run_folder.sh"
+run_folder op_levers "$@"
+grep -q '^\.lib .*cornerMOSlv.lib mos_' "$run/run.sp" || { echo "op_levers: $run/run.sp names no cornerMOSlv.lib section" >&2; exit 1; }
 
 work=$(mktemp -d) || exit 1
 trap 'rm -rf "$work"' EXIT
 
-# the deck's netlist part, without the benches' own nodesets
-awk '/^\.control/ { exit } /^\.nodeset/ || /^\.param first_/ { next } { print }' "$run/run.sp" |
-    sed "s|^\.include cells.spice|.include $run/cells.spice|" > "$work/netlist.sp"
+netlist_part > "$work/netlist.sp"
 
 # corner, process, VDD, temperature, resistor and capacitor corner
 corners='tt tt 1.2 27 typ typ
@@ -98,9 +82,16 @@ $corners
 CORNERS
 wait
 
+cat <<'LEGEND'
+# defaults: iterations of one operating point from nothing, direct Newton then gmin stepping
+# noopiter: the same without the direct attempt; nodeset_0: the same with the benches' .nodeset at 0 V
+# vout_*: V_OUT of the first and the last of these; the rest: mean iterations of seven ac operating
+# points at V_C 0.1 to 1.0 V after a reset with .nodeset values from a first operating point
+# (150 or more: the nodeset missed and gmin stepping took over)
+LEGEND
 printf '%-12s %9s %9s %9s %14s %14s %7s %10s %13s %11s\n' corner defaults noopiter nodeset_0 vout_defaults vout_nodeset_0 \
     vcore vcore_out vcore_in_out vcore_nref
 echo "$corners" | while read -r name rest; do
-    [ -s "$work/$name/line" ] || die "$name gave no line"
+    [ -s "$work/$name/line" ] || { echo "op_levers: $name gave no line" >&2; exit 1; }
     printf '%-12s %9s %9s %9s %14s %14s %7s %10s %13s %11s\n' $(cat "$work/$name/line")
 done

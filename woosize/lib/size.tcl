@@ -1,7 +1,6 @@
-# Sizing of the adaptive TIA against every corner at once. Each candidate
-# gets the least R_G0 and M_GF (M_LF tracking) that keep both ends of the
-# settings inside V_C's range, and the model judges every row at every
-# corner. The rows are taken in order as constraints where some candidate
+# Sizing of the adaptive TIA against every corner at once. Each candidate gets
+# the least R_G0 and M_GF (M_LF tracking) that keep both ends of the settings
+# inside V_C's range. Rows become constraints in order where some candidate
 # meets them, and the least worst shortfall of the rest decides.
 
 package require Tcl 8.6

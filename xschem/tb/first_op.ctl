@@ -1,9 +1,7 @@
-* The bench's first operating point, found from nothing by gmin stepping,
-* with VDD read from it into ss_vdd_v. Its VCORE, IN and OUT become the
-* .nodeset values of first_op.spice, so every later operating point of the
-* run converges directly in some 20 to 50 iterations instead of 150 to 500.
-* The reset that applies them keeps the run's mismatch sample but drops the
-* save list, so the bench gives its own after this.
+* The bench's first operating point, by gmin stepping from nothing, with VDD
+* read into ss_vdd_v. Its VCORE, IN and OUT become the .nodeset values of
+* first_op.spice, so every later operating point converges directly. The reset
+* that applies them keeps the mismatch sample but drops the save list.
 save v(vdd) v(vcore) v(in) v(out)
 op
 let ss_vdd = v(vdd)

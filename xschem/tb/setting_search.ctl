@@ -1,11 +1,7 @@
-* The V_C of one gain setting on the grid of 1/4096 of [VC_MIN, VC_MAX] =
-* [0.1 V, VDD - 0.1 V], found as the V_C generator's servo would find it,
-* with vc_found_v and Vvc left there. |Z_T| falls as V_C rises, so any
-* bracket whose low end reads above target_dbohm and whose high end reads at
-* or below it ends on the step of twelve halvings of the whole range. The
-* bracket starts from the last setting's and closes by interpolation in dB.
-* The grid's ends are never simulated, so a target out of reach keeps its
-* far end and stops at that bound exactly.
+* The V_C of one gain setting on the grid of 1/4096 of [0.1 V, VDD - 0.1 V],
+* left in vc_found_v and on Vvc: the step of twelve halvings of the whole
+* range, reached from the last setting's bracket by interpolation in dB.
+* Its ends are never simulated, so a target out of reach stops at one exactly.
 
 * bracket
 set ss_lo_step = 0
@@ -35,7 +31,7 @@ if $?ss_last_target_dbohm
   end
 end
 
-* probes
+* probes: |Z_T| falls as V_C rises, so each one moves an end of the bracket
 set ss_probes = 0
 set ss_moved = 0
 set ss_lo_scale = 1
