@@ -339,7 +339,11 @@ design review, held after the corner study adopted a regulated core rail.
        holds the .op's reference current at 1 uA or more at every corner,
        and rail_startup waits for the reference current as well.
      - The railop and startup benches at every corner, and the
-       measurement test of a start-up whose reference never rises.
+       measurement test of a start-up whose reference never rises. The
+       startup bench's second run, from the zero-current state held at
+       full VDD (NB and NREF at 0 V) and released, gives
+       rail_startup_held, which the fault no_startup fails at
+       ss_1v08_m40 ("The core rail of the adaptive TIA").
    * - U5
      - At ss_1v08_m40 the pass device is a switch of a few Ohm, so VCORE
        follows VDD and the TIA shows a bare inverter's \|v_out / v_dd\| of
