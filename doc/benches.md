@@ -68,7 +68,12 @@ and on one with the TIA's knee, at 1.08, 1.20 and 1.32 V: the ten settings
 in a bench's order, targets out of order, and targets 0.01 dB inside and
 past both ends.
 
-Ten settings now take 35 to 45 probes instead of 120. The ten V_C values
+Ten settings now take 38 to 44 probes instead of 120: the 37 ac runs of
+the CI run of 44f158f log 59 to 65 analyses each, the first operating
+point, 20 sweeps and the probes. We did not bracket the
+settings around woosize's predicted V_C: a deck cannot run the model at
+its own corner and mismatch sample, and the last setting's bracket gives
+a start as close without it. The ten V_C values
 of the ac bench at tt are identical, digit for digit, to those of the
 2c4b0bb run.
 
