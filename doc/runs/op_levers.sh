@@ -64,10 +64,12 @@ corner_line() {
     defaults=$1 vout_defaults=$2
     set -- $(from_nothing "$name" '.option noopiter')
     noopiter=$1
+    set -- $(from_nothing "$name" '.option gminfactor=30')
+    gminfactor=$1
     set -- $(from_nothing "$name" '.param g_vcore=0 g_in=0 g_out=0
 .nodeset v(vcore)={g_vcore} v(in)={g_in} v(out)={g_out}')
     zero=$1 vout_zero=$2
-    echo "$name $defaults $noopiter $zero $vout_defaults $vout_zero" \
+    echo "$name $defaults $noopiter $gminfactor $zero $vout_defaults $vout_zero" \
         "$(after_reset "$name" 'v(vcore)={g_vcore}')" \
         "$(after_reset "$name" 'v(vcore)={g_vcore} v(out)={g_out}')" \
         "$(after_reset "$name" 'v(vcore)={g_vcore} v(in)={g_in} v(out)={g_out}')" \
@@ -84,14 +86,15 @@ wait
 
 cat <<'LEGEND'
 # defaults: iterations of one operating point from nothing, direct Newton then gmin stepping
-# noopiter: the same without the direct attempt; nodeset_0: the same with the benches' .nodeset at 0 V
+# noopiter: the same without the direct attempt; gminfactor_30: gmin stepped by up to 30 a step, not 10
+# nodeset_0: the same with the benches' .nodeset at 0 V
 # vout_*: V_OUT of the first and the last of these; the rest: mean iterations of seven ac operating
 # points at V_C 0.1 to 1.0 V after a reset with .nodeset values from a first operating point
 # (150 or more: the nodeset missed and gmin stepping took over)
 LEGEND
-printf '%-12s %9s %9s %9s %14s %14s %7s %10s %13s %11s\n' corner defaults noopiter nodeset_0 vout_defaults vout_nodeset_0 \
+printf '%-12s %9s %9s %13s %9s %14s %14s %7s %10s %13s %11s\n' corner defaults noopiter gminfactor_30 nodeset_0 vout_defaults vout_nodeset_0 \
     vcore vcore_out vcore_in_out vcore_nref
 echo "$corners" | while read -r name rest; do
     [ -s "$work/$name/line" ] || { echo "op_levers: $name gave no line" >&2; exit 1; }
-    printf '%-12s %9s %9s %9s %14s %14s %7s %10s %13s %11s\n' $(cat "$work/$name/line")
+    printf '%-12s %9s %9s %13s %9s %14s %14s %7s %10s %13s %11s\n' $(cat "$work/$name/line")
 done

@@ -26,20 +26,37 @@ converges directly. ngspice keeps the run's mismatch sample across
 `alterparam` and `reset`, so a Monte Carlo run stays one sample. The reset
 drops the save list, which each bench therefore gives after it.
 
-The three nets were chosen by `sh doc/runs/op_levers.sh`, which counts the
-iterations of an operating point at every corner for each choice. VCORE
-alone misses at sf_1v20_27, and a nodeset on NREF makes direct Newton fail
-at most corners even at its exact value. ngspice's own levers are no help
-either: `noopiter` saves the 100 iterations of the failing direct attempt
-but costs 140 at ss_1v08_125, where direct Newton works, and a larger
-`gminfactor` helps at one V_C and hurts at the next. Where a nodeset
-misses, ngspice falls back to gmin stepping and finds the same point, so a
-miss costs time and nothing else.
+The three nets were chosen with `sh doc/runs/op_levers.sh`, which counts
+the Newton iterations of an operating point at every corner for each
+lever. On the ac run folder of the tt report of the CI run of 839238d on
+cores 0 and 1 it reads (one operating point from nothing at V_C = 0.75 V
+in the first four columns, the mean over seven V_C from 0.1 to 1.0 V
+after the reset in the last four):
+
+| corner | defaults | noopiter | gminfactor 30 | nodeset at 0 V | VCORE | VCORE, OUT | VCORE, IN, OUT | VCORE, NREF |
+|---|---|---|---|---|---|---|---|---|
+| tt | 369 | 268 | 185 | 371 | 22 | 22 | 22 | 371 |
+| ss_1v08_m40 | 149 | 48 | 143 | 151 | 30 | 30 | 30 | 34 |
+| ss_1v08_125 | 14 | 158 | 14 | 261 | 17 | 17 | 17 | 261 |
+| ff_1v32_m40 | 505 | 404 | 204 | 507 | 50 | 62 | 120 | 470 |
+| ff_1v32_125 | 256 | 155 | 140 | 258 | 16 | 16 | 16 | 256 |
+| sf_1v20_27 | 373 | 272 | 173 | 376 | 372 | 30 | 30 | 372 |
+| fs_1v20_27 | 368 | 267 | 368 | 370 | 22 | 22 | 22 | 355 |
+
+VCORE alone misses at sf_1v20_27, and a nodeset on NREF makes direct
+Newton fail at most corners even at its exact value. With VCORE, IN and
+OUT the nodeset misses at some V_C at ff_1v32_m40, where the mean of 120
+holds a few fallbacks. ngspice's own levers save less: `noopiter` saves
+the 100 iterations of the failing direct attempt but costs 144 at
+ss_1v08_125, where direct Newton works, and a `gminfactor` of 30 halves
+the count at four corners and leaves it at fs_1v20_27. Where a nodeset
+misses, ngspice falls back to gmin stepping and finds the same point, so
+a miss costs time and nothing else.
 
 The first operating point itself carries the nodeset at 0 V. It still goes
 the whole way by gmin stepping and lands on the same point as a deck
-without the line, at every corner (the `defaults` column of
-`op_levers.sh` reads the same V_OUT to ten digits).
+without the line: `op_levers.sh` reads the same V_OUT for both to ten
+digits at every corner (to 1e-11 V at tt).
 
 ## The setting search
 
@@ -73,18 +90,20 @@ the CI run of 44f158f log 59 to 65 analyses each, the first operating
 point, 20 sweeps and the probes. We did not bracket the
 settings around woosize's predicted V_C: a deck cannot run the model at
 its own corner and mismatch sample, and the last setting's bracket gives
-a start as close without it. The ten V_C values
-of the ac bench at tt are identical, digit for digit, to those of the
-2c4b0bb run.
+a start as close without it. Every setting's V_C, in
+every run of every bench, mismatch samples included, is the same digit
+for digit in the logs of the CI runs before and after on cores 0 and 1.
 
 We also measured a `.dc` sweep of V_C as a cheaper bracket
-(`sh doc/runs/dc_bracket.sh`, on the ac run folder of the tt report of
-commit 44f158f). The difference of two sweeps 0.4 uA apart in input
+(`sh doc/runs/dc_bracket.sh`, on the ac run folder of the tt report made
+on the working tree of commit 44f158f). The difference of two sweeps 0.4 uA apart in input
 current reads |Z_T| at 1 kHz to 0.0001 dB, but 1 MHz reads 0.0003 to
 0.0011 dB lower, and a sweep continued from 0.1 V reads 0.007 dB off at
-0.6 V. Near the high-gain setting one grid step moves |Z_T| by about
-0.002 dB, so a .dc bracket could not give the bisection's step, and with
-cheap operating points it would not save much.
+0.6 V. One grid step moves |Z_T| by about 0.002 dB at 0.6 V, where it is
+flattest in this range, and by about 0.01 dB at the high-gain setting, so
+that error is most of a step there and several steps where the curve is
+flat. A .dc bracket would still need .ac probes at its ends, and with
+cheap operating points it would save little.
 
 | V_C, V | 0.6 | 0.6625 | 0.725 | 0.7875 |
 |---|---|---|---|---|
@@ -117,65 +136,70 @@ empty HOME and CI=true, 2026-12-23:
   SIGNOFF FAIL, on the lock alone besides the open rows, because that
   commit predates the lock copied at the start of this work. The timing is
   not touched by that.
-- after: commit 44f158f, `sh tools/bench_ci.sh 2,3` (19:48 to 20:25 UTC),
-  while the run before used cores 0 and 1. SIGNOFF OPEN.
+- after, cores 2 and 3: commit 44f158f, `sh tools/bench_ci.sh 2,3`
+  (19:48 to 20:25 UTC), while the run before used cores 0 and 1. SIGNOFF
+  OPEN.
+- after, cores 0 and 1: commit 839238d, the same benches and code,
+  `sh tools/bench_ci.sh 0,1` (20:43 to 21:18 UTC), with nothing else
+  running but a few seconds of doc scripts and one test file. SIGNOFF OPEN.
 
 CI's stage minutes on two cores:
 
-| stage | budget | before | after |
-|---|---|---|---|
-| tables | 4 | 3.1 | 3.0 |
-| plots | | 0.1 | 0.1 |
-| build (`make`, with the tt report) | 8 | 14.6 | 6.2 |
-| tests | 5 | 2.4 | 2.1 |
-| `signoff run signoff/tia.toml` | 30 | 127.0 | 24.9 |
-| CI in all | 60 | 147.4 | 36.3 |
-| CPU minutes of CI | | 284 | 65 |
+| stage | budget | before, cores 0 and 1 | after, cores 2 and 3 | after, cores 0 and 1 |
+|---|---|---|---|---|
+| tables | 4 | 3.1 | 3.0 | 2.8 |
+| plots | | 0.1 | 0.1 | 0.1 |
+| build (`make`, with the tt report) | 8 | 14.6 | 6.2 | 5.2 |
+| tests | 5 | 2.4 | 2.1 | 2.3 |
+| `signoff run signoff/tia.toml` | 30 | 127.0 | 24.9 | 24.6 |
+| CI in all | 60 | 147.4 | 36.3 | 34.9 |
+| CPU minutes of CI | | 284 | 65 | 62 |
 
 CPU minutes of each bench's runs in `signoff run`, from `sh
 tools/bench_runs.sh build/signoff` in each clone (the time from a run's
 deck to its log's last line, one single-threaded run a core):
 
-| bench | runs | before | after | longest run before, s | after, s |
-|---|---|---|---|---|---|
-| ac | 37 | 148.0 | 19.1 | 388 | 50 |
-| noise | 7 | 30.0 | 2.7 | 429 | 32 |
-| op | 7 | 23.3 | 0.7 | 312 | 10 |
-| psrr | 7 | 19.8 | 1.6 | 262 | 19 |
-| loadstep | 7 | 13.9 | 13.5 | 144 | 124 |
-| predict | 7 | 4.8 | 1.0 | 67 | 10 |
-| startup | 7 | 3.3 | 2.9 | 42 | 28 |
-| railop | 7 | 2.2 | 0.6 | 31 | 7 |
-| every bench | 86 | 245.4 | 42.1 | | |
-| the fault no_startup (startup) | 7 | 4.4 | 3.4 | 47 | 45 |
-| the tt report of `make` (every bench once) | 8 | 20.8 | 4.3 | 275 | 126 |
+| bench | runs | before | after, cores 2 and 3 | after, cores 0 and 1 | longest run before, s | after, s (cores 0 and 1) |
+|---|---|---|---|---|---|---|
+| ac | 37 | 148.0 | 19.1 | 17.5 | 388 | 43 |
+| noise | 7 | 30.0 | 2.7 | 2.4 | 429 | 30 |
+| op | 7 | 23.3 | 0.7 | 0.8 | 312 | 12 |
+| psrr | 7 | 19.8 | 1.6 | 1.7 | 262 | 21 |
+| loadstep | 7 | 13.9 | 13.5 | 14.1 | 144 | 132 |
+| predict | 7 | 4.8 | 1.0 | 1.1 | 67 | 11 |
+| startup | 7 | 3.3 | 2.9 | 3.1 | 42 | 32 |
+| railop | 7 | 2.2 | 0.6 | 0.6 | 31 | 6 |
+| every bench | 86 | 245.4 | 42.1 | 41.2 | | |
+| the fault no_startup (startup) | 7 | 4.4 | 3.4 | 3.9 | 47 | 55 |
+| the tt report of `make` (every bench once) | 8 | 20.8 | 4.3 | 3.5 | 275 | 107 |
 
 The startup bench now runs two transients and still costs less. The op
 bench also moved to KLU, which it alone did not use. The load step is now
 the second cost after the ac runs: its 6.2 us transient at steps of at
 most 0.5 ns is what it is, and nothing here changes it. An ac run still
-takes 24 to 50 s against the architecture's 20 s, most of it in the 20
+takes 22 to 43 s (cores 0 and 1) against the architecture's 20 s, most of it in the 20
 sweeps of 216 points that measure the settings.
 
 Every row of the specification table, before and after, from `tclsh
-doc/runs/compare_values.tcl` on the two runs' values.csv. Each line
-gives the largest difference over the seven corners, or over the 30
-samples for the Monte Carlo rows:
+doc/runs/compare_values.tcl` on the runs' values.csv. Each line gives the
+largest difference from the run before over the seven corners, or over
+the 30 samples for the Monte Carlo rows:
 
-| row | largest difference | tolerance of this work |
-|---|---|---|
-| tz_high_gain, tz_low_gain | 0 dB | 0.02 dB |
-| bw_every_setting | 0.007 % | 0.5 % |
-| bw_ratio, bw_ratio_mc | 0.005 % | 0.5 % |
-| noise_500m | 0.001 % | 0.5 % |
-| peaking | 0.0016 dB | 0.05 dB |
-| peaking_mc | 0.0012 dB | 0.05 dB |
-| power, rail_drop, rail_reference | 0.0002 % | |
-| psrr_100m | 0.0003 dB | |
-| w0_prediction, q_prediction | 0.02 and 0.007 points of % | |
-| rail_startup | 0.064 us at ff_1v32_m40, 0.00012 us elsewhere | |
-| rail_ringing | 6e-7 points of %, numerical noise | |
+| row | after, cores 2 and 3 | after, cores 0 and 1 | tolerance of this work |
+|---|---|---|---|
+| tz_high_gain, tz_low_gain | 0 dB | 0 dB | 0.02 dB |
+| bw_every_setting | 0.007 % | 0.004 % | 0.5 % |
+| bw_ratio, bw_ratio_mc | 0.005 % | 0.003 % | 0.5 % |
+| noise_500m | 0.001 % | 0.001 % | 0.5 % |
+| peaking | 0.0016 dB | 0.0009 dB | 0.05 dB |
+| peaking_mc | 0.0012 dB | 0.0008 dB | 0.05 dB |
+| power, rail_drop, rail_reference | 0.0002 % | 0.0002 % | |
+| psrr_100m | 0.0003 dB | 0.0001 dB | |
+| w0_prediction, q_prediction | 0.02 and 0.007 points of % | 0.015 and 0.009 points of % | |
+| rail_startup | 0.064 us at ff_1v32_m40, 0.00012 us elsewhere | the same | |
+| rail_ringing | 6e-7 points of % | 3e-5 points of % | |
 
+rail_ringing reads numerical noise in every run (the limit is 20 %).
 The worst figures, and so the rows met and missed, are the same in both
 runs. The move of rail_startup at ff_1v32_m40 is discussed in "The core
 rail of the adaptive TIA", section "Start-up, load step and supply
