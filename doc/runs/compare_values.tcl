@@ -53,6 +53,9 @@ foreach key $keys {
         continue
     }
     set difference [expr {$new - $old}]
-    set percent [expr {$old == 0.0 ? "-" : [format %.3f [expr {100.0 * $difference / abs($old)}]]}]
+    set percent -
+    if {$old != 0.0} {
+        set percent [format %.3f [expr {100.0 * $difference / abs($old)}]]
+    }
     puts [format "%-18s %-28s %12.6g %12.6g %12.4g %9s %s" $row $where $old $new $difference $percent $unit]
 }
