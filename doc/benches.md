@@ -206,4 +206,7 @@ rail of the adaptive TIA", section "Start-up, load step and supply
 rejection". Note also that two extractions of the same GDS split the
 wiring's resistor network differently (the same 5,826 resistors and
 their sum, other node names), which alone moved bw_every_setting by
-0.014 % and peaking by 0.0011 dB at tt between two runs of this work.
+0.014 % and peaking by 0.0011 dB at tt between `signoff sim signoff/tia.toml ac
+--corner tt` at 19:10 UTC and the tt report at 19:35 UTC, on the working
+trees that became commits 039c3ea and 44f158f, whose ac decks differ only
+in comments.
