@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 PYTHON_EXE ?= python3
 
 SIZES    := design/tia.sizes.tcl
-BENCHES  := ac noise op predict railop startup loadstep psrr
+BENCHES  := ac noise op predict railop startup loadstep psrr prbs
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
 .PHONY: all tables plots size netlist benches layout report test signoff rail-loop clean

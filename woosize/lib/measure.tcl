@@ -5,6 +5,8 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] response.tcl]
+source [file join [file dirname [file normalize [info script]]] eye.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools prbs_pattern.tcl]
 
 namespace eval ::measure {
     # ten gain settings: k = 0 is the high-gain end, k = 9 the low-gain end
@@ -29,6 +31,10 @@ namespace eval ::measure {
     # the 10 us limit
     variable startup_end_s 20e-6
     variable f_psrr_hz 1e8
+    # the prbs bench: bits before the window, then two whole periods
+    variable prbs_settle_bits 8
+    variable prbs_measured_bits 254
+    variable prbs_settings {high 0 low 9}
 }
 
 # A plain decimal number as wrdata prints it; rejects nan, inf and hex.
@@ -681,6 +687,83 @@ proc ::measure::psrr_figures {dir} {
     return [dict create psrr_100meg_db [tcl::mathfunc::min {*}$psrr_db]]
 }
 
+# ---- prbs bench ----------------------------------------------------------------
+
+# One transient record {times values} of v(out).
+proc ::measure::read_record {path} {
+    set rows [read_rows $path {time value} 0 time]
+    set times {}
+    set values {}
+    foreach {t v} $rows {
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# The prbs bench's figures: the eye of each setting's noiseless run, the
+# crossing spread of its run with noise about the noiseless mid level, and
+# the worse of the two settings. Each setting's eye is written to
+# eye_sN.txt for the plots.
+proc ::measure::prbs_figures {dir} {
+    variable prbs_settle_bits
+    variable prbs_measured_bits
+    variable prbs_settings
+    set names {}
+    foreach {name setting} $prbs_settings {
+        lappend names prbs_s${setting}_clean.txt prbs_s${setting}_noise.txt
+    }
+    require_files $dir $names
+    set bits [::prbs::bits]
+    set bit_s $::prbs::bit_s
+    set first $prbs_settle_bits
+    set count $prbs_measured_bits
+    set figures [dict create]
+    set eye_pct {}
+    set jitter_ps {}
+    set traces {}
+    foreach {name setting} $prbs_settings {
+        set path [file join $dir prbs_s${setting}_clean.txt]
+        lassign [read_record $path] times values
+        if {[catch {
+            set eye [::eye::opening $times $values $bits $bit_s 0.0 $first $count]
+            set mid_v [expr {0.5 * ([dict get $eye level_one] + [dict get $eye level_zero])}]
+            set window [list [expr {$first * $bit_s}] [expr {($first + $count) * $bit_s}]]
+            set ddj_s [::eye::spread [::eye::crossings $times $values $mid_v {*}$window] $bit_s 0.0]
+            lappend traces $setting [::eye::trace_text $times $values $bit_s 0.0 $first $count]
+        } message]} {
+            error "$path: $message"
+        }
+        set path [file join $dir prbs_s${setting}_noise.txt]
+        lassign [read_record $path] times values
+        if {[catch {
+            set spread_s [::eye::spread [::eye::crossings $times $values $mid_v {*}$window] $bit_s 0.0]
+        } message]} {
+            error "$path: $message"
+        }
+        set opening_pct [expr {100.0 * [dict get $eye opening]}]
+        lappend eye_pct $opening_pct
+        lappend jitter_ps [expr {$spread_s * 1e12}]
+        dict set figures eye_${name}_pct $opening_pct
+        dict set figures jitter_${name}_ps [expr {$spread_s * 1e12}]
+        dict set figures ddj_${name}_ps [expr {$ddj_s * 1e12}]
+        dict set figures swing_${name}_mv [expr {1e3 * abs([dict get $eye swing])}]
+        dict set figures phase_${name}_ps [expr {1e12 * [dict get $eye phase_s]}]
+    }
+    foreach {setting text} $traces {
+        set path [file join $dir eye_s$setting.txt]
+        set chan [open $path.new w]
+        puts $chan "# the eye of prbs_s${setting}_clean.txt, two bits a trace from each bit of the window, written by woosize/lib/measure.tcl prbs"
+        puts $chan "# t_ps v_out_v"
+        puts -nonewline $chan $text
+        close $chan
+        file rename -force $path.new $path
+    }
+    return [dict merge [dict create \
+        eye_opening_pct [tcl::mathfunc::min {*}$eye_pct] \
+        jitter_ps [tcl::mathfunc::max {*}$jitter_ps]] $figures]
+}
+
 # `name = value` lines, one a figure.
 proc ::measure::format_figures {figures} {
     set lines {}
@@ -709,7 +792,7 @@ proc ::measure::vector_dir {args_left} {
 # Command line: returns the exit code; figures go to stdout only on success.
 proc ::measure::main {argv} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh measure.tcl BENCH \[DIR\]   (BENCH: ac | noise | predict | railop | startup | loadstep | psrr)"
+        puts stderr "usage: tclsh measure.tcl BENCH \[DIR\]   (BENCH: ac | noise | predict | railop | startup | loadstep | psrr | prbs)"
         return 2
     }
     set bench [lindex $argv 0]
@@ -723,7 +806,8 @@ proc ::measure::main {argv} {
             startup {set figures [startup_figures $dir]}
             loadstep {set figures [loadstep_figures $dir]}
             psrr {set figures [psrr_figures $dir]}
-            default {error "unknown bench '$bench' (ac | noise | predict | railop | startup | loadstep | psrr)"}
+            prbs {set figures [prbs_figures $dir]}
+            default {error "unknown bench '$bench' (ac | noise | predict | railop | startup | loadstep | psrr | prbs)"}
         }
     } message]} {
         puts stderr "measure.tcl: $bench: $message"

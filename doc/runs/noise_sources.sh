@@ -1,0 +1,80 @@
+#!/bin/sh
+# The prbs bench's noise sources on a static bias point: the transient's output noise against .noise.
+#   usage: sh doc/runs/noise_sources.sh RUN_DIR    (a run folder of the prbs bench, with run.sp, cells.spice and run.log)
+# At each setting the source is sized as the bench sizes it, the pattern is left out, and
+# 1 us of output is compared with the .noise output noise from 10 MHz to 2.5 GHz.
+set -u
+
+. "$(dirname "$0")/run_folder.sh"
+run_folder noise_sources "$@"
+die() { echo "noise_sources: $*" >&2; exit 1; }
+
+[ -f "$run/run.log" ] || die "$run has no run.log"
+vc_high_v=$(sed -n 's/^vc_high_v = \([-0-9.e+]*\)$/\1/p' "$run/run.log")
+vc_low_v=$(sed -n 's/^vc_low_v = \([-0-9.e+]*\)$/\1/p' "$run/run.log")
+[ -n "$vc_high_v" ] && [ -n "$vc_low_v" ] || die "$run/run.log gives no vc_high_v and vc_low_v"
+grep -q '^Ipat ' "$run/run.sp" || die "$run/run.sp holds no Ipat source"
+
+work=$(mktemp -d) || exit 1
+trap 'rm -rf "$work"' EXIT
+cp "$spiceinit" "$work/.spiceinit"
+{
+    # the netlist without the pattern's source and its continuation lines
+    netlist_part | awk '/^Ipat / { skip = 1; next } skip && /^\+/ { next } { skip = 0; print }'
+    cat <<EOF
+.control
+set num_threads=1
+op
+foreach vc_v $vc_high_v $vc_low_v
+  alter Vvc dc = \$vc_v
+  option sparse
+  noise v(out) Iin dec 10 10meg 2.5g
+  option klu
+  setplot previous
+  let f_hz = real(frequency)
+  let out_v2 = onoise_spectrum^2
+  let zt_ohm2 = (onoise_spectrum / inoise_spectrum)^2
+  let x = pi * f_hz * 200e-12
+  let shaped_ohm2 = zt_ohm2 * (sin(x) / x)^2
+  let out_v2_total = 0
+  let shaped_total = 0
+  let i = 1
+  while i < length(f_hz)
+    let width_hz = f_hz[i] - f_hz[i - 1]
+    let out_v2_total = out_v2_total + width_hz * (out_v2[i] + out_v2[i - 1]) / 2
+    let shaped_total = shaped_total + width_hz * (shaped_ohm2[i] + shaped_ohm2[i - 1]) / 2
+    let i = i + 1
+  end
+  let sigma_a = sqrt(out_v2_total / (2 * 200e-12 * shaped_total))
+  let noise_out_uv = 1e6 * sqrt(out_v2_total)
+  set sigma_a = "\$&sigma_a"
+  set noise_out_uv = "\$&noise_out_uv"
+  destroy all
+  alterparam noise_ts_s = 200e-12
+  alterparam noise_sigma_a = \$sigma_a
+  reset
+  alter Vvc dc = \$vc_v
+  save v(out)
+  tran 200p 1.02u 0 200p
+  let t_s = time
+  let v = v(out)
+* the output from 20 ns on, each sample weighted by its step
+  let kept = t_s ge 20e-9
+  let n = length(t_s)
+  let width_s = t_s[1, n - 1] - t_s[0, n - 2]
+  let middle_v = (v[1, n - 1] + v[0, n - 2]) / 2
+  let weight = width_s * kept[1, n - 1]
+  let mean_v = mean(weight * middle_v) / mean(weight)
+  let tran_uv = 1e6 * sqrt(mean(weight * (middle_v - mean_v)^2) / mean(weight))
+  echo "V_C \$vc_v V: sigma \$sigma_a A, .noise \$noise_out_uv uV, transient \$&tran_uv uV rms"
+  destroy all
+  alterparam noise_ts_s = 1
+  alterparam noise_sigma_a = 0
+  reset
+end
+.endc
+.end
+EOF
+} > "$work/deck.sp"
+(cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { tail -20 "$work/deck.log" >&2; die "ngspice failed"; }
+grep '^V_C ' "$work/deck.log" || { tail -20 "$work/deck.log" >&2; die "the deck printed no result"; }
