@@ -24,8 +24,14 @@ tables: $(TABLE_DIR)/index.txt
 $(TABLE_DIR)/index.txt: $(TABLE_SOURCES)
 	$(TCLSH) woosize/woosize.tcl characterise --grid char/grid.tcl --out $(TABLE_DIR) $(if $(TABLE_JOBS),-j $(TABLE_JOBS))
 
-plots: $(TABLE_DIR)/index.txt tools/plots.sh
+# The bench plots draw the vectors that `signoff run signoff/tia.toml` left,
+# so run it first. PLOTS_RUN names that run on the plots (default: HEAD).
+PLOTS_COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null), with uncommitted changes)
+PLOTS_RUN ?= $(if $(PLOTS_COMMIT),signoff run of commit $(PLOTS_COMMIT))
+PLOT_BENCHES := ac $(filter prbs,$(BENCHES))
+plots: $(TABLE_DIR)/index.txt tools/plots.sh tools/plots_benches.sh
 	sh tools/plots.sh $(TABLE_DIR) build/plots
+	sh tools/plots_benches.sh build/signoff/tia/spec build/plots "$(PLOTS_RUN)" $(PLOT_BENCHES)
 
 # ---- sizes (woosize size) ----------------------------------------------------
 # design/tia.sizes.tcl is the committed copy of build/size/tia.sizes.tcl;
