@@ -12,6 +12,18 @@ grep -q '^| Row | Limit | Worst' "$table" || { echo "datasheet: $table has no he
 # rows: the lines after the header and its separator line
 rows=$(tail -n +3 "$table" | grep -c '^|' || true)
 [ "$rows" -gt 0 ] || { echo "datasheet: $table holds no row" >&2; exit 1; }
+
+# plots under doc/, each with the record that tools/plots_benches.sh wrote
+plots="bode"
+field() { sed -n "s/^$1 = //p" "doc/$2.txt" | head -n 1; }
+for plot in $plots; do
+    [ -s "doc/$plot.png" ] || { echo "datasheet: doc/$plot.png is missing or empty; copy it from build/plots (make plots)" >&2; exit 1; }
+    [ -s "doc/$plot.txt" ] || { echo "datasheet: doc/$plot.txt, the record of doc/$plot.png, is missing or empty" >&2; exit 1; }
+    [ "$(field plot $plot)" = "$plot.png" ] || { echo "datasheet: doc/$plot.txt is no record of $plot.png" >&2; exit 1; }
+    for key in run corners least_bandwidth; do
+        [ -n "$(field $key $plot)" ] || { echo "datasheet: doc/$plot.txt names no $key" >&2; exit 1; }
+    done
+done
 cat <<HEAD
 # Datasheet: adaptive TIA on IHP SG13G2
 
@@ -38,3 +50,33 @@ signoff/pending.
 
 HEAD
 cat "$table"
+
+echo
+echo "## Plots"
+for plot in $plots; do
+    run=$(field run $plot)
+    corners=$(field corners $plot)
+    least=$(field least_bandwidth $plot)
+    if [ "$least" = tt ]; then
+        where="at tt, which is also the corner of least bandwidth in that run"
+    else
+        where="at tt and at $least, the corner of least bandwidth in that run"
+    fi
+    echo
+    case $plot in
+        bode)
+            echo "![|Z_T| against frequency at every gain setting, at $(echo "$corners" | sed 's/ / and /')](bode.png)"
+            echo
+            echo "Drawn by tools/plots_benches.sh (make plots) from the ac vectors of the"
+            echo "$run, $where."
+            echo "The load on OUT is 100 fF, and the curves run from setting 0 (62.5 dBOhm)"
+            echo "to setting 9 (53.5 dBOhm)." ;;
+        eye)
+            echo "![Eye at the high- and low-gain settings, at $(echo "$corners" | sed 's/ / and /')](eye.png)"
+            echo
+            echo "Drawn by tools/plots_benches.sh (make plots) from the prbs vectors of the"
+            echo "$run, $where of the ac bench."
+            echo "The eye spans two unit intervals at setting 0 (high gain) and setting 9"
+            echo "(low gain)." ;;
+    esac
+done
