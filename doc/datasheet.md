@@ -44,3 +44,12 @@ signoff/pending.
 | from the release of the rail's zero-current state, held by initial conditions on its bias nets at full VDD, high-gain setting, no input current, until VCORE and OUT stay within 5 mV and the reference current within 2 % of their .op values | at most 10 | 0.15691 | us | ff_1v32_m40 | 0.02243 | 0.15691 | met |
 | VCORE - NW in .op at the high-gain setting: the forward bias of the inverters' PMOS n-well, kept under the junctions' turn-on; a negative value is a reverse bias | at least -400, at most 400 |  | mV |  |  |  | not measured |
 | the greatest VCORE - NW from the start of the VDD ramp to the end of the startup run; a negative value is a reverse bias, which does no harm | at least -1320, at most 400 |  | mV |  |  |  | not measured |
+
+## Plots
+
+![|Z_T| against frequency at every gain setting, at tt and ss_1v08_m40](bode.png)
+
+Drawn by tools/plots_benches.sh (make plots) from the ac vectors of the
+signoff run of commit a732160, at tt and at ss_1v08_m40, the corner of least bandwidth in that run.
+The load on OUT is 100 fF, and the curves run from setting 0 (62.5 dBOhm)
+to setting 9 (53.5 dBOhm).
