@@ -12,7 +12,9 @@ file mkdir $scratch
 
 # the plot and its record under doc/
 set good_plots [dict create doc/bode.png "\x89PNG\r\n\x1a\n of a test case" doc/bode.txt \
-    "# record of a test case\nplot = bode.png\nbench = ac\nrun = signoff run of a test case\ncorners = tt ss_1v08_m40\nleast_bandwidth = ss_1v08_m40\n"]
+    "# record of a test case\nplot = bode.png\nbench = ac\nrun = signoff run of a test case\ncorners = tt ss_1v08_m40\nleast_bandwidth = ss_1v08_m40\n" \
+    doc/eye.png "\x89PNG\r\n\x1a\n of a test case" doc/eye.txt \
+    "# record of a test case\nplot = eye.png\nbench = prbs\nrun = signoff sim of a test case\ncorners = tt ss_1v08_m40\nleast_bandwidth = ss_1v08_m40\n"]
 
 # Runs the script in a new folder whose table holds `text` (no table when
 # text is the word none) and that holds the files of `plots` (path, text);

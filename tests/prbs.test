@@ -334,5 +334,42 @@ test prbs-post-7 {a noise record with no crossing of the mid level fails} -body 
     post_failure $dir {prbs_s0_noise.txt: fewer than two crossings}
 } -result {1 1 1}
 
+# ---- the document's runs ------------------------------------------------------------
+
+# A run folder as signoff sim leaves it, with run.sp, cells.spice, the
+# .spiceinit three folders up, and the run.log text given.
+proc fake_run_folder {name run_sp log_text} {
+    set top [file join $::temp_dir $name]
+    set run [file join $top spec prbs tt]
+    file mkdir $run [file join $top spice]
+    foreach {file text} [list [file join $run run.sp] $run_sp [file join $run cells.spice] "* cells\n" \
+            [file join $top spice .spiceinit] "set num_threads=1\n" [file join $run run.log] $log_text] {
+        set chan [open $file w]
+        puts -nonewline $chan $text
+        close $chan
+    }
+    return $run
+}
+
+test prbs-runs-1 {the noise-source check and the step comparison refuse a missing folder} -body {
+    set missing [file join $temp_dir no_such_run]
+    lassign [run_command sh [file join $root doc runs noise_sources.sh] $missing] code_noise
+    lassign [run_command sh [file join $root doc runs prbs_steps.sh] $missing] code_steps
+    list $code_noise $code_steps
+} -result {1 1}
+
+test prbs-runs-2 {a run log without the settings' V_C fails before any simulation} -body {
+    set run [fake_run_folder no_vc "* deck\nIpat 0 in pwl(0 0 1n 1u)\n.control\n.endc\n" "vc_high_v = garbled\n"]
+    lassign [run_command sh [file join $root doc runs noise_sources.sh] $run] code_noise stdout_noise stderr_noise
+    lassign [run_command sh [file join $root doc runs prbs_steps.sh] $run] code_steps stdout_steps stderr_steps
+    list $code_noise [string match "*no vc_high_v and vc_low_v*" $stderr_noise] $code_steps [string match "*no vc_high_v*" $stderr_steps]
+} -result {1 1 1 1}
+
+test prbs-runs-3 {the noise-source check refuses a deck without the pattern's source} -body {
+    set run [fake_run_folder no_pattern "* deck\n.control\n.endc\n" "vc_high_v = 0.7\nvc_low_v = 0.8\n"]
+    lassign [run_command sh [file join $root doc runs noise_sources.sh] $run] code stdout stderr
+    list $code [string match "*no Ipat source*" $stderr]
+} -result {1 1}
+
 file delete -force $temp_dir
 cleanupTests

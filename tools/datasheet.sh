@@ -14,7 +14,7 @@ rows=$(tail -n +3 "$table" | grep -c '^|' || true)
 [ "$rows" -gt 0 ] || { echo "datasheet: $table holds no row" >&2; exit 1; }
 
 # plots under doc/, each with the record that tools/plots_benches.sh wrote
-plots="bode"
+plots="bode eye"
 field() { sed -n "s/^$1 = //p" "doc/$2.txt" | head -n 1; }
 for plot in $plots; do
     [ -s "doc/$plot.png" ] || { echo "datasheet: doc/$plot.png is missing or empty; copy it from build/plots (make plots)" >&2; exit 1; }
