@@ -89,9 +89,18 @@ work was filed.
      - high
      - mlf_fixed_gate fails ``spec:bw_ratio``, and w3_half names one
        binding row from a run with W3 halved.
-     - Not built yet. Both faults come with step 5 of the architecture's
-       order of work (pending ``woosize:fault:mlf_fixed_gate``,
-       ``woosize:fault:w3_half``).
+     - ``tests/faults/mlf_fixed_gate.patch`` ties M_LF's gate to VDD in
+       the schematic and the layout (LVS holds), and
+       ``tests/faults/w3_half.patch`` halves inv2 and load3 in the sizes.
+       In the runs of "The benches of the adaptive TIA", section "Planted
+       faults", mlf_fixed_gate reads bw_ratio 1.27 to 1.64 at four corners
+       (peaking falls to 0.08 dB at most), and w3_half reads peaking 3.10
+       to 4.56 dB at every corner, so the entries fail ``spec:bw_ratio``
+       and ``spec:peaking``, two rows that the clean design meets at every
+       corner. The fault check of the working tree that became commit
+       70f7cf4 (``signoff run signoff/tia.toml --only faults``, cores 3
+       and 4, 49.6 minutes) caught all five faults, these two with
+       bw_ratio 1.639 and peaking 4.552 dB at ff_1v32_m40.
    * - R7
      - ``@m`` probes void the op bench after extraction.
      - high

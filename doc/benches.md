@@ -210,3 +210,94 @@ their sum, other node names), which alone moved bw_every_setting by
 --corner tt` at 19:10 UTC and the tt report at 19:35 UTC, on the working
 trees that became commits 039c3ea and 44f158f, whose ac decks differ only
 in comments.
+
+## Planted faults
+
+Two faults of the sign-off change the circuit itself, and a figure row of
+the specification must catch each of them. A fault counts as caught only
+by a row that the clean design meets at every corner (the architecture's
+section "Sign-off"), so each patch was first run by hand at every corner
+before its row was chosen. Each run applied its patch to commit a732160 in
+a scratch worktree, rebuilt with `make netlist layout` (LVS and DRC both
+passed on the patched layout) and ran on the extracted layout, 2026-12-23:
+
+- mlf_fixed_gate: `taskset -c 3,4 signoff sim signoff/tia.toml ac -j 2
+  --samples 0 --corner` with the seven corners (22:53 to 22:56 UTC).
+- w3_half: `taskset -c 3,4 signoff sim signoff/tia.toml ac noise op
+  railop -j 2 --samples 0 --corner` with the seven corners (22:49 to
+  22:53 UTC). Its patch gained its comment line in the sizes file after
+  this run, and the sizes are the same.
+
+The clean figures beside them are those of the CI run of 839238d.
+
+**mlf_fixed_gate** ties M_LF's gate to VDD in the schematic and in the
+Magic scripts, so its gate sits 0.1 V above the top of V_C's range and
+R_LF stays below its value at any setting. The loop gain falls with R_LF,
+and the servo can no longer reach 62.5 dBOhm. At the high-gain setting it
+stops at the bottom of V_C's range (0.1 V, M_GF off) at every corner.
+At four corners the low-gain setting is still reached, and bw_ratio
+reads 1.27 to 1.64. At the two ss corners and at ff_1v32_125 even R_G0
+alone gives no more than 53.4 dBOhm, both settings stop at 0.1 V, and
+bw_ratio reads 1. Peaking falls almost to nothing, as the
+architecture's section "Sign-off" expects, so bw_ratio is the row. It is missed by 0.39 at
+ff_1v32_m40.
+
+| mlf_fixed_gate | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| V_C at high gain, V | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| V_C at low gain, V | 0.739 | 0.1 | 0.1 | 0.732 | 0.1 | 0.775 | 0.695 |
+| tz_high_dbohm | 56.555 | 53.163 | 50.340 | 57.614 | 53.419 | 55.402 | 57.296 |
+| tz_low_dbohm | 53.500 | 53.163 | 50.340 | 53.505 | 53.419 | 53.502 | 53.491 |
+| bw_min_ghz | 0.0692 | 0.0698 | 0.0765 | 0.0695 | 0.0798 | 0.0716 | 0.0675 |
+| bw_ratio | 1.465 | 1 | 1 | 1.639 | 1 | 1.274 | 1.600 |
+| bw_ratio, clean | 1.125 | 1.073 | 1.093 | 1.161 | 1.182 | 1.127 | 1.124 |
+| peaking_max_db | 0.014 | 0 | 0.082 | 0.001 | 0 | 0.007 | 0.019 |
+| peaking_max_db, clean | 1.083 | 0.923 | 0.739 | 1.469 | 1.070 | 1.145 | 1.060 |
+
+**w3_half** halves W3, the letter's M3, which the project reads as inv2
+and load3 ("Sizes and prediction of the adaptive TIA", section "The
+reading of Fig. 1"). Both go from 30 to 15 fingers in the sizes, and both
+views rebuild from them. The servo still reaches both gain targets within
+0.04 dB at every corner, and the least bandwidth moves by 9 % at most, but the peaking
+rises to 3.10 to 4.56 dB at every corner against the limit of 2 dB.
+noise_500m is missed too, at six corners, but met at ff_1v32_m40, so
+peaking is the row. It is missed at every corner, by 1.10 dB at least
+(ss_1v08_125). The rail rows hold. rail_drop reads 2.94 mV at
+ss_1v08_m40 (3.77 clean), and the reference current stays within 0.2 %
+of its clean value at every corner. bw_every_setting moves as well, but
+the clean design misses it already.
+
+| w3_half | tt | ss_1v08_m40 | ss_1v08_125 | ff_1v32_m40 | ff_1v32_125 | sf_1v20_27 | fs_1v20_27 |
+|---|---|---|---|---|---|---|---|
+| peaking_max_db | 3.819 | 3.329 | 3.101 | 4.559 | 3.932 | 3.926 | 3.776 |
+| peaking_max_db, clean | 1.083 | 0.923 | 0.739 | 1.469 | 1.070 | 1.145 | 1.060 |
+| in_500meg_max_parthz | 12.52 | 13.12 | 15.99 | 10.12 | 12.87 | 12.45 | 12.51 |
+| in_500meg_max_parthz, clean | 9.16 | 8.68 | 11.04 | 7.81 | 10.18 | 9.13 | 9.17 |
+| bw_ratio | 1.087 | 1.141 | 1.122 | 1.059 | 1.050 | 1.084 | 1.088 |
+| bw_min_ghz | 0.848 | 0.673 | 0.726 | 0.968 | 0.997 | 0.856 | 0.845 |
+| iref_ua | 66.72 | 40.85 | 74.11 | 64.68 | 113.20 | 67.18 | 66.16 |
+| power_mw at 1.32 V | 2.55 | 1.72 | 3.00 | 2.36 | 4.04 | 2.57 | 2.53 |
+| power_mw at 1.32 V, clean | 3.21 | 2.17 | 3.77 | 2.97 | 5.08 | 3.24 | 3.18 |
+
+The whole fault check then ran once on the working tree that became
+commit 70f7cf4, with `taskset -c 3,4 signoff run signoff/tia.toml --only
+faults -j 2 -v` (22:58 to
+23:48 UTC, 2026-12-23). It caught all five faults, and took 49.6 minutes
+and 55 CPU minutes:
+
+| fault | caught by | worst figure of the fault run | corners outside | minutes |
+|---|---|---|---|---|
+| gf_via_open | lvs | OUT lacks R_G0's end and M_GF's drain | | 0.1 |
+| q_swap | the prediction test | "Q of woosize predict is more than 20 % from the simulation" | | 0.1 |
+| no_startup | rail_startup_held | 20 us at ss_1v08_m40 (at most 10) | 1 | 3.3 |
+| mlf_fixed_gate | bw_ratio | 1.639 at ff_1v32_m40 (at most 1.25) | 4 | 5.5 |
+| w3_half | peaking | 4.552 dB at ff_1v32_m40 (at most 2) | 7 | 2.8 |
+
+Most of the time goes to the clean reference that the check runs first.
+With `--only faults` it simulates every row of the specification on the
+clean design with one core, the 30 Monte Carlo samples and the load step
+included, 43 minutes. no_startup and mlf_fixed_gate ran beside it, and
+w3_half started only after it. The fault runs read within 0.008 dB of
+peaking and 0.0001 of bw_ratio of the hand runs above. The fault runs simulate their row alone and
+run no LVS of the patched copy, so LVS of both patched layouts was
+checked by hand, as said above.
