@@ -113,9 +113,16 @@ work was filed.
      - medium
      - The eye is to be taken from a noiseless run, and the jitter from a
        second run with trrandom, which repeats with the seed.
-     - Not built yet. The prbs bench will answer it (pending
-       ``woosize:stretch:eye_opening``, ``woosize:stretch:jitter``,
-       ``woosize:noise_sources``).
+     - The prbs bench (``xschem/tb/prbs.ctl``) takes eye_opening from its
+       noiseless runs and jitter from a second run with a ``trrandom``
+       current at IN sized from ``.noise``; two runs of the same deck wrote
+       byte-identical noise records. "The PRBS eye of the adaptive TIA"
+       gives the check of the sources against ``.noise`` (within 0.3 % at
+       tt) and the figures at every corner: the eye is 95.8 % open at
+       worst, and the run with noise spreads the crossings over 756 to
+       777 ps, so jitter stands in pending with that figure. The eye and
+       jitter procs are tested against a single pole and displaced edges
+       in ``tests/prbs.test``.
    * - R9
      - A binding row rests on V_C reaching VDD - 0.1 V, which only rail_gap
        measures.
