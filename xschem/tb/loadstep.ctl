@@ -14,8 +14,13 @@ set target_dbohm = 62.5
 echo "vc_high_v = $vc_found_v"
 
 * 3 us at each level, for the slow recovery of the saturated rail at
-* ss_1v08_m40; steps of at most 0.5 ns, six a period at a 300 MHz crossover
-tran 0.5n 6.2u
+* ss_1v08_m40. ngspice holds a step's truncation error to a fraction of
+* each capacitor's charge, and on a rail near 1 V that fraction is more
+* charge than a ring of a fraction of a millivolt moves, so by default the
+* steps grow through the ring to TMAX. trtol is cut from 7 to 1e-5 so that
+* the steps follow the ring. Where VCORE is still they grow to 20 ns.
+option trtol=1e-5
+tran 0.5n 6.2u 0 20n
 let iload_a = i(Vload)
 set wr_singlescale
 wrdata loadstep.txt v(vcore) iload_a
