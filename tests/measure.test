@@ -623,6 +623,45 @@ test measure-ngspice-loadstep {a parallel RLC (20 MHz, zeta 0.3) rings exp(-pi z
         [within [dict get $figures ring_down_pct] $expected_pct 0.01]
 } {ok ok}
 
+# The option and tran lines of the load-step bench's own control script.
+proc loadstep_tran_lines {} {
+    set path [file join [file dirname $::here] xschem tb loadstep.ctl]
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set lines [regexp -all -inline -line {^(?:option|tran) .*$} $text]
+    if {[llength [lsearch -all -regexp $lines {^tran }]] != 1} {
+        return -code error "$path: expected one tran line, found: $lines"
+    }
+    return $lines
+}
+
+# The bench's steps follow only what the truncation error sees, and a ring
+# of a fraction of a millivolt on 1.1 V moves little of a capacitor's charge.
+# A bare RLC has no inner node that swings more, so this is the hard case.
+test measure-ngspice-loadstep-small {the bench's own transient lines read a ring of 0.3 mV at 70 MHz and 0.1 mV at 200 MHz on 1.1 V (zeta 0.3, 37.2 %) within 2 %} {
+    set zeta 0.3
+    set c_f 0.5e-9
+    set expected_pct [expr {100.0 * [overshoot $zeta]}]
+    set verdicts {}
+    foreach f_hz {70e6 200e6} {
+        set run_dir [make_temp_dir ngspice]
+        set l_h [expr {1.0 / ((2.0 * acos(-1.0) * $f_hz) ** 2 * $c_f)}]
+        set r_ohm [expr {sqrt($l_h / $c_f) / (2.0 * $zeta)}]
+        run_deck $run_dir [list \
+            "* load-step stand-in: VCORE on L from 1.1 V, with C and a damping R to ground" \
+            "Vs vs 0 1.1" "L1 vs vcore $l_h" "C1 vcore 0 $c_f" "Rd vcore 0 $r_ohm" \
+            "Vload vcore vcore_load 0" \
+            "Iload vcore_load 0 dc 0 pulse(0 100u 0.2u 1n 1n 3u 10u)" \
+            ".control" {*}[loadstep_tran_lines] "let iload_a = i(Vload)" "set wr_singlescale" \
+            "wrdata loadstep.txt v(vcore) iload_a" ".endc" ".end"]
+        set figures [run_figures loadstep $run_dir]
+        lappend verdicts [within [dict get $figures ring_up_pct] $expected_pct 0.02] \
+            [within [dict get $figures ring_down_pct] $expected_pct 0.02]
+    }
+    set verdicts
+} {ok ok ok ok}
+
 test measure-ngspice-psrr {a divider of 9k over 1k from VDD reads 20 dB} {
     set run_dir [make_temp_dir ngspice]
     set deck {
