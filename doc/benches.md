@@ -210,3 +210,99 @@ their sum, other node names), which alone moved bw_every_setting by
 --corner tt` at 19:10 UTC and the tt report at 19:35 UTC, on the working
 trees that became commits 039c3ea and 44f158f, whose ac decks differ only
 in comments.
+
+## The load step
+
+The loadstep bench draws 100 uA out of VCORE with 1 ns edges at 0.2 us,
+lets it go at 3.2 us, and reads ring_pct from its 6.2 us record. Its
+transient took steps of at most 0.5 ns, 12,420 of them, and cost 100 to
+114 s a corner, almost all of it in the transient. The record is still
+6.2 us long, because the saturated rail at ss_1v08_m40 needs 3 us at each
+level to recover. What changed is how ngspice chooses the steps:
+
+    option trtol=1e-5
+    tran 0.5n 6.2u 0 20n
+
+A larger TMAX alone does not work. ngspice holds the truncation error of a
+step to a fraction of each capacitor's charge, and on a rail near 1 V that
+fraction is more charge than a ring of a few tenths of a millivolt moves.
+After each edge the steps then double until they reach TMAX, whatever the
+rail does, and the ring is sampled too coarsely. trtol scales that bound,
+and cut from 7 to 1e-5 it lets the steps follow the ring and grow where
+VCORE is still. A quiet rail now takes 520 to 880 steps.
+
+We chose the setting on a rail made to ring. The runs were ngspice by hand
+on copies of the tt run folder of the old deck (commit a732160), with ten
+of the twelve cells of C_c deleted from `cells.spice` and the tran line
+replaced. The time is ngspice's whole run on one core:
+
+| transient | ring_pct, % | ngspice, s |
+|---|---|---|
+| `tran 0.5n 6.2u` (the old deck) | 14.63 | 110 |
+| TMAX 0.25 ns | 14.47 | 237 |
+| TMAX 2 ns | 17.66 | 32 |
+| TMAX 20 ns | 23.87 | 7 |
+| TMAX 20 ns, trtol 1 | 23.53 | 8 |
+| TMAX 20 ns, trtol 0.001 | 14.65 | 8 |
+| TMAX 20 ns, trtol 1e-5 (the new deck) | 14.43 | 11 |
+
+Gear integration is no way out either. With `method=gear` and TMAX 20 ns
+the same tt folder, with C_c as drawn, read 4.9 % on a rail that does not
+ring, because VCORE swung 0.16 mV past its final value in steps that were
+too long.
+
+`tests/measure.test` runs the bench's own option and tran lines on a bare
+parallel RLC at 1.1 V with zeta 0.3, which rings 37.23 %. Its dips are
+0.3 mV at 70 MHz and 0.1 mV at 200 MHz, and no inner node swings more, so
+only the truncation error can shorten the steps. The new lines read 37.38
+and 37.63 %. The old line reads 37.54 and 40.03 % on the same decks,
+and so it fails that test. Its steps of 0.5 ns are too long for a period
+of 5 ns, and at TMAX 0.1 ns the 200 MHz deck reads 37.35 %.
+
+### Before and after at every corner
+
+Both sets of runs used `taskset -c 2 signoff sim signoff/tia.toml loadstep
+--corner CORNER -j 1 --out DIR` with OMP_NUM_THREADS=1, one run after
+another on core 2, on 2026-12-23. Before is commit a732160, after is
+commit ede8655. A run's seconds go from its deck to its log's last write,
+as `tools/bench_runs.sh` counts them.
+
+| corner | ring_pct before, % | after, % | ring_up_pct before | after | ring_down_pct before | after | steps before | after | s before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.19e-06 | 0 | 1.19e-06 | 0 | 0 | 0 | 12420 | 755 | 104.7 | 13.0 |
+| ss_1v08_m40 | 2.85e-05 | 0 | 2.85e-05 | 0 | 0 | 0 | 12420 | 523 | 113.9 | 9.1 |
+| ss_1v08_125 | 2.40e-06 | 3.19e-06 | 2.40e-06 | 0 | 0 | 3.19e-06 | 12420 | 877 | 108.6 | 11.4 |
+| ff_1v32_m40 | 1.36e-06 | 0 | 0 | 0 | 1.36e-06 | 0 | 12420 | 723 | 109.1 | 11.9 |
+| ff_1v32_125 | 1.44e-06 | 3.23e-06 | 0 | 0 | 1.44e-06 | 3.23e-06 | 12420 | 722 | 100.6 | 11.9 |
+| sf_1v20_27 | 1.49e-06 | 1.20e-06 | 1.49e-06 | 0 | 0 | 1.20e-06 | 12420 | 753 | 108.3 | 13.3 |
+| fs_1v20_27 | 0 | 0 | 0 | 0 | 0 | 0 | 12420 | 760 | 105.9 | 11.6 |
+| all seven | | | | | | | | | 751.1 | 82.3 |
+
+The bench now costs 0.11 of what it did. Both decks read numerical noise
+at every corner, against the limit of 20 %. Outside the 300 ns after each
+edge, VCORE of the two runs at each corner agrees within 2 nV, and the
+largest deviation agrees within 0.25 %. At ss_1v08_m40 the droop of
+0.351 mV and its recovery over the following 3 us are the same in both. We
+did not rerun CI. Scaled from the 14.1 CPU minutes of the CI run of
+839238d, the bench should now cost about 1.5.
+
+### The check on a rail that rings
+
+The rail was made to ring in a scratch clone of commit a732160, never
+committed, with C_c cut from 12 cells to 2 in `design/tia.sizes.tcl` and
+rebuilt with `make netlist layout`. The runs used the command above, with
+the old deck, with the bench's control script of ede8655, and once with the
+old deck at TMAX 0.25 ns as a reference:
+
+| corner | old deck, % | new deck, % | new against old | TMAX 0.25 ns, % | s old | s new |
+|---|---|---|---|---|---|---|
+| tt | 15.42 | 15.19 | -1.5 % | | 113.7 | 11.9 |
+| ff_1v32_m40 | 19.19 | 18.76 | -2.3 % | 18.85 | 117.3 | 12.8 |
+| ss_1v08_125 | 2.726 | 2.703 | -0.9 % | | 118.7 | 10.4 |
+
+The two decks agree within 2.3 %. Where the reference was run, the new
+deck lies 0.5 % below it and the old one 1.8 % above, so most of the
+difference is the old deck's own error. The reference took 224 s. On the
+same rail the new deck read 14.58 % at ff_1v32_125, 15.45 % at sf_1v20_27,
+14.78 % at fs_1v20_27 and 5.7e-05 % at ss_1v08_m40, where the rail is
+saturated and does not ring.
