@@ -25,8 +25,9 @@ save v(out)
 foreach step_s 100p 10p
   tran \$step_s 211.2n 0 \$step_s
   set wr_singlescale
-  wrdata clean_\$step_s.txt v(out)
-  echo "step \$step_s: \$&length(time) time points"
+  wrdata clean_{\$step_s}.txt v(out)
+  let points = length(time)
+  echo "step \$step_s: \$&points time points"
   destroy all
 end
 .endc
@@ -35,7 +36,7 @@ EOF
 } > "$work/deck.sp"
 (cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { tail -20 "$work/deck.log" >&2; die "ngspice failed"; }
 grep '^step ' "$work/deck.log" || die "the deck printed no result"
-tclsh - "$root" "$work" <<'EOF'
+cat > "$work/eye.tcl" <<'EOF'
 lassign $argv root work
 source [file join $root woosize lib measure.tcl]
 foreach step {100p 10p} {
@@ -46,3 +47,4 @@ foreach step {100p 10p} {
     puts [format "steps of at most %s: eye %.3f %%, crossing spread %.2f ps" $step [expr {100.0 * [dict get $eye opening]}] [expr {1e12 * $spread_s}]]
 }
 EOF
+tclsh "$work/eye.tcl" "$root" "$work" || die "the eye of the records failed"

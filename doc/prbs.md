@@ -119,7 +119,15 @@ RUN_DIR` runs the noiseless high-gain transient of a prbs run folder
 again at steps of at most 100 ps and 10 ps and compares the two eyes; on
 the tt run folder above:
 
-PRBS_STEPS_RESULT
+| steps of at most | time points | eye, high gain | noiseless crossing spread |
+|---|---|---|---|
+| 100 ps (the bench) | 2,913 | 99.609 % | 59.60 ps |
+| 10 ps | 21,911 | 99.638 % | 55.67 ps |
+
+The eye moves by 0.03 points, well inside what the row needs. The
+noiseless spread reads 7 % high at the bench's steps, so ddj_*_ps is a
+guide rather than a measurement to a few ps. The jitter row itself reads
+the run with noise, where the crossings spread over most of the bit.
 
 A bench run at one corner took 185 to 206 s on one core of this machine
 (the runs above on an otherwise busy machine; two that shared a core with
