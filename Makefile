@@ -29,7 +29,7 @@ $(TABLE_DIR)/index.txt: $(TABLE_SOURCES)
 PLOTS_COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null), with uncommitted changes)
 PLOTS_RUN ?= $(if $(PLOTS_COMMIT),signoff run of commit $(PLOTS_COMMIT))
 PLOT_BENCHES := ac $(filter prbs,$(BENCHES))
-plots: $(TABLE_DIR)/index.txt tools/plots.sh tools/plots_benches.sh
+plots: $(TABLE_DIR)/index.txt tools/plots.sh tools/plots_benches.sh tools/plot_stage.sh
 	sh tools/plots.sh $(TABLE_DIR) build/plots
 	sh tools/plots_benches.sh build/signoff/tia/spec build/plots "$(PLOTS_RUN)" $(PLOT_BENCHES)
 

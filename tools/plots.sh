@@ -2,6 +2,7 @@
 # Plots of the device tables for `make plots`, drawn with gnuplot.
 #   usage: sh tools/plots.sh TABLE_DIR OUT_DIR
 set -eu
+. "$(dirname "$0")/plot_stage.sh"
 
 [ $# -eq 2 ] || { echo "usage: sh tools/plots.sh TABLE_DIR OUT_DIR" >&2; exit 2; }
 table_dir=${1%/}
@@ -16,7 +17,6 @@ fb_l_um=0.5
 fb_fw_um=5
 fb_vsb_v=0.6
 
-command -v gnuplot >/dev/null 2>&1 || { echo "plots: gnuplot is not on PATH (Debian package gnuplot-nox)" >&2; exit 1; }
 [ -d "$table_dir" ] || { echo "plots: table folder $table_dir is missing; run make tables first" >&2; exit 1; }
 [ -r "$grid" ] || { echo "plots: $grid is missing" >&2; exit 1; }
 triode_vds_v=$(awk '$1 == "triode_vds_v" { print $2 }' "$grid")
@@ -73,17 +73,10 @@ for corner in tt ss; do
 done
 [ $bad -eq 0 ] || { echo "plots: tables missing or incomplete in $table_dir; nothing written" >&2; exit 1; }
 
-if gnuplot -e 'set print "-"; print strstrt(" ".GPVAL_TERMINALS." ", " pngcairo ") > 0' 2>/dev/null | grep -q '^1$'; then
-    terminal="pngcairo size 800,560 font 'Sans,11' linewidth 1.5"
-else
-    terminal="png size 800,560 linewidth 2"
-fi
+png_terminal 800 560 "font 'Sans,11' linewidth 1.5" "linewidth 2"
 
 # staging folder beside OUT_DIR
-mkdir -p "$(dirname "$out_dir")"
-stage=$(mktemp -d "$(dirname "$out_dir")/.plots.XXXXXX")
-trap 'rm -rf "$stage"' EXIT
-trap 'exit 1' HUP INT TERM
+stage_folder "$out_dir" plots
 
 cat > "$stage/plots.gp" <<EOF
 # written by tools/plots.sh

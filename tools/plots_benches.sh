@@ -2,6 +2,7 @@
 # Plots of a signoff run's ac and prbs vectors for `make plots`, drawn with gnuplot.
 #   usage: sh tools/plots_benches.sh SPEC_DIR OUT_DIR RUN BENCH...   (BENCH: ac, prbs)
 set -eu
+. "$(dirname "$0")/plot_stage.sh"
 
 usage="usage: sh tools/plots_benches.sh SPEC_DIR OUT_DIR RUN BENCH... (BENCH: ac, prbs)"
 [ $# -ge 4 ] || { echo "$usage" >&2; exit 2; }
@@ -26,7 +27,6 @@ f_min_hz=1e6
 f_max_hz=2e10
 eye_span_ps=1600
 
-command -v gnuplot >/dev/null 2>&1 || { echo "plots: gnuplot is not on PATH (Debian package gnuplot-nox)" >&2; exit 1; }
 [ -d "$spec_dir" ] || { echo "plots: vector folder $spec_dir is missing; run signoff run signoff/tia.toml first" >&2; exit 1; }
 [ -s "$limits" ] || { echo "plots: $limits is missing" >&2; exit 1; }
 
@@ -123,17 +123,10 @@ for bench in $benches; do
 done
 [ $bad -eq 0 ] || { echo "plots: vectors missing or garbled in $spec_dir; nothing written" >&2; exit 1; }
 
-if gnuplot -e 'set print "-"; print strstrt(" ".GPVAL_TERMINALS." ", " pngcairo ") > 0' 2>/dev/null | grep -q '^1$'; then
-    terminal="pngcairo size 800,500 font 'Sans,10' linewidth 1.2"
-else
-    terminal="png size 800,500"
-fi
+png_terminal 800 500 "font 'Sans,10' linewidth 1.2" ""
 
 # staging folder beside OUT_DIR
-mkdir -p "$(dirname "$out_dir")"
-stage=$(mktemp -d "$(dirname "$out_dir")/.plots_benches.XXXXXX")
-trap 'rm -rf "$stage"' EXIT
-trap 'exit 1' HUP INT TERM
+stage_folder "$out_dir" plots_benches
 
 # gnuplot strings in double quotes
 quote() { printf '%s' "$1" | sed 's/\\/\\\\/g; s/"/\\"/g'; }

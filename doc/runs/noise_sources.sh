@@ -72,9 +72,8 @@ foreach vc_v $vc_high_v $vc_low_v
   alterparam noise_sigma_a = 0
   reset
 end
-.endc
-.end
 EOF
+    echo .endc
+    echo .end
 } > "$work/deck.sp"
-(cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { tail -20 "$work/deck.log" >&2; die "ngspice failed"; }
-grep '^V_C ' "$work/deck.log" || { tail -20 "$work/deck.log" >&2; die "the deck printed no result"; }
+run_deck '^V_C '

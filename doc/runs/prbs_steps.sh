@@ -30,12 +30,11 @@ foreach step_s 100p 10p
   echo "step \$step_s: \$&points time points"
   destroy all
 end
-.endc
-.end
 EOF
+    echo .endc
+    echo .end
 } > "$work/deck.sp"
-(cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { tail -20 "$work/deck.log" >&2; die "ngspice failed"; }
-grep '^step ' "$work/deck.log" || die "the deck printed no result"
+run_deck '^step '
 cat > "$work/eye.tcl" <<'EOF'
 lassign $argv root work
 source [file join $root woosize lib measure.tcl]

@@ -17,3 +17,10 @@ netlist_part() {
     awk '/^\.control/ { exit } /^\.nodeset/ || /^\.param first_/ { next } { print }' "$run/run.sp" |
         sed "s|^\.include cells.spice|.include $run/cells.spice|"
 }
+
+# Runs $work/deck.sp with ngspice and prints the log's lines that match the
+# pattern, or stops naming the script.
+run_deck() {
+    (cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { tail -20 "$work/deck.log" >&2; echo "$script: ngspice failed" >&2; exit 1; }
+    grep "$1" "$work/deck.log" || { tail -20 "$work/deck.log" >&2; echo "$script: the deck printed no result" >&2; exit 1; }
+}
