@@ -2,7 +2,7 @@
 # The prbs bench's noise sources on a static bias point: the transient's output noise against .noise.
 #   usage: sh doc/runs/noise_sources.sh RUN_DIR    (a run folder of the prbs bench, with run.sp, cells.spice and run.log)
 # At each setting the source is sized as the bench sizes it, the pattern is left out, and
-# 1 us of output is compared with the .noise output noise from 10 MHz to 2.5 GHz.
+# 1 us of output is compared with the .noise output noise from 10 MHz to 2 GHz.
 set -u
 
 . "$(dirname "$0")/run_folder.sh"
@@ -28,13 +28,13 @@ op
 foreach vc_v $vc_high_v $vc_low_v
   alter Vvc dc = \$vc_v
   option sparse
-  noise v(out) Iin dec 10 10meg 2.5g
+  noise v(out) Iin dec 10 10meg 2g
   option klu
   setplot previous
   let f_hz = real(frequency)
   let out_v2 = onoise_spectrum^2
   let zt_ohm2 = (onoise_spectrum / inoise_spectrum)^2
-  let x = pi * f_hz * 200e-12
+  let x = pi * f_hz * 250e-12
   let shaped_ohm2 = zt_ohm2 * (sin(x) / x)^2
   let out_v2_total = 0
   let shaped_total = 0
@@ -45,17 +45,17 @@ foreach vc_v $vc_high_v $vc_low_v
     let shaped_total = shaped_total + width_hz * (shaped_ohm2[i] + shaped_ohm2[i - 1]) / 2
     let i = i + 1
   end
-  let sigma_a = sqrt(out_v2_total / (2 * 200e-12 * shaped_total))
+  let sigma_a = sqrt(out_v2_total / (2 * 250e-12 * shaped_total))
   let noise_out_uv = 1e6 * sqrt(out_v2_total)
   set sigma_a = "\$&sigma_a"
   set noise_out_uv = "\$&noise_out_uv"
   destroy all
-  alterparam noise_ts_s = 200e-12
+  alterparam noise_ts_s = 250e-12
   alterparam noise_sigma_a = \$sigma_a
   reset
   alter Vvc dc = \$vc_v
   save v(out)
-  tran 200p 1.02u 0 200p
+  tran 250p 1.02u 0 250p
   let t_s = time
   let v = v(out)
 * the output from 20 ns on, each sample weighted by its step

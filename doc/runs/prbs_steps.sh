@@ -23,7 +23,7 @@ set num_threads=1
 alter Vvc dc = $vc_high_v
 save v(out)
 foreach step_s 100p 10p
-  tran \$step_s 211.2n 0 \$step_s
+  tran \$step_s 208n 0 \$step_s
   set wr_singlescale
   wrdata clean_{\$step_s}.txt v(out)
   let points = length(time)
@@ -40,9 +40,9 @@ lassign $argv root work
 source [file join $root woosize lib measure.tcl]
 foreach step {100p 10p} {
     lassign [::measure::read_record [file join $work clean_$step.txt]] times values
-    set eye [::eye::opening $times $values [::prbs::bits] $::prbs::bit_s 0.0 8 254]
+    set eye [::eye::opening $times $values [::prbs::bits] $::prbs::bit_s 0.0 4 254]
     set mid_v [expr {0.5 * ([dict get $eye level_one] + [dict get $eye level_zero])}]
-    set spread_s [::eye::spread [::eye::crossings $times $values $mid_v [expr {8 * $::prbs::bit_s}] [expr {262 * $::prbs::bit_s}]] $::prbs::bit_s 0.0]
+    set spread_s [::eye::spread [::eye::crossings $times $values $mid_v [expr {4 * $::prbs::bit_s}] [expr {258 * $::prbs::bit_s}]] $::prbs::bit_s 0.0]
     puts [format "steps of at most %s: eye %.3f %%, crossing spread %.2f ps" $step [expr {100.0 * [dict get $eye opening]}] [expr {1e12 * $spread_s}]]
 }
 EOF

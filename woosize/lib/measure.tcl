@@ -32,7 +32,7 @@ namespace eval ::measure {
     variable startup_end_s 20e-6
     variable f_psrr_hz 1e8
     # the prbs bench: bits before the window, then two whole periods
-    variable prbs_settle_bits 8
+    variable prbs_settle_bits 4
     variable prbs_measured_bits 254
     variable prbs_settings {high 0 low 9}
 }

@@ -18,11 +18,11 @@ set vc_low_v = $vc_found_v
 echo "vc_low_v = $vc_low_v"
 
 * noise sources: at each setting one white current at IN whose output noise
-* from 10 MHz to the Nyquist frequency of its 200 ps steps equals the .noise
+* from 10 MHz to the Nyquist frequency of its 250 ps steps equals the .noise
 * output noise there. A value held for ts has the one-sided density
 * 2 sigma^2 ts sinc^2(f ts). ngspice refuses .noise under KLU and under a
 * save list, so the solver is sparse for it and nothing is saved before it.
-set noise_ts_s = 200e-12
+set noise_ts_s = 250e-12
 foreach setting 0 9
   if $setting = 0
     alter Vvc dc = $vc_high_v
@@ -30,7 +30,7 @@ foreach setting 0 9
     alter Vvc dc = $vc_low_v
   end
   option sparse
-  noise v(out) Iin dec 10 10meg 2.5g
+  noise v(out) Iin dec 10 10meg 2g
   option klu
   setplot previous
   let f_hz = real(frequency)
@@ -72,14 +72,14 @@ foreach setting 0 9
   else
     alter Vvc dc = $vc_low_v
   end
-  tran 100p 211.2n 0 100p
+  tran 100p 208n 0 100p
   set wr_singlescale
   wrdata prbs_s{$setting}_clean.txt v(out)
   destroy all
 end
 
 * the same with the noise source, trrandom of the run's seed, which repeats;
-* each new value is a breakpoint, so the steps follow its 200 ps
+* each new value is a breakpoint, so the steps follow its 250 ps
 alterparam noise_ts_s = $noise_ts_s
 foreach setting 0 9
   if $setting = 0
@@ -92,7 +92,7 @@ foreach setting 0 9
     alter Vvc dc = $vc_low_v
   end
   save v(out)
-  tran 200p 211.2n 0 200p
+  tran 250p 206.4n 0 250p
   set wr_singlescale
   wrdata prbs_s{$setting}_noise.txt v(out)
   destroy all
