@@ -117,10 +117,10 @@ work was filed.
        noiseless runs and jitter from a second run with a ``trrandom``
        current at IN sized from ``.noise``; two runs of the same deck wrote
        byte-identical noise records. "The PRBS eye of the adaptive TIA"
-       gives the check of the sources against ``.noise`` (within 0.3 % at
+       gives the check of the sources against ``.noise`` (within 0.6 % at
        tt) and the figures at every corner: the eye is 95.8 % open at
-       worst, and the run with noise spreads the crossings over 756 to
-       777 ps, so jitter stands in pending with that figure. The eye and
+       worst, and the run with noise spreads the crossings over 737 to
+       782 ps, so jitter stands in pending with that figure. The eye and
        jitter procs are tested against a single pole and displaced edges
        in ``tests/prbs.test``.
    * - R9

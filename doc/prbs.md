@@ -26,8 +26,9 @@ to the seven ones that close the period.
 
 ## Eye and jitter
 
-Each setting gets two transients of 264 bits (211.2 ns). The first 8 bits
+Each setting gets two transients of about 260 bits. The first 4 bits
 settle, and the next 254 bits, exactly two periods, are measured. The
+noiseless record runs two bits further, for the sampling phases. The
 post script (`woosize/lib/measure.tcl prbs`, with the eye in
 `woosize/lib/eye.tcl`) works as follows:
 
@@ -52,9 +53,9 @@ each setting's eye to eye_s0.txt and eye_s9.txt for `make plots`.
 ## The noise sources
 
 The noise run adds one current at IN, a `trrandom` source that holds a
-Gaussian value for 200 ps. Its sigma is sized at each setting from a
-`.noise` run of the same deck. The output noise from 10 MHz to 2.5 GHz,
-the Nyquist frequency of the 200 ps steps, is matched by a white input
+Gaussian value for 250 ps. Its sigma is sized at each setting from a
+`.noise` run of the same deck. The output noise from 10 MHz to 2 GHz,
+the Nyquist frequency of the 250 ps steps, is matched by a white input
 current through |Z_T|^2. A value held for ts has the one-sided density
 2 sigma^2 ts sinc^2(f ts), and the sizing takes the sinc^2 into account.
 The TIA's own input noise rises with frequency (the inverters' voltage
@@ -69,36 +70,38 @@ point. It leaves out the pattern, sizes the source as the bench does, runs
 1 us of transient at each setting and compares the rms output, weighted
 by the time steps from 20 ns on, with the `.noise` output noise over the
 same band. On the tt run folder of the prbs bench made with commit
-bdfc5d5 (`signoff sim signoff/tia.toml prbs --corner tt`) it reads:
+42b7c9b (`signoff sim signoff/tia.toml prbs --corner tt`) it reads:
 
-| setting | sigma | .noise, 10 MHz to 2.5 GHz | transient |
+| setting | sigma | .noise, 10 MHz to 2 GHz | transient |
 |---|---|---|---|
-| high gain, V_C = 0.7063 V | 358 nA | 297.8 uV | 297.3 uV |
-| low gain, V_C = 0.7820 V | 628 nA | 182.0 uV | 181.5 uV |
+| high gain, V_C = 0.7063 V | 324 nA | 297.8 uV | 296.2 uV |
+| low gain, V_C = 0.7820 V | 571 nA | 182.0 uV | 181.2 uV |
 
-The two agree within 0.3 %, against the 15 % asked. The `.noise` figures
+The two agree within 0.6 %, against the 15 % asked. The `.noise` figures
 here lie about 1 % under the bench's own (301.6 uV and 182.9 uV) because
 the bench's operating point carries the 1 uA of the pattern's first level.
+The band loses nothing that matters: the bench's output noise to 2 GHz
+reads the same 301.6 uV as an earlier run of it to 2.5 GHz.
 
 ## Results
 
 Every locked corner, from `signoff sim signoff/tia.toml prbs --corner C
--j 1` on commit bdfc5d5, on the extracted layout:
+-j 1` on commit 42b7c9b, on the extracted layout:
 
 | corner | eye, high gain | eye, low gain | jitter, high | jitter, low | noiseless spread, high | noiseless spread, low | output noise, high |
 |---|---|---|---|---|---|---|---|
-| tt | 99.61 % | 98.25 % | 628 ps | 770 ps | 59.6 ps | 10.3 ps | 302 uV |
-| ss_1v08_m40 | 97.48 % | 99.98 % | 527 ps | 756 ps | 92.1 ps | 20.9 ps | 236 uV |
-| ss_1v08_125 | 99.01 % | 98.94 % | 622 ps | 769 ps | 73.5 ps | 16.3 ps | 315 uV |
-| ff_1v32_m40 | 95.82 % | 98.68 % | 620 ps | 761 ps | 39.6 ps | 4.9 ps | 284 uV |
-| ff_1v32_125 | 96.86 % | 98.95 % | 688 ps | 777 ps | 33.3 ps | 3.7 ps | 360 uV |
-| sf_1v20_27 | 99.67 % | 98.25 % | 664 ps | 766 ps | 59.0 ps | 9.8 ps | 304 uV |
-| fs_1v20_27 | 99.61 % | 98.24 % | 606 ps | 771 ps | 59.6 ps | 10.4 ps | 301 uV |
+| tt | 99.61 % | 98.25 % | 720 ps | 766 ps | 59.6 ps | 10.3 ps | 302 uV |
+| ss_1v08_m40 | 97.48 % | 99.98 % | 678 ps | 737 ps | 92.1 ps | 20.9 ps | 236 uV |
+| ss_1v08_125 | 99.01 % | 98.94 % | 707 ps | 769 ps | 73.5 ps | 17.0 ps | 315 uV |
+| ff_1v32_m40 | 95.82 % | 98.68 % | 712 ps | 768 ps | 39.6 ps | 4.9 ps | 284 uV |
+| ff_1v32_125 | 96.87 % | 98.95 % | 731 ps | 782 ps | 33.3 ps | 3.7 ps | 360 uV |
+| sf_1v20_27 | 99.67 % | 98.25 % | 720 ps | 762 ps | 59.0 ps | 9.8 ps | 304 uV |
+| fs_1v20_27 | 99.61 % | 98.24 % | 721 ps | 766 ps | 59.6 ps | 10.4 ps | 301 uV |
 
 The eye is wide open without noise, 95.8 % at worst (ff_1v32_m40, high
 gain), against the stretch row's 75 %. The jitter row (at most 55 ps)
 is missed by far. With 1 uA pulses the TIA's own noise closes the eye.
-The input-referred noise integrated to 2.5 GHz is about 0.23 uA rms at
+The input-referred noise integrated to 2 GHz is about 0.23 uA rms at
 high gain and 0.39 uA at low gain, so the swing is only 4.4 and 2.5 times
 the rms output noise. The crossings of the mid level then spread over
 most of the bit. Even without noise the slow corners spread their
@@ -112,29 +115,30 @@ run with noise is what misses by far.
 ## Time steps and cost
 
 The noiseless runs take steps of at most 100 ps, the edges' length. The
-noise runs take the 200 ps of the source, because ngspice cuts its step
+noise runs take the 250 ps of the source, because ngspice cuts its step
 to a tenth at every new value of the source and then grows it again. That
-gives about 2,900 and 5,700 time points. `sh doc/runs/prbs_steps.sh
+gives about 2,870 and 4,850 time points. `sh doc/runs/prbs_steps.sh
 RUN_DIR` runs the noiseless high-gain transient of a prbs run folder
 again at steps of at most 100 ps and 10 ps and compares the two eyes; on
 the tt run folder above:
 
 | steps of at most | time points | eye, high gain | noiseless crossing spread |
 |---|---|---|---|
-| 100 ps (the bench) | 2,913 | 99.609 % | 59.60 ps |
-| 10 ps | 21,911 | 99.638 % | 55.67 ps |
+| 100 ps (the bench) | 2,869 | 99.609 % | 59.60 ps |
+| 10 ps | 21,579 | 99.638 % | 55.67 ps |
 
 The eye moves by 0.03 points, well inside what the row needs. The
 noiseless spread reads 7 % high at the bench's steps, so ddj_*_ps is a
 guide rather than a measurement to a few ps. The jitter row itself reads
 the run with noise, where the crossings spread over most of the bit.
 
-A bench run at one corner took 185 to 206 s on one core of this machine
-(the runs above on an otherwise busy machine; two that shared a core with
-another simulation took 368 and 393 s). That is over the 120 s of the
-architecture's section "Budgets". About 17 s go to the operating point,
-the searches and the two `.noise` runs, 29 s to each noiseless transient
-and 58 s to each noise transient. One extracted-netlist time point costs
-about 10 ms, two Newton iterations of some 4 ms, most of them in the 455
-PSP devices, so four records of two periods cannot take much less than
-the 2,900 points each that the eye needs.
+A bench run at one corner took 188 to 198 s on one core in the runs of
+42b7c9b above, made four at a time beside three other simulations. That
+is over the 120 s of the architecture's section "Budgets". About 17 s go
+to the operating point, the searches and the two `.noise` runs, 28 s to
+each noiseless transient and 57 s to each noise transient. One time point
+of the extracted netlist costs 10 to 12 ms, two Newton iterations of
+some 4 to 5 ms, most of them in the 455 PSP devices, so four records of
+two periods cannot take much less than the 2,900 points each that the
+eye needs. An earlier version of the bench with a 200 ps source and 8
+bits of settling took 5,680 points a noise run and 185 to 206 s a corner.
