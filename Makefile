@@ -11,7 +11,7 @@ SIZES    := design/tia.sizes.tcl
 BENCHES  := ac noise op predict railop startup loadstep psrr
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 
-.PHONY: all tables plots size netlist benches layout report test signoff rail-loop clean
+.PHONY: all tables plots size netlist benches layout report test signoff rail-loop mc clean
 all: size netlist layout report
 
 # ---- device tables (woosize characterise) ----------------------------------
@@ -80,6 +80,23 @@ signoff: netlist layout
 # phase margin of the core rail on the schematic, outside sign-off
 rail-loop: build/netlist/tia.spice tools/rail_loop.sh xschem/tb/rail_loop.sp xschem/tb/rail_loop.ctl
 	sh tools/rail_loop.sh
+
+# ---- mismatch Monte Carlo of the ac bench, outside sign-off -----------------
+# make mc N=200 SEED=0 CORNER=tt VIEW=layout writes build/mc/CORNER (VIEW=schematic:
+# build/mc/CORNER_schematic); MC_JOBS sets signoff's cores (default: every core).
+N      ?= 200
+SEED   ?= 0
+CORNER ?= tt
+VIEW   ?= layout
+mc: export MC_N = $(N)
+mc: export MC_SEED = $(SEED)
+mc: export MC_CORNER = $(CORNER)
+mc: export MC_VIEW = $(VIEW)
+mc: export TCLSH := $(TCLSH)
+mc:
+	$(TCLSH) tools/mc_args.tcl signoff/tia.limits.toml "$$MC_N" "$$MC_SEED" "$$MC_CORNER" "$$MC_VIEW"
+	$(MAKE) netlist $(if $(filter schematic,$(VIEW)),,layout)
+	sh tools/mc.sh
 
 clean:
 	rm -rf build
