@@ -83,7 +83,8 @@ rail-loop: build/netlist/tia.spice tools/rail_loop.sh xschem/tb/rail_loop.sp xsc
 
 # ---- mismatch Monte Carlo of the ac bench, outside sign-off -----------------
 # make mc N=200 SEED=0 CORNER=tt VIEW=layout writes build/mc/CORNER (VIEW=schematic:
-# build/mc/CORNER_schematic); MC_JOBS sets signoff's cores (default: every core).
+# build/mc/CORNER_schematic); MC_JOBS sets signoff's cores (default: every core)
+# and MC_DIR moves build/mc elsewhere.
 N      ?= 200
 SEED   ?= 0
 CORNER ?= tt
