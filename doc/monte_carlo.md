@@ -67,10 +67,11 @@ on the schematic correlate by 0.08. The two views give two independent
 draws, not one draw seen twice.
 
 **Cost.** On the extracted layout a sample takes 32 s of one core at tt and
-31 s at ss_1v08_m40 (6,388 and 6,131 CPU s for 201 runs, the nominal run
-included, 40.3 and 35.7 minutes on three cores). On the schematic it takes
+31 s at ss_1v08_m40 and 48 s at ff_1v32_m40 (6,388, 6,131 and 9,703 CPU s
+for 201 runs, the nominal run included, 40.3, 35.7 and 54.8 minutes on
+three cores). On the schematic it takes
 0.74 s. We ran the 200-sample runs on the extracted layout, which sign-off
-judges, because three corners fit in about two hours on three cores. The
+judges, because three corners fit in 2.2 hours on three cores. The
 schematic runs are there for comparison. `make mc N=2` took 1.1 and 1.5
 minutes on cores 5 to 7 while a 200-sample run shared them.
 
@@ -83,6 +84,7 @@ most 1.25 and peaking at most 2 dB.
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.125 | 0.0165 | 1.175 (176) | 0 | 1.095 | 0.156 | 1.592 (176) | 0 |
 | ss_1v08_m40 | 1.072 | 0.0167 | 1.121 (176) | 0 | 0.932 | 0.154 | 1.452 (118) | 0 |
+| ff_1v32_m40 | 1.160 | 0.0205 | 1.218 (176) | 0 | 1.481 | 0.180 | 2.054 (118) | 3 |
 
 The same sample numbers on the schematic, which draw other device values
 (above), for comparison:
@@ -93,18 +95,22 @@ The same sample numbers on the schematic, which draw other device values
 | ss_1v08_m40 | 1.053 | 0.0181 | 1.123 (79) | 0 | 0.664 | 0.162 | 1.120 (91) | 0 |
 | ff_1v32_m40 | 1.136 | 0.0302 | 1.229 (79) | 0 | 1.216 | 0.202 | 1.811 (61) | 0 |
 
-No sample of any run is over either limit. The ff_1v32_m40 run on the
-layout had not finished when this was written (153 of its 201 runs done
-at 00:45 UTC), so only the schematic stands for that corner here.
+At ff_1v32_m40 on the layout, 3 of the 200 samples peak over 2 dB (2.054 dB
+at worst, sample 118), while sign-off's 30 samples run at tt only. No other
+run has a sample over either limit, and the schematic run at
+ff_1v32_m40 has none.
 
 On the layout the spread comes from the draw far more than from the
 corner. A sample's bw_ratio at tt and at ss_1v08_m40 correlate by 0.94
 (the peaking also by 0.94), samples 176, 172, 73 and 8 are among the five
 greatest bw_ratio at both corners, and the sigma is the same at both.
-The schematic reads the peaking 0.27 dB lower than the layout at tt and
-at ss_1v08_m40, because it lacks the wiring's parasitics, so its worst
-samples are no guide to the layout's margin. Note that bw_min_ghz stays under 0.8 GHz in
-every sample at ss_1v08_m40 (0.703 to 0.767 GHz), as in the nominal run
+At ff_1v32_m40, where the rail regulates, the sigma is 1.24 times that
+of tt in bw_ratio and 1.16 times in peaking, and a sample's figures there
+correlate with its tt figures by 0.998 in both.
+The schematic reads the peaking 0.26 to 0.27 dB lower than the layout at
+every corner, because it lacks the wiring's parasitics, so its worst
+samples are no guide to the layout's margin. Note that bw_min_ghz stays
+under 0.8 GHz in every sample at ss_1v08_m40 (0.703 to 0.767 GHz), as in the nominal run
 that signoff/pending lists.
 
 The runs:
@@ -117,8 +123,8 @@ The runs:
   steps that make mc takes after signoff sim.
 - Extracted layout, ss_1v08_m40: the same with `--corner ss_1v08_m40`,
   23:27 UTC on 2026-12-23 to 00:03 UTC on 2026-12-24, on the same three
-  cores. The run with `--corner
-  ff_1v32_m40` followed it from 00:03 UTC.
+  cores. Then `--corner
+  ff_1v32_m40`, 00:03 to 00:58 UTC on 2026-12-24.
 - Schematic: `taskset -c 5,6,7 make mc N=200 SEED=0 CORNER=C
   VIEW=schematic MC_JOBS=3` for each corner C, at commit bba13b9, 22:57 to
   23:03 UTC.
