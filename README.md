@@ -104,7 +104,19 @@ the mismatch Monte Carlo rows and the planted faults. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
 is on signoff/pending, the one list of what is not met or not built yet.
 CI (.ci/run) runs the build, `make test` and `signoff run signoff/tia.toml`
-whole, then `make plots`, and prints signoff/pending.
+whole, then `make plots` and `make mc N=2`, and prints signoff/pending.
+
+## Monte Carlo
+
+    make mc                                # 200 mismatch samples of the ac bench at tt, seed 0, extracted layout
+    make mc N=50 SEED=3 CORNER=ss_1v08_m40 VIEW=schematic MC_JOBS=3
+
+runs the ac bench through `signoff sim` over N mismatch samples and
+writes build/mc/CORNER (build/mc/CORNER_schematic for the schematic), with
+samples.csv, one row a sample, and summary.txt, the mean, sigma, worst and
+count over the limit of bw_ratio and peaking. It is not part of
+`signoff run`. "Mismatch Monte Carlo of the adaptive TIA" gives the
+200-sample runs.
 
     sh tools/bench_ci.sh 0,1     # CI on a clean clone beside the project, pinned to cores 0 and 1
 
@@ -155,5 +167,6 @@ bench, the check of its noise sources and its figures at every corner.
 | doc/characterisation.md | the device tables: grid, columns, design figures, benchmark |
 | doc/prbs.md | the prbs bench: pattern, eye and jitter, the noise sources and their check, figures at every corner, time steps and cost |
 | doc/benches.md | the benches' setting search and first operating point, the start from the held zero-current state, and what CI costs |
-| tools/ | the tt report of `make`, the datasheet generator, the plots, the prbs pattern's generator, the tables and CI benchmarks and the rail's loop runs |
+| doc/monte_carlo.md | the 200-sample mismatch runs of `make mc` at tt and the two extreme corners |
+| tools/ | the tt report of `make`, the datasheet generator, the plots, the prbs pattern's generator, the tables and CI benchmarks, the rail's loop runs and `make mc` |
 | tests/ | tcltest suites (tests/all.tcl), their cases and planted faults |
