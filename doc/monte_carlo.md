@@ -136,8 +136,8 @@ The other four locked corners were not run.
 The rows bw_ratio_mc and peaking_mc of `signoff run` hold 30 samples at tt
 with seed 0, samples 1 to 30, which are the first 30 of the tt run above.
 `tclsh doc/runs/mc_signoff_rows.tcl
-/work/main/build/signoff/tia/spec/values.csv build/mc/tt/samples.csv`
-sets the signoff run of the main checkout (finished at 19:33 UTC on
+build/signoff/tia/spec/values.csv build/mc/tt/samples.csv`, with the
+first file from the main checkout, sets the signoff run of that checkout (finished at 19:33 UTC on
 2026-12-23, on a working tree whose setting search and first operating
 point differ from those of commit a732160) beside the same samples of
 make mc:
