@@ -211,6 +211,15 @@ their sum, other node names), which alone moved bw_every_setting by
 trees that became commits 039c3ea and 44f158f, whose ac decks differ only
 in comments.
 
+The prbs bench, the faults mlf_fixed_gate and w3_half and `make mc N=2`
+came next, together with the cheaper load step below. CI of commit
+0912eb5 on a clean clone pinned to cores 0 and 1 (`sh tools/bench_ci.sh
+0,1`) took 40.7 minutes: tables 2.9, build 5.7, tests 2.4, signoff run
+28.8, plots 0.1 and `make mc N=2` 0.9. The benches of its signoff run
+spent 46.1 CPU-minutes, 19.5 of them in the seven prbs runs (the longest
+190 s) and 16.3 in the 37 ac runs, and the faults 14.0 CPU-minutes. The
+whole of CI spent 76.3 CPU-minutes.
+
 ## The load step
 
 The loadstep bench draws 100 uA out of VCORE with 1 ns edges at 0.2 us,
