@@ -1,13 +1,14 @@
 #!/bin/sh
 # The prbs bench's noise sources on a static bias point: the transient's output noise against .noise.
 #   usage: sh doc/runs/noise_sources.sh RUN_DIR    (a run folder of the prbs bench, with run.sp, cells.spice and run.log)
-# At each setting the source is sized as the bench sizes it, the pattern is left out, and
+# At each setting the source is sized by the bench's own xschem/tb/noise_sizing.ctl, the pattern is left out, and
 # 1 us of output is compared with the .noise output noise from 10 MHz to 2 GHz.
 set -u
 
 . "$(dirname "$0")/run_folder.sh"
 run_folder noise_sources "$@"
 die() { echo "noise_sources: $*" >&2; exit 1; }
+root=$(cd "$(dirname "$0")/../.." && pwd)
 
 [ -f "$run/run.log" ] || die "$run has no run.log"
 vc_high_v=$(sed -n 's/^vc_high_v = \([-0-9.e+]*\)$/\1/p' "$run/run.log")
@@ -27,35 +28,13 @@ set num_threads=1
 op
 foreach vc_v $vc_high_v $vc_low_v
   alter Vvc dc = \$vc_v
-  option sparse
-  noise v(out) Iin dec 10 10meg 2g
-  option klu
-  setplot previous
-  let f_hz = real(frequency)
-  let out_v2 = onoise_spectrum^2
-  let zt_ohm2 = (onoise_spectrum / inoise_spectrum)^2
-  let x = pi * f_hz * 250e-12
-  let shaped_ohm2 = zt_ohm2 * (sin(x) / x)^2
-  let out_v2_total = 0
-  let shaped_total = 0
-  let i = 1
-  while i < length(f_hz)
-    let width_hz = f_hz[i] - f_hz[i - 1]
-    let out_v2_total = out_v2_total + width_hz * (out_v2[i] + out_v2[i - 1]) / 2
-    let shaped_total = shaped_total + width_hz * (shaped_ohm2[i] + shaped_ohm2[i - 1]) / 2
-    let i = i + 1
-  end
-  let sigma_a = sqrt(out_v2_total / (2 * 250e-12 * shaped_total))
-  let noise_out_uv = 1e6 * sqrt(out_v2_total)
-  set sigma_a = "\$&sigma_a"
-  set noise_out_uv = "\$&noise_out_uv"
-  destroy all
-  alterparam noise_ts_s = 250e-12
-  alterparam noise_sigma_a = \$sigma_a
+.include $root/xschem/tb/noise_sizing.ctl
+  alterparam noise_ts_s = \$noise_ts_s
+  alterparam noise_sigma_a = \$sizing_sigma_a
   reset
   alter Vvc dc = \$vc_v
   save v(out)
-  tran 250p 1.02u 0 250p
+  tran \$noise_ts_s 1.02u 0 \$noise_ts_s
   let t_s = time
   let v = v(out)
 * the output from 20 ns on, each sample weighted by its step
@@ -66,7 +45,7 @@ foreach vc_v $vc_high_v $vc_low_v
   let weight = width_s * kept[1, n - 1]
   let mean_v = mean(weight * middle_v) / mean(weight)
   let tran_uv = 1e6 * sqrt(mean(weight * (middle_v - mean_v)^2) / mean(weight))
-  echo "V_C \$vc_v V: sigma \$sigma_a A, .noise \$noise_out_uv uV, transient \$&tran_uv uV rms"
+  echo "V_C \$vc_v V: sigma \$sizing_sigma_a A, .noise \$sizing_out_uv uV, transient \$&tran_uv uV rms"
   destroy all
   alterparam noise_ts_s = 1
   alterparam noise_sigma_a = 0

@@ -54,7 +54,7 @@ each setting's eye to eye_s0.txt and eye_s9.txt for `make plots`.
 
 The noise run adds one current at IN, a `trrandom` source that holds a
 Gaussian value for 250 ps. Its sigma is sized at each setting from a
-`.noise` run of the same deck. The output noise from 10 MHz to 2 GHz,
+`.noise` run of the same deck, by `xschem/tb/noise_sizing.ctl`. The output noise from 10 MHz to 2 GHz,
 the Nyquist frequency of the 250 ps steps, is matched by a white input
 current through |Z_T|^2. A value held for ts has the one-sided density
 2 sigma^2 ts sinc^2(f ts), and the sizing takes the sinc^2 into account.
@@ -66,7 +66,8 @@ output noise in the band. `trrandom` repeats with the run's seed, and two
 runs of the same deck wrote byte-identical noise records.
 
 `sh doc/runs/noise_sources.sh RUN_DIR` checks the sizing on a static bias
-point. It leaves out the pattern, sizes the source as the bench does, runs
+point. It leaves out the pattern, sizes the source with the bench's own
+`noise_sizing.ctl`, runs
 1 us of transient at each setting and compares the rms output, weighted
 by the time steps from 20 ns on, with the `.noise` output noise over the
 same band. On the tt run folder of the prbs bench made with commit
@@ -77,7 +78,10 @@ same band. On the tt run folder of the prbs bench made with commit
 | high gain, V_C = 0.7063 V | 324 nA | 297.8 uV | 296.2 uV |
 | low gain, V_C = 0.7820 V | 571 nA | 182.0 uV | 181.2 uV |
 
-The two agree within 0.6 %, against the 15 % asked. The `.noise` figures
+The two agree within 0.6 %, against the 15 % asked. After the sizing
+moved into its own file, the check on a tt run of commit 5ab0d1e read the
+same to four digits (296.2 uV against 297.8 uV, 181.2 uV against
+182.0 uV). The `.noise` figures
 here lie about 1 % under the bench's own (301.6 uV and 182.9 uV) because
 the bench's operating point carries the 1 uA of the pattern's first level.
 The band loses nothing that matters: the bench's output noise to 2 GHz
