@@ -79,7 +79,8 @@ same band. On the tt run folder of the prbs bench made with commit
 | low gain, V_C = 0.7820 V | 571 nA | 182.0 uV | 181.2 uV |
 
 The two agree within 0.6 %, against the 15 % asked. After the sizing
-moved into its own file, the check on a tt run of commit 5ab0d1e read the
+moved into its own file, the check on a tt run of the working tree that
+became commit 708d614 read the
 same to four digits (296.2 uV against 297.8 uV, 181.2 uV against
 182.0 uV). The `.noise` figures
 here lie about 1 % under the bench's own (301.6 uV and 182.9 uV) because
