@@ -80,13 +80,12 @@ same band. On the tt run folder of the prbs bench made with commit
 
 The two agree within 0.6 %, against the 15 % asked. After the sizing
 moved into its own file, the check on a tt run of the working tree that
-became commit 708d614 read the
-same to four digits (296.2 uV against 297.8 uV, 181.2 uV against
-182.0 uV). The `.noise` figures
-here lie about 1 % under the bench's own (301.6 uV and 182.9 uV) because
-the bench's operating point carries the 1 uA of the pattern's first level.
-The band loses nothing that matters: the bench's output noise to 2 GHz
-reads the same 301.6 uV as an earlier run of it to 2.5 GHz.
+became commit 708d614 read the same to four digits (296.2 uV against
+297.8 uV, 181.2 uV against 182.0 uV). The `.noise` figures here lie about
+1 % under the bench's own (301.6 uV and 182.9 uV) because the bench's
+operating point carries the 1 uA of the pattern's first level. The band
+loses nothing that matters: the bench's output noise to 2 GHz reads the
+same 301.6 uV as an earlier run of it to 2.5 GHz.
 
 ## Results
 
