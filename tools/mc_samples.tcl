@@ -3,13 +3,12 @@
 
 package require Tcl 8.6
 
+# its number reader
+source [file join [file dirname [file dirname [file normalize [info script]]]] woosize lib measure.tcl]
+
 namespace eval ::mc {
     # the figures that woosize/lib/measure.tcl ac prints, in column order
     variable figures {tz_high_dbohm tz_low_dbohm bw_min_ghz bw_ratio peaking_max_db}
-}
-
-proc ::mc::is_decimal {word} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
 }
 
 # The figures of one post.log as a dict; each must be printed once.
@@ -29,7 +28,7 @@ proc ::mc::read_post_log {path} {
         if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
             error "$path, line $number: not a 'name = value' line: '$line'"
         }
-        if {![is_decimal $value]} {
+        if {![::measure::is_decimal $value]} {
             error "$path, line $number: $name is not a number: '$value'"
         }
         if {[dict exists $values $name]} {

@@ -4,13 +4,12 @@
 
 package require Tcl 8.6
 
+# its number reader
+source [file join [file dirname [file dirname [file normalize [info script]]]] woosize lib measure.tcl]
+
 namespace eval ::mc {
     # figure, and the Monte Carlo row of the limits file that bounds it
     variable summarised {bw_ratio bw_ratio_mc peaking_max_db peaking_mc}
-}
-
-proc ::mc::is_decimal {word} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
 }
 
 # The max of a [[spec]] row of a limits file, and the figure it bounds.
@@ -37,7 +36,7 @@ proc ::mc::row_max {path row} {
     }
     dict for {index entry} $rows {
         if {[dict exists $entry name] && [dict get $entry name] eq $row} {
-            if {![dict exists $entry max] || ![is_decimal [dict get $entry max]]} {
+            if {![dict exists $entry max] || ![::measure::is_decimal [dict get $entry max]]} {
                 error "$path: the row $row has no numeric max"
             }
             if {![dict exists $entry figure]} {
@@ -94,7 +93,7 @@ proc ::mc::read_samples {path names} {
             if {$value eq ""} {
                 error "$path, line $number: sample $sample has no $name"
             }
-            if {![is_decimal $value]} {
+            if {![::measure::is_decimal $value]} {
                 error "$path, line $number: $name of sample $sample is not a number: '$value'"
             }
             dict lappend values $name $value
