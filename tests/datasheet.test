@@ -56,11 +56,6 @@ test datasheet-1 {a table gives the datasheet, naming the run and the load on OU
         [string match "*100 fF to ground*" $out] [string match "*| least -3 dB bandwidth*| missed |*" $out]
 } -result {0 1 1 1}
 
-test datasheet-11 {the conditions name the V_C source under which the figures hold} -body {
-    lassign [datasheet $good "run"] code out
-    list $code [string match "*| V_C source | an AC ground at the signal frequencies. Every figure is from an ideal voltage source on VC. `tia` has no decoupling on VC,*needs decoupling to VSS at VC, or the peaking rises |*" $out]
-} -result {0 1}
-
 test datasheet-2 {a missing table fails} -body {
     lassign [datasheet none "run"] code out
     list $code [string match "*missing or empty*" $out]
@@ -109,6 +104,11 @@ test datasheet-10 {a record of another plot fails} -body {
     lassign [datasheet_with [dict replace $good_plots doc/bode.txt $record] $good "run"] code out
     list $code [string match "*doc/bode.txt is no record of bode.png*" $out]
 } -result {1 1}
+
+test datasheet-11 {the conditions name the V_C source under which the figures hold} -body {
+    lassign [datasheet $good "run"] code out
+    list $code [string match "*| V_C source | an AC ground at the signal frequencies. Every figure is from an ideal voltage source on VC. `tia` has no decoupling on VC,*needs decoupling to VSS at VC, or the peaking rises |*" $out]
+} -result {0 1}
 
 file delete -force $scratch
 cleanupTests
